@@ -1,5 +1,4 @@
 # Project xschemrc
 source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
-set top_subckt 1
 set undo_type memory

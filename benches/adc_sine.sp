@@ -1,0 +1,49 @@
+agasar sine conversions
+
+.include ../spice/agasar.spice
+
+* Conditions
+.param vdd=1.2 vref=1.0
+.param period=3.90625n edge=50p
+* Reset stays low until the reference decoupling has charged through 50 ohm
+.param release=160.2n
+.param fin=1meg amplitude=0.95 phase=10
+.param frame0={release + 0.95625n}
+.param tstop={frame0 + 17*16*period + 6n}
+
+* Supplies, reference and clock through 50 ohm
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vref vref_source 0 {vref}
+rref vref_source vref 50
+vclk clk_source 0 pulse(0 {vdd} 1n {edge} {edge} {period/2 - edge} {period})
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 {release} 0 {release + edge} {vdd})
+rrst rst_source rst_n 50
+
+* Differential input, 100 ohm source
+vinp inp_source 0 sin(0.6 {amplitude/2} {fin} 0 0 {phase})
+vinn inn_source 0 sin(0.6 {-amplitude/2} {fin} 0 0 {phase})
+rinp inp_source vinp 50
+rinn inn_source vinn 50
+
+* Trim at the bank centre
+vtrim5 trim5 0 {vdd}
+vtrim0 trim0 0 0
+xadc vinp vinn vref vdda vddd 0 clk rst_n trim5 trim0 trim0 trim0 trim0 trim0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid agasar
+
+* Analog supply over the 16 judged conversions
+.tran 20p {tstop} uic
+.meas tran idd_average avg i(vdda) from={frame0 + 16*period} to={frame0 + 17*16*period}
+.meas tran idd_analog_ma param='-1000*idd_average'
+
+.control
+save v(inp_source) v(inn_source) v(vinp) v(vinn) v(clk) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xadc.boost_p) v(xadc.boost_n) i(vdda)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata adc_sine.txt v(inp_source) v(inn_source) v(vinp) v(vinn) v(clk) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xadc.boost_p) v(xadc.boost_n)
+.endc
+
+.end

@@ -1,0 +1,1 @@
+"""agasar converter measurements and production procedures."""
