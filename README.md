@@ -1,0 +1,84 @@
+# agasar
+
+agasar is a 10-bit, 16 MS/s differential successive-approximation ADC hard macro for IHP SG13G2. It runs from one 1.2 V supply (1.08 V to 1.32 V, -40 C to 105 C) on sg13_lv devices, converts a ±1.0 V differential input around a 0.6 V common mode against a 1.0 V reference, and serves the analog front end of a motor-control microcontroller. One LSB is 1.953 mV.
+
+Its capacitor DAC is an integer-split nonbinary array. The 256-unit MSB of a binary array is cut into 192 + 64 units, and three of the pieces join the next steps, so eleven decisions carry ±128, ±64, ±32 and ±16 LSB of redundancy in the first four steps. The code is the plain sum of the weights of the decisions that found VINP above VINN, so correction needs additions only. A six-bit capacitive bank trims the comparator offset once at production test.
+
+```
+             VREF (1.0 V)                  CLK (256 MHz)
+                 |                              |
+              vref_decap                   clock buffer ----------------------+
+                 |                              |                             |
+VINP --+-- bootswitch --+-- TOP_P --+       CLKC gate (CONV)                  |
+       |                |   cdac P  |           |                             |
+       |        cdac_driver P       +--> comparator (StrongARM, trim_bank,    |
+       |                |           |      sr_latch) --> COMP_P, COMP_N --> sar_logic
+VINN --+-- bootswitch --+-- TOP_N --+                                         |   DOUT[9:0], VALID
+                  cdac N, cdac_driver N  <---------- DAC controls ------------+
+                                      TRIM[5:0] static pins --> trim_bank
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| VINP, VINN | input | differential input, ±1.0 V full scale around 0.6 V |
+| VREF | input | 1.0 V reference, decoupled on the macro by at least 400 pF |
+| VDDA | supply | comparator and sampling switches |
+| VDDD | supply | logic, clock buffer and control inverters |
+| VSS | ground | |
+| CLK | input | 256 MHz clock, 16 cycles a conversion |
+| RST_N | input | asynchronous reset, active low |
+| TRIM5 to TRIM0 | input | static comparator trim code, set at production test |
+| DOUT9 to DOUT0 | output | corrected code, updated with VALID |
+| VALID | output | high for one cycle when DOUT holds a new code |
+
+## Conversion cycle
+
+| Cycle | Event |
+|---|---|
+| 0, rising edge | DOUT and VALID update, SAMPLE rises and the switches track |
+| 4, rising edge | SAMPLE falls, the sampling instant |
+| 4, falling edge | TRACK falls, the step-6 drivers take their halves to the tracking state, CONV rises |
+| 5 to 15, rising edge | CLKC rises and the comparator makes decisions 1 to 11 |
+| 5 to 14, falling edge | the logic registers the decision and switches the next step |
+| 15, falling edge | decision 11 is registered, the code is summed and the DAC returns to its tracking state |
+
+Note that the DAC returns to its tracking state half a cycle before SAMPLE rises. The top plates float during that half cycle and return to the sampled input level.
+
+## Setup and test
+
+The project needs the EDA tools of this machine image on PATH: ngspice 45 with d_cosim, xschem, Verilator and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. The IHP SG13G2 PDK must be under `$PDK_ROOT`.
+
+Set up a fresh machine and run the tests with:
+
+```
+python3 -m pip install numpy scipy pytest
+bash .ci/run
+```
+
+`.ci/run` builds the netlists from the xschem schematics and the SAR logic for d_cosim, runs the unit tests (`make test`), runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
+
+While designing, run one bench at one corner:
+
+```
+make all
+signoff sim signoff/agasar.toml adc_dc --corner ss_cold
+```
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| xschem | leaf cells as xschem schematics (bootswitch, cdac, cdac_driver, strongarm, trim_bank, sr_latch, comparator, vref_decap) |
+| spice | agasar.spice, the hand-written top level |
+| rtl | sar_logic.sv and its d_cosim wrapper sar_cosim.sv |
+| benches | ngspice testbenches |
+| python/agasar | measurements and the production trim procedure |
+| scripts | generator of the capacitor array schematic |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| doc | design review table and design failures |
