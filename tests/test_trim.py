@@ -1,0 +1,161 @@
+"""Trim procedure and its measurements"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from agasar import trim
+from agasar.comparator_bench import SimulationError, ramp_trip, report_range
+
+CASES = Path(__file__).parent / "cases"
+STEP = 0.66
+
+
+class FakeComparator:
+    """Offset in mV rising by STEP a code, zero at the bank centre for no intrinsic offset."""
+
+    def __init__(self, intrinsic):
+        self.intrinsic = intrinsic
+        self.decisions = 0
+
+    def offset(self, code):
+        return self.intrinsic + (code - 31.5) * STEP
+
+    def decide(self, code, level=0.0):
+        self.decisions += 1
+        return level > self.offset(code)
+
+
+def best(comparator):
+    return min(range(64), key=lambda code: abs(comparator.offset(code)))
+
+
+# Search
+
+def test_search_lands_on_known_code():
+    print("search with -5 mV intrinsic offset")
+    comparator = FakeComparator(-5.0)
+    assert trim.search(comparator.decide) == 39
+    assert comparator.decisions == 6
+
+
+@pytest.mark.parametrize("intrinsic", [-19.7, -12.3, -4.1, -0.2, 0.2, 3.3, 8.8, 17.5])
+def test_search_within_one_step_of_best(intrinsic):
+    print(f"search with {intrinsic} mV intrinsic offset")
+    comparator = FakeComparator(intrinsic)
+    assert abs(trim.search(comparator.decide) - best(comparator)) <= 1
+
+
+@pytest.mark.parametrize("intrinsic, code", [(30.0, 0), (-30.0, 63)])
+def test_search_saturates(intrinsic, code):
+    print(f"search saturating at code {code}")
+    assert trim.search(FakeComparator(intrinsic).decide) == code
+
+
+# Best-code walk
+
+@pytest.mark.parametrize("start", [30, 39, 48])
+def test_best_code_walks_to_smallest_offset(start):
+    print(f"best-code walk from {start}")
+    comparator = FakeComparator(-5.0)
+    code, measured = trim.best_code(comparator.offset, start)
+    assert code == 39
+    assert measured[39] == pytest.approx(-5.0 + 7.5 * STEP)
+    assert 38 in measured and 40 in measured
+
+
+def test_best_code_stops_at_the_end_codes():
+    print("best-code walk at both ends")
+    assert trim.best_code(FakeComparator(30.0).offset, 2)[0] == 0
+    assert trim.best_code(FakeComparator(-30.0).offset, 61)[0] == 63
+
+
+def test_best_code_rejects_nan_and_bad_start():
+    print("best-code walk on a broken measurement")
+    with pytest.raises(trim.TrimError):
+        trim.best_code(lambda code: float("nan"), 10)
+    with pytest.raises(trim.TrimError):
+        trim.best_code(FakeComparator(0.0).offset, 64)
+
+
+# Bisection
+
+@pytest.mark.parametrize("low, high", [(-2e-3, 2e-3), (-40e-3, -30e-3), (10e-3, 11e-3)])
+def test_bisect_finds_trip_point(low, high):
+    print(f"bisection from {low}..{high}")
+    found = trim.bisect(lambda level: level > 1.234e-3, low, high, 1e-6)
+    assert found == pytest.approx(1.234e-3, abs=1e-6)
+
+
+def test_bisect_gives_up():
+    print("bisection with no trip point")
+    with pytest.raises(trim.TrimError):
+        trim.bisect(lambda level: False, -1e-3, 1e-3, 1e-6)
+    with pytest.raises(trim.TrimError):
+        trim.bisect(lambda level: True, 1e-3, -1e-3, 1e-6)
+
+
+# Slow ramp
+
+def test_ramp_trip_midway():
+    print("ramp trip point")
+    levels = np.arange(10) * 0.1
+    decisions = [False] * 4 + [True] * 6
+    assert ramp_trip(levels, decisions) == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("decisions", [[True] * 5, [False] * 5, [False, True, False, True, True], [False, True]])
+def test_ramp_trip_rejects_bad_ramps(decisions):
+    print(f"ramp with decisions {decisions}")
+    with pytest.raises(trim.TrimError):
+        ramp_trip(np.arange(len(decisions)) * 0.1 if len(decisions) > 2 else [0.0], decisions)
+
+
+# Range figures
+
+def test_report_range_known_bank():
+    print("range figures of a linear bank")
+    offsets = [(-0.7 + (code - 31.5) * STEP) * 1e-3 for code in range(64)]
+    figures = report_range(offsets)
+    assert figures["centre_mv"] == pytest.approx(-0.7)
+    assert figures["span_neg_mv"] == pytest.approx(-31.5 * STEP)
+    assert figures["span_pos_mv"] == pytest.approx(31.5 * STEP)
+    assert figures["step_max_mv"] == pytest.approx(STEP)
+    assert figures["shift_code32_mv"] == pytest.approx(0.5 * STEP)
+
+
+@pytest.mark.parametrize("where", [0, 31, 62])
+def test_report_range_picks_largest_step(where):
+    print(f"range figures with a wide step after code {where}")
+    steps = np.full(63, 0.6)
+    steps[where] = 0.9
+    offsets = np.concatenate([[0.0], np.cumsum(steps)]) * 1e-3
+    figures = report_range(offsets)
+    assert figures["step_max_mv"] == pytest.approx(0.9)
+    assert figures["step_min_mv"] == pytest.approx(0.6)
+
+
+# Parsing
+
+def test_parse_values_takes_last_value():
+    print("parsing printed values")
+    text = "decision = 1.2\nnoise\ndecision = -1.10000e+00\n"
+    assert trim.parse_values(text, ["decision"]) == {"decision": -1.1}
+
+
+@pytest.mark.parametrize("text", ["", "decision = nan\n", "decision = oops\n", "other = 1\n"])
+def test_parse_values_rejects_missing_or_garbled(text):
+    print(f"parsing {text!r}")
+    with pytest.raises(trim.TrimError):
+        trim.parse_values(text, ["decision"])
+
+
+def test_parse_values_rejects_simulator_log():
+    print("parsing a log with a failed run")
+    with pytest.raises(trim.TrimError):
+        trim.parse_values((CASES / "trim_failed_run.log").read_text(), ["decision"])
+
+
+def test_simulation_error_is_a_runtime_error():
+    assert issubclass(SimulationError, RuntimeError)
