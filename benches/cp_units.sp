@@ -17,8 +17,8 @@ vinn vinn 0 0.6
 * Switches open, as after the sampling instant
 xswitchp vdda 0 low vinp vinn top_p boost_p bootswitch
 xswitchn vdda 0 low vinn vinp top_n boost_n bootswitch
-xcrossp boost_p top_n cap_cmim w=1.14u l=1.14u
-xcrossn boost_n top_p cap_cmim w=1.14u l=1.14u
+xcrossp boost_p top_n cap_cmim w=2.4u l=2.4u
+xcrossn boost_n top_p cap_cmim w=2.4u l=2.4u
 
 * Arrays with bottom plates in the tracking state, step-6 drivers enabled
 xdacp top_p 0 bp1a bp1b bp2a bp2b bp3a bp3b bp4a bp4b bp5a bp5b bp6a bp6b bp7a bp7b bp8a bp8b bp9a bp9b bp10 cdac

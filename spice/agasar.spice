@@ -13,8 +13,8 @@ xswitchp VDDA VSS sample VINP VINN top_p boost_p bootswitch
 xswitchn VDDA VSS sample VINN VINP top_n boost_n bootswitch
 
 * Turn-off injection cancellation, boosted gate to the opposite top plate
-xcrossp boost_p top_n cap_cmim w=1.14u l=1.14u
-xcrossn boost_n top_p cap_cmim w=1.14u l=1.14u
+xcrossp boost_p top_n cap_cmim w=2.4u l=2.4u
+xcrossn boost_n top_p cap_cmim w=2.4u l=2.4u
 
 * Capacitor arrays
 xdacp top_p VSS botp1a botp1b botp2a botp2b botp3a botp3b botp4a botp4b botp5a botp5b
