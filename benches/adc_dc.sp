@@ -65,6 +65,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata adc_dc.txt v(inp_source) v(inn_source) v(vinp) v(vinn) v(clk) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xadc.boost_p) v(xadc.boost_n) v(vref)
+quit
 .endc
 
 .end
