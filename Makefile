@@ -38,3 +38,36 @@ test:
 
 clean:
 	rm -rf $(BUILD)
+
+# Design-review runs, one bench at the corners its fault names
+SIM := signoff sim signoff/agasar.toml
+REVIEW := review-decap review-timing review-step6 review-bootswitch review-cp review-trim review-dc review-sine
+.PHONY: review $(REVIEW)
+
+review: $(REVIEW)
+
+review-decap: all
+	for corner in tt ss_cold ff_hot; do $(SIM) vref_decap --corner $$corner; done
+
+review-timing: all
+	for corner in ss_cold tt; do $(SIM) adc_timing --corner $$corner; done
+
+review-step6: all
+	for corner in ss_cold tt ff_hot; do $(SIM) step6_short --corner $$corner; done
+
+review-bootswitch: all
+	for corner in ss_cold ff_hot tt; do $(SIM) bootswitch_gain --corner $$corner; done
+	for corner in ff_hot tt ss_cold; do $(SIM) bootswitch_stress --corner $$corner; done
+	$(SIM) bootswitch_ron --corner ss_cold
+
+review-cp: all
+	for corner in tt ss_cold ff_hot; do $(SIM) cp_units --corner $$corner; done
+
+review-trim: all
+	$(SIM) trim_range --corner tt
+
+review-dc: all
+	for corner in tt ss_cold ff_hot; do $(SIM) adc_dc --corner $$corner; done
+
+review-sine: all
+	$(SIM) adc_sine --corner tt

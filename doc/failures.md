@@ -17,3 +17,35 @@ With reset released 10 ns after power-up, the first conversion read 7 for an ide
 ## Gain error from the top-plate parasitic
 
 With the termination at 6 units, every level read short of full scale by about 0.65% (adc_dc at tt, +3 LSB at -0.95 V and +1 LSB at -0.4 V). The input gain is (C_total - 16)/512, and the top plate carried less parasitic capacitance than the 11 units the termination assumes, so C_total was near 525 units instead of 528.
+
+## Comparator hysteresis from the latch load
+
+A NAND SR latch driven straight from the StrongARM's regeneration nodes loaded them differently depending on the state it held. The comparator then remembered its last decision by more than 1 mV, and +1 mV after a negative decision was decided wrong (comp_delay at tt). Inverters now sit between the StrongARM and a NOR latch, so the load no longer depends on the held state.
+
+## Offset at the trim bank centre
+
+The INTN trim capacitors were driven from the pins and the INTP capacitors through an inverter, and the integration nodes kicked the weakly held control lines. This left -1.6 mV at the bank centre, and -1 mV at code 32 was decided wrong. Each side now has its own inverter, scaled with the bit weight, and the centre is +0.01 mV (trim_range at tt).
+
+## Overstressed discharge cascode in the bootstrapped switch
+
+The discharge cascode saw 1.59 V at ss_cold and 1.53 V at tt (bootswitch_stress). Its source was pulled to 0 V before BOOST fell, and a gate at VDDA leaves no overdrive at 1.08 V and -40 C. A second device gated from the bootstrap capacitor top now sits in parallel, and the worst device sees 1.15 V at ss_cold and 1.42 V at ff_hot.
+
+## Bootstrap capacitor bottom below ground
+
+The bottom of the bootstrap capacitor fell to -0.3 V at the start of tracking, and the input dipped 40 mV at the sampling instant at ff_hot with VIN at 1.1 V. The device that clears the capacitor bottom let go as SAMPLE rose while the gate was still high, so it shorted VIN to VSS through the bottom-plate switch. It now switches 0.3 ns late through a slow inverter, whose node carries a 24 fF MIM load so that it no longer overshoots.
+
+## Isolated p-well at cold
+
+The kit's isolbox diode stopped the operating point at -40 C (gmin and source stepping failed). The well junctions of the switch are estimated with cparasitic capacitors, and the power-up benches start with `uic`.
+
+## Top-plate load of the sampling switch
+
+A 20 um switch put 24 fF on the top plate, 37 fF with the cross-coupled capacitor, against a 45 fF budget for all of C_p. The switch is now 12 um (14.4 fF, R_on 80 ohm at ss_cold).
+
+## Leakage of an NMOS reference decoupling
+
+An NMOS bank of 400 pF leaked 31 uA at ff_hot through its thin gate oxide, a 1.5 mV drop across the 50 ohm reference source. The bank is PMOS with the gate on VSS and leaks 5.1 uA (vref_decap at ff_hot).
+
+## Converter transient run twice
+
+The first converter decks ran their transient twice: ngspice in batch mode runs the deck's `.tran` again after a `.control` section that already called `run`. The decks end their control section with `quit`, which halved the CPU time.
