@@ -79,16 +79,32 @@ def report(result, skip):
     print(f"aperture_delay_ns = {np.mean(result['aperture'][judged]) * 1e9:.4f}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def bench_parser(description):
+    """Command line of a post script that reads one converter table."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("table", help="wrdata table of the run")
     parser.add_argument("--period", type=float, default=1 / 256e6, help="clock period in s")
     parser.add_argument("--threshold", type=float, default=0.4, help="switch gate drive at the sampling instant in V")
+    return parser
+
+
+def bench_conditions(table):
+    """Supply, reference and table path of the run, from sign-off's environment."""
+    missing = [name for name in ("SIGNOFF_VDD", "SIGNOFF_VREF") if name not in os.environ]
+    if missing:
+        raise ValueError(f"{', '.join(missing)} not set")
+    vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / table
+    print(f"reading {path} at vdd {vdd} V, vref {vref} V")
+    return vdd, vref, path
+
+
+def main(argv=None):
+    parser = bench_parser(__doc__)
     parser.add_argument("--skip", type=int, default=0, help="leading conversions not judged")
     arguments = parser.parse_args(argv)
-    vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
-    print(f"reading {arguments.table} at vdd {vdd} V, vref {vref} V")
-    table = waveform.read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.table)
+    vdd, vref, path = bench_conditions(arguments.table)
+    table = waveform.read_table(path)
     report(measure(table, vdd, vref, arguments.period, arguments.threshold), arguments.skip)
     return 0
 

@@ -1,9 +1,6 @@
 """Decision timing, DAC settling and reference droop of a whole-converter run."""
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -250,19 +247,9 @@ def report(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", help="wrdata table of the run")
-    parser.add_argument("--period", type=float, default=1 / 256e6, help="clock period in s")
-    parser.add_argument("--threshold", type=float, default=0.4, help="switch gate drive at the sampling instant in V")
-    arguments = parser.parse_args(argv)
-    missing = [name for name in ("SIGNOFF_VDD", "SIGNOFF_VREF") if name not in os.environ]
-    if missing:
-        print(f"timing_review: {', '.join(missing)} not set", file=sys.stderr)
-        return 1
+    arguments = converter_bench.bench_parser(__doc__).parse_args(argv)
     try:
-        vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
-        path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.table
-        print(f"reading {path} at vdd {vdd} V, vref {vref} V")
+        vdd, vref, path = converter_bench.bench_conditions(arguments.table)
         table = waveform.read_table(path)
         print("measuring decision timing")
         report(measure(table, vdd, vref, arguments.period, arguments.threshold))
