@@ -9,10 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import trim
+from . import trim, waveform
 
 PERIOD = 3.906e-9
 FIRST_EDGE = 0.2e-9
+RESIDUE_PERIOD = 3.90625e-9
+RESIDUE_CODE = 32
+PRESET = 10e-3
+SETTLE_CYCLES = 4
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ERRORS = ("error", "timestep too small", "simulation(s) aborted", "singular matrix", "fatal")
 
@@ -26,10 +30,11 @@ DECK = """* comparator trim bench
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vdd}}
 
-* clock through the CLKC AND gate, enabled throughout
+* clock through the CLKC AND gate and its enable
 vclk clk_src 0 pulse(0 {{vdd}} {first_edge} 50p 50p {high_time} {period})
 rclk clk_src clk 50
-xgate clkc clk vddd vddd 0 sg13g2_and2_2
+venable enable 0 pwl(0 {{vdd}} 1 {{vdd}})
+xgate clkc clk enable vddd 0 sg13g2_and2_2
 
 * differential input: a level plus a ramp
 vlevel level 0 dc 0
@@ -108,16 +113,17 @@ class Spice:
 class Comparator:
     """The comparator cell clocked as in the converter, with a settable trim code and input."""
 
-    def __init__(self, folder, header, netlist, vdd, cm=0.6, name="trim_bench"):
+    def __init__(self, folder, header, netlist, vdd, cm=0.6, name="trim_bench", period=PERIOD):
         folder = Path(folder)
         deck = folder / f"{name}.sp"
         deck.write_text(DECK.format(header=header, netlist=netlist, stdcells=os.path.expandvars(STDCELLS), cm=cm,
-                                    first_edge=FIRST_EDGE, high_time=PERIOD / 2 - 50e-12, period=PERIOD))
+                                    first_edge=FIRST_EDGE, high_time=period / 2 - 50e-12, period=period))
         self.vdd = vdd
+        self.period = period
         self.code = None
         self.decisions = 0
         self.spice = Spice(deck, folder / f"{name}.log")
-        self.spice.run(["save outp outn"])
+        self.spice.run(["save clkc outp outn"])
 
     def set_code(self, code):
         if not 0 <= code <= trim.TOP_CODE:
@@ -171,6 +177,25 @@ class Comparator:
         self.decisions += cycles
         return ramp_trip(levels, decisions)
 
+    def residue(self, code, preset, level):
+        """CLKC, OUTP and OUTN over one residue sequence: the preset decided twice, then level after settling."""
+        self.set_code(code)
+        schedule = residue_schedule(self.period)
+        enable = " ".join(f"{time:.6g} {self.vdd * high:.6g}" for time, high in schedule["enable"])
+        step = schedule["step"]
+        steps = f"0 {preset:.9g} {step:.6g} {preset:.9g} {step + 100e-12:.6g} {level:.9g}"
+        table = Path(self.spice.log.name).with_name("residue.txt")
+        table.unlink(missing_ok=True)
+
+        # Write one table with named columns, then restore the sources and table format for the other benches
+        self.spice.run(["alter vlevel dc = 0", f"alter @vramp[pwl] = [ {steps} ]",
+                        f"alter @venable[pwl] = [ {enable} ]", f"tran 5p {schedule['stop']:.6g} 0 5p",
+                        "set wr_singlescale", "set wr_vecnames", f"wrdata {table.name} v(clkc) v(outp) v(outn)",
+                        "unset wr_singlescale", "unset wr_vecnames", "destroy all",
+                        "alter @vramp[pwl] = [ 0 0 1 0 ]", f"alter @venable[pwl] = [ 0 {self.vdd} 1 {self.vdd} ]"])
+        self.decisions += 3
+        return read_residue(table)
+
     def close(self):
         self.spice.close()
 
@@ -189,13 +214,111 @@ def ramp_trip(levels, decisions):
     raise trim.TrimError("the ramp ends below the trip point")
 
 
-def open_comparator(name):
+def residue_schedule(period, first_edge=FIRST_EDGE):
+    """Input step, CLKC enable points (time, high), measured CLK edge and stop time of a residue sequence."""
+
+    # Gate CLKC off for four cycles after the preset, so the top plates settle through 500 ohm (1.1 ns)
+    close = first_edge + 1.75 * period
+    edge = first_edge + (2 + SETTLE_CYCLES) * period
+    reopen = edge - 0.25 * period
+    shut = edge + 0.75 * period
+    enable = [(0.0, 1), (close, 1), (close + 50e-12, 0), (reopen, 0), (reopen + 50e-12, 1), (shut, 1),
+              (shut + 50e-12, 0)]
+    return {"step": close, "enable": enable, "edge": edge, "stop": edge + period}
+
+
+def read_residue(path):
+    """Time, CLKC, OUTP and OUTN from a residue table."""
+    try:
+        table = waveform.read_table(path)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"no residue waveforms: {error}") from None
+    names = ["time", "v(clkc)", "v(outp)", "v(outn)"]
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise SimulationError(f"{path}: no {', '.join(missing)}")
+    if not all(np.all(np.isfinite(table[name])) for name in names):
+        raise SimulationError(f"{path}: non-finite values")
+    return tuple(table[name] for name in names)
+
+
+def latch_state(waveforms, instant, vdd):
+    """The SR latch at instant: True for OUTP high, False for OUTN high."""
+    time, _, outp, outn = waveforms
+    difference = (waveform.value_at(time, outp, instant) - waveform.value_at(time, outn, instant))[0]
+    if abs(difference) < 0.5 * vdd:
+        raise SimulationError(f"the SR latch is unresolved at {instant * 1e9:.3f} ns ({difference:.3f} V)")
+    return difference > 0
+
+
+def resolve_time(waveforms, edge, period, vdd, positive):
+    """Seconds from the CLKC rise near edge to OUTP (positive) or OUTN rising, both through VDD/2."""
+    time, clkc, outp, outn = waveforms
+    side = "OUTP" if positive else "OUTN"
+    rises = waveform.crossings(time, clkc, vdd / 2, "rise")
+    rises = rises[np.abs(rises - edge) < 0.25 * period]
+    if rises.size != 1:
+        raise SimulationError(f"{rises.size} CLKC rising edges near {edge * 1e9:.3f} ns, not 1")
+    clock = rises[0]
+
+    # Check that the latch holds the opposite decision, so the output must flip
+    if latch_state(waveforms, clock, vdd) == positive:
+        raise SimulationError(f"{side} is already high at the CLKC edge; the preset decision did not hold")
+
+    # Check the final decision before timing it
+    if latch_state(waveforms, time[-1], vdd) != positive:
+        raise SimulationError(f"wrong decision: {side} never rose")
+    flips = waveform.crossings(time, outp if positive else outn, vdd / 2, "rise")
+    flips = flips[flips > clock]
+    if flips.size == 0:
+        raise SimulationError(f"{side} never crossed VDD/2 after the CLKC edge")
+    return flips[-1] - clock
+
+
+def comp_residue(comparator, resolution=10e-6):
+    """Trip point and resolve times for 0.1 mV and 1 mV of either sign about it."""
+    schedule = residue_schedule(comparator.period)
+
+    # Decide level after the latch was preset by a large residue of the opposite sign
+    def decide(level, sign):
+        waveforms = comparator.residue(RESIDUE_CODE, level - sign * PRESET, level)
+        if latch_state(waveforms, schedule["edge"], comparator.vdd) == (sign > 0):
+            raise SimulationError(f"the preset at {(level - sign * PRESET) * 1e3:.3f} mV did not hold the latch")
+        return latch_state(waveforms, waveforms[0][-1], comparator.vdd)
+
+    # Bisect the trip point from each latch state, because it moves by a few microvolts with the state
+    trips = {1: trim.bisect(lambda level: decide(level, 1), -2e-3, 2e-3, resolution)}
+    trips[-1] = trim.bisect(lambda level: decide(level, -1), trips[1] - 0.1e-3, trips[1] + 0.1e-3, resolution)
+    print(f"trip point: {trips[1] * 1e3:.4f} mV from OUTN, {trips[-1] * 1e3:.4f} mV from OUTP", flush=True)
+
+    # Time each residue against its own trip point
+    figures = [("trip_point_mv", 0.5e3 * (trips[1] + trips[-1]))]
+    for residue, name in ((0.1e-3, "t_resolve_0p1mv_ns"), (1e-3, "t_resolve_1mv_ns")):
+        for sign in (1, -1):
+            level = trips[sign] + sign * residue
+            waveforms = comparator.residue(RESIDUE_CODE, level - sign * PRESET, level)
+            seconds = resolve_time(waveforms, schedule["edge"], comparator.period, comparator.vdd, sign > 0)
+            print(f"{sign * residue * 1e3:+.1f} mV: {seconds * 1e9:.4f} ns", flush=True)
+            figures.append((name, seconds * 1e9))
+    print("worst: " + ", ".join(f"{name} {value:.4f} ns" for name, value in worst(figures[1:]).items()), flush=True)
+    return figures
+
+
+def worst(figures):
+    """The largest value printed under each name."""
+    found = {}
+    for name, value in figures:
+        found[name] = max(found.get(name, value), value)
+    return found
+
+
+def open_comparator(name, period=PERIOD):
     """The comparator with sign-off's models and netlist, in sign-off's folder for this run."""
     for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         if not os.environ.get(variable):
             raise SimulationError(f"{variable} is not set; run this through signoff")
     return Comparator(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                      float(os.environ["SIGNOFF_VDD"]), name=name)
+                      float(os.environ["SIGNOFF_VDD"]), name=name, period=period)
 
 
 def trim_range(comparator, resolution=10e-6):
@@ -246,19 +369,21 @@ def trim_search(comparator, resolution=10e-6):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="comparator trim benches under signoff")
-    parser.add_argument("bench", choices=["trim_range", "trim_search"])
+    parser = argparse.ArgumentParser(description="comparator benches under signoff")
+    parser.add_argument("bench", choices=["trim_range", "trim_search", "comp_residue"])
     bench = parser.parse_args(arguments).bench
-    comparator = open_comparator(bench)
+    comparator = open_comparator(bench, RESIDUE_PERIOD if bench == "comp_residue" else PERIOD)
     try:
         if bench == "trim_range":
-            figures = report_range(trim_range(comparator))
+            figures = list(report_range(trim_range(comparator)).items())
+        elif bench == "trim_search":
+            figures = list(trim_search(comparator).items())
         else:
-            figures = trim_search(comparator)
+            figures = comp_residue(comparator)
     finally:
         comparator.close()
-    figures["decisions"] = comparator.decisions
-    for name, value in figures.items():
+    figures.append(("decisions", comparator.decisions))
+    for name, value in figures:
         if not math.isfinite(value):
             raise SimulationError(f"{name} is {value}")
         print(f"{name} = {value:.6g}")

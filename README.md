@@ -77,6 +77,10 @@ The table is spec/table.md of `signoff run signoff/agasar.toml` on this revision
 
 Note that the DAC returns to its tracking state half a cycle before SAMPLE rises. The top plates float during that half cycle and return to the sampled input level.
 
+## Offset trim
+
+The comparator offset is trimmed once on the production tester, at 1.2 V and 27 C. Hold both inputs at the 0.6 V common mode and set the trim code one bit at a time from TRIM5 down, with one conversion a step: keep a bit when the comparator still finds VINP above VINN with it set. The code found is the highest one whose trip point lies below zero, and it is then held on the TRIM pins. Each code moves the offset by about 0.66 mV over ±20.7 mV about the bank centre (trim_range at tt, schematic). `python/agasar/trim.py` holds the procedure, and the trim_search bench runs it on 20 mismatch seeds.
+
 ## Setup and test
 
 The project needs the EDA tools of this machine image on PATH: ngspice 45 with d_cosim, xschem, Verilator and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. The IHP SG13G2 PDK must be under `$PDK_ROOT`.
@@ -97,6 +101,8 @@ make all
 signoff sim signoff/agasar.toml adc_dc --corner ss_cold
 ```
 
+`make review` runs the design-review benches at the corners that doc/design_review.rst names, one target for each (for example `make review-timing`). They are outside CI because the converter benches take several CPU-minutes each. The converter has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
+
 ## Files
 
 | Folder | Contents |
@@ -106,6 +112,6 @@ signoff sim signoff/agasar.toml adc_dc --corner ss_cold
 | rtl | sar_logic.sv and its d_cosim wrapper sar_cosim.sv |
 | benches | ngspice testbenches |
 | python/agasar | measurements and the production trim procedure |
-| scripts | generator of the capacitor array schematic |
+| scripts | generator of the capacitor array and driver schematics (their schematics say so) |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | design review table and design failures |
