@@ -10,7 +10,7 @@ T {A unit moves about 0.33 mV of offset at tt. Each side's capacitors hang on th
 T {bit inverters, 0.15u and 0.3u per unit: hold the control lines against the kick of their capacitors} 0 -680 0 0 0.2 0.2 {}
 T {INTP capacitors, on when TRIMk is high} 1250 -300 0 0 0.2 0.2 {}
 T {INTN capacitors, on when TRIMk is low} 1250 -100 0 0 0.2 0.2 {}
-T {base load, 2.5u ng=2 each side: sets the step near 0.66 mV at tt} 1250 100 0 0 0.2 0.2 {}
+T {base load, 2.7u ng=2 each side: centres the step at 0.65 mV at tt between the span and step limits} 1250 100 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -600 0 0 {name=p1 lab=VDDA}
 C {ipin.sym} -200 -570 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -460 0 0 {name=p5 lab=TRIM5}
@@ -141,12 +141,12 @@ C {lab_pin.sym} 980 -100 0 0 {name=l93 lab=INTN}
 C {lab_pin.sym} 1020 -130 0 0 {name=l94 lab=TRIMD5}
 C {lab_pin.sym} 1020 -100 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 1020 -70 0 0 {name=l96 lab=TRIMD5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MBP l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MBP l=0.13u w=2.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l97 lab=INTP}
 C {lab_pin.sym} 20 70 0 0 {name=l98 lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 20 130 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MBN l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MBN l=0.13u w=2.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 100 0 0 {name=l101 lab=INTN}
 C {lab_pin.sym} 220 70 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 220 100 0 0 {name=l103 lab=VSS}
