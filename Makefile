@@ -41,7 +41,7 @@ clean:
 
 # Design-review runs, one bench at the corners its fault names
 SIM := signoff sim signoff/agasar.toml
-REVIEW := review-decap review-timing review-step6 review-bootswitch review-cp review-trim review-dc review-sine
+REVIEW := review-comparator review-decap review-timing review-step6 review-bootswitch review-cp review-trim review-dc review-sine
 .PHONY: review $(REVIEW)
 
 review: $(REVIEW)
@@ -71,3 +71,6 @@ review-dc: all
 
 review-sine: all
 	$(SIM) adc_sine --corner tt
+
+review-comparator: all
+	for corner in ss_cold tt ff_hot; do $(SIM) comp_residue --corner $$corner; done

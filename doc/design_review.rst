@@ -24,7 +24,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - high
      - sar_logic.sv drops SAMPLE on the cycle-4 rising edge and TRACK on the cycle-4 falling edge.
      - adc_dc levels at -0.9 V and +0.9 V, codes 51 and 972 (make review-dc); adc_timing prints the time from the switch gate crossing VIN + 0.4 V to the step-6 drivers moving.
-     - adc_timing (schematic): the step-6 halves start to move apart 1.64 ns after the sampling instant at ss_cold and 1.72 ns at tt. Both halves first follow the top plate by about 10 mV together through their shorts when the switch turns off, 0.2 ns before the sampling instant, so the figure times the difference of the halves. adc_dc (schematic): -0.9 V reads 50 at tt and ss_cold and 49 at ff_hot, and +0.9 V reads 973 at every corner, against 51 and 972.
+     - adc_timing (schematic): the step-6 halves start to move apart 1.63 ns after the sampling instant at ss_cold and 1.72 ns at tt. Both halves first follow the top plate by about 10 mV together through their shorts when the switch turns off, 0.2 ns before the sampling instant, so the figure times the difference of the halves. adc_dc (schematic): -0.9 V reads 50 at tt and ss_cold and 49 at ff_hot, and +0.9 V reads 973 at every corner, against 51 and 972.
    * - 3
      - Step-6 short as a transmission gate has a dead zone near 0.6 V at ss_cold, with a time constant of about 10 ns against the tracking time.
      - high
@@ -42,7 +42,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - medium
      - CLKC and the logic's capture clock both come from one buffered clock net (clk_buf). The d_cosim bridges carry the clock-to-output delay of the kit's dfrbp_1 at the corner's supply. The DAC controls and the running sum come from one registered decision bit.
      - adc_timing at ss_cold (make review-timing) prints, per decision, the SR latch to falling edge margin, the falling edge to bottom plate delay and the plate error at the next rising edge. The flow script will constrain COMP_P and COMP_N with the comparator's arrival.
-     - adc_timing (schematic) at ss_cold: smallest latch margin 0.32 ns (decision 11 on a tiny residue), falling edge to bottom plate at most 0.87 ns, which misses the 0.7 ns budget, plate error at the next edge at most 0.0075 LSB against 0.1 LSB, so settling absorbs the late driver. At tt: 1.24 ns, 0.56 ns and 0.0006 LSB. The flow is not built yet.
+     - adc_timing (schematic) at ss_cold: smallest latch margin 0.42 ns (decision 11 on a tiny residue), falling edge to bottom plate at most 0.87 ns, which misses the 0.7 ns budget, plate error at the next edge at most 0.0064 LSB against 0.1 LSB, so settling absorbs the late driver. At tt, with the SR latch before its last change: 1.24 ns, 0.56 ns and 0.0006 LSB. The input bridges add no setup time, so the register's setup must come out of the latch margin, which the flow will check. The flow is not built yet.
    * - 6
      - Sign-off CPU time: a whole-converter conversion costs about a CPU-minute, and the first plan needed 75 to 140 minutes.
      - high
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - medium
      - The bank centre is the mean of the shifts at codes 0 and 63, and the step aims at 0.66 mV.
      - trim_range prints the shifts at codes 0, 31, 32 and 63 and the centre it used (make review-trim).
-     - trim_range (schematic, tt): -20.74 mV, -0.34 mV, +0.31 mV and +20.74 mV, centre +0.01 mV, largest step 0.684 mV against 0.7 mV, met with a small margin.
+     - trim_range (schematic, tt): -20.51 mV, -0.32 mV, +0.33 mV and +20.51 mV, centre -0.005 mV, largest step 0.674 mV against 0.7 mV, met. The base load of the bank was raised to centre the mean step (0.651 mV) between the span and step limits.
    * - 9
      - The ideal code of the sine bench taken at the clock edge while sampling happens about 0.45 ns later costs 1.4 LSB of the 2 LSB limit.
      - medium
@@ -72,7 +72,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - medium
      - The input pair is 8 um (ng=4) with about 10 fF of input a side, and noise is estimated at every corner.
      - comp_noise at every corner (stretch row); offset_untrimmed and trim_residual over 20 seeds.
-     - comp_noise (schematic, .noise estimate): 0.245, 0.183 and 0.327 mV rms at tt, ss_cold and ff_hot, met. trim_search (schematic, 20 seeds at tt): offset sigma before trim 4.29 mV, residual -1.07 mV to -0.07 mV against +-1.2 mV, and every search within one code of the best.
+     - comp_noise (schematic, .noise estimate): 0.183 mV rms at ss_cold to 0.326 mV rms at ff_hot, met. trim_search (schematic, 20 seeds at tt): offset sigma before trim 4.29 mV, residual -1.10 mV to -0.03 mV against +-1.2 mV, and every search within one code of the best. The residual is one-sided, because the search keeps the highest code whose trip point lies below zero.
    * - 11
      - Start-up and device stress: the boosted node reaches about 2.3 V against a 2.0 V minimum drain breakdown.
      - medium
@@ -82,9 +82,9 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - A
      - Second review, case 1: a residue below 1 mV decided after the falling edge leaves the SR latch holding the previous decision, which gives a dead band and missing codes at ss_cold.
      - medium
-     - Still open. The model must return the latch's previous decision whenever the comparator is late, and the comparator needs a bench of a residue referred to its own threshold. comp_delay at 0.1 mV of input at ss_cold decides both signs wrong, because code 32 sits 0.31 mV above the bank centre, so that run measures the offset and not the resolution time.
-     - Listed in signoff/pending (model-late-latch, comparator-small-residue).
-     - comp_delay (schematic, ss_cold, 0.1 mV): no figure within the cycle, for the reason given.
+     - Fixed on the schematic for the comparator. The SR latch drives each output directly instead of through a series PMOS after the other output falls. The model part is not built yet: the model must return the latch's previous decision whenever the comparator is late.
+     - comp_residue (make review-comparator) resolves 0.1 mV and 1 mV referred to the comparator's own trip point, with the latch holding the opposite decision, and the own row comp_small_residue holds 0.1 mV to 1.5 ns at every corner. The model part is listed in signoff/pending (model-late-latch).
+     - comp_residue (schematic): 0.1 mV in 1.423 ns at ss_cold (1.579 ns before the latch change), 0.49 ns at tt and 0.26 ns at ff_hot, met. comp_delay with 0.1 mV of raw input is no measure of this, because code 32 sits 0.33 mV above the bank centre.
    * - B
      - Second review, case 2: no row checks the routed logic's half-cycle paths from the comparator and to the DAC, and the bridges carry no clock-tree latency.
      - medium

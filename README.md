@@ -24,17 +24,17 @@ The table is spec/table.md of `signoff run signoff/agasar.toml` on this revision
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Comparator resolves 1 mV differential, from its clock edge, transistors (extracted once drawn) | at most 1.7 | 1.2542 | ns | ss_cold | 0.29863 | 1.2542 | met on the schematic |
-| Comparator input-referred noise, estimated from .noise | at most 0.6 | 0.32732 | mV rms | ff_hot | 0.18343 | 0.32732 | met on the schematic (stretch) |
-| Trim bank, most negative offset shift from the bank centre, transistors | at most -20 | -20.737 | mV | tt | -20.737 | -20.737 | met on the schematic |
-| Trim bank, most positive offset shift from the bank centre, transistors | at least 20 | 20.737 | mV | tt | 20.737 | 20.737 | met on the schematic |
-| Trim bank, largest offset step between adjacent codes, transistors | at most 0.7 | 0.68404 | mV | tt | 0.68404 | 0.68404 | met on the schematic |
-| Comparator offset after the trim search, slow-ramp residual, 20 mismatch seeds, transistors | at least -1.2, at most 1.2 | -1.072 | mV | tt sample 12 | -1.072 | -0.068594 | met on the schematic |
-| Trim search result against the best code, 20 mismatch seeds, transistors | at most 1 | 1 | codes | tt sample 5 | 0 | 1 | met on the schematic |
-| Comparator offset before trim, sigma over 20 mismatch seeds, transistors | no limit | 4.2948 | mV | tt, sigma of 20 samples | 4.2948 | 4.2948 | measured on the schematic (stretch) |
+| Comparator resolves 1 mV differential, from its clock edge, transistors (extracted once drawn) | at most 1.7 | 1.1012 | ns | ss_cold | 0.22534 | 1.1012 | met on the schematic |
+| Comparator input-referred noise, estimated from .noise | at most 0.6 | 0.32587 | mV rms | ff_hot | 0.18248 | 0.32587 | met on the schematic (stretch) |
+| Trim bank, most negative offset shift from the bank centre, transistors | at most -20 | -20.508 | mV | tt | -20.508 | -20.508 | met on the schematic |
+| Trim bank, most positive offset shift from the bank centre, transistors | at least 20 | 20.508 | mV | tt | 20.508 | 20.508 | met on the schematic |
+| Trim bank, largest offset step between adjacent codes, transistors | at most 0.7 | 0.67393 | mV | tt | 0.67393 | 0.67393 | met on the schematic |
+| Comparator offset after the trim search, slow-ramp residual, 20 mismatch seeds, transistors | at least -1.2, at most 1.2 | -1.1033 | mV | tt sample 12 | -1.1033 | -0.029531 | met on the schematic |
+| Trim search result against the best code, 20 mismatch seeds, transistors | at most 1 | 1 | codes | tt sample 4 | 0 | 1 | met on the schematic |
+| Comparator offset before trim, sigma over 20 mismatch seeds, transistors | no limit | 4.294 | mV | tt, sigma of 20 samples | 4.294 | 4.294 | measured on the schematic (stretch) |
 | 16 conversions of a sine near 1 MHz, corrected code against ideal, transistors | at most 2 | 2 | LSB | tt | 2 | 2 | met on the schematic |
 | 12 DC levels across full scale, corrected code against ideal, nominal devices, transistors | at most 3 | 2 | LSB | tt | 1 | 2 | met on the schematic |
-| Analog supply current at 16 MS/s over 16 conversions, logic and reference excluded, transistors | at most 0.3 | 0.032792 | mA | tt | 0.032792 | 0.032792 | met on the schematic |
+| Analog supply current at 16 MS/s over 16 conversions, logic and reference excluded, transistors | at most 0.3 | 0.033707 | mA | tt | 0.033707 | 0.033707 | met on the schematic |
 | SNDR, input near 7.8 MHz, 4096 coherent samples, model with this corner's block parameters | at least 55 |  | dB |  |  |  | not measured |
 | SNDR goal, input near 7.8 MHz, 4096 coherent samples, model | at least 58 |  | dB |  |  |  | not measured (stretch) |
 | Model against transistors, corrected codes of the same 12 DC conversions, model noise off | at most 1 |  | LSB |  |  |  | not measured |
@@ -48,6 +48,7 @@ The table is spec/table.md of `signoff run signoff/agasar.toml` on this revision
 | SAR logic after the stock OpenROAD flow, setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | SAR logic after the stock OpenROAD flow, hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | SAR logic after the stock OpenROAD flow, detailed-routing violations | at most 0 |  |  |  |  |  | not measured |
+| Comparator resolves 0.1 mV referred to its own trip point, CLKC edge to SR latch output, transistors | at most 1.5 | 1.4233 | ns | ss_cold | 0.26155 | 1.4233 | met on the schematic |
 
 ## Ports
 

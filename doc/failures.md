@@ -49,3 +49,11 @@ An NMOS bank of 400 pF leaked 31 uA at ff_hot through its thin gate oxide, a 1.5
 ## Converter transient run twice
 
 The first converter decks ran their transient twice: ngspice in batch mode runs the deck's `.tran` again after a `.control` section that already called `run`. The decks end their control section with `quit`, which halved the CPU time.
+
+## Small residues decided late at ss_cold
+
+A residue of 0.1 mV referred to the comparator's trip point took 1.579 ns from CLKC to the SR latch output at ss_cold, against a budget of 1.5 ns inside the half cycle (comp_residue). About 0.56 ns of it was spent after the StrongARM had resolved, because each latch output rose only after the other had fallen, through two 2 um PMOS in series. Each output is now driven directly, pulled up from one side and down from the other one inverter earlier, with a weak keeper holding the decision through reset. The same residue now takes 1.426 ns. Smaller input inverters were faster still, but lighter regeneration nodes moved the trim step to 0.712 mV, so the inverters on those nodes kept their size.
+
+## Trim step at the edge of its limit
+
+After the latch change the largest trim step read 0.691 mV against 0.7 mV, while the span was ±20.72 mV against ±20 mV. The mean step of 0.658 mV sat near the top of the window that both limits leave, since the steps spread by about ±0.03 mV. A slightly larger base load on the integration nodes brings the mean step to 0.651 mV, the largest step to 0.674 mV and the span to ±20.51 mV (trim_range at tt).
