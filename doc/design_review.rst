@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working by reading and arithmetic. Each fault they could show is listed below with its failing case, severity, the fix taken and the test or run that covers it. The result column gives what that run printed, with the bench, the corner and whether it is a schematic or a model figure. A run that misses its aim is written down as missed, and a run not made yet says so.
+The plan was read before design work, by reading and arithmetic with no circuit simulation, to find faults that a concrete failing case shows. Each fault is listed below with its failing case, severity, the fix taken and the test or run that covers it. Rows A and B come from a second reading of the plan. The result column gives what that run printed, with the bench, the corner and whether it is a schematic or a model figure. A run that misses its aim is written down as missed, and a run not made yet says so.
 
 .. list-table::
    :header-rows: 1
