@@ -135,7 +135,7 @@ class Comparator:
     def decide(self, code, level=0.0):
         """Decision of the second cycle at a constant differential input (volts): True for OUTP."""
         self.set_code(code)
-        stop = FIRST_EDGE + 1.5 * PERIOD
+        stop = FIRST_EDGE + 1.5 * self.period
         text = self.spice.run([f"alter vlevel dc = {level:.9g}", f"tran 50p {stop:.6g}",
                                "let last = length(time) - 1", "let decision = v(outp)[last] - v(outn)[last]",
                                "print decision", "destroy all"])
@@ -153,9 +153,9 @@ class Comparator:
         """Trip point in volts from a slow upward ramp, one decision a cycle."""
         self.set_code(code)
         cycles = int(math.ceil((stop - start) / step)) + 1
-        end = FIRST_EDGE + (cycles + 1) * PERIOD
-        slope = (stop - start) / ((cycles - 1) * PERIOD)
-        origin = FIRST_EDGE + PERIOD
+        end = FIRST_EDGE + (cycles + 1) * self.period
+        slope = (stop - start) / ((cycles - 1) * self.period)
+        origin = FIRST_EDGE + self.period
 
         # Start the ramp one cycle early, so the first counted decision has a predecessor
         points = f"0 {start - slope * origin:.9g} {end:.6g} {start + slope * (end - origin):.9g}"
@@ -168,10 +168,10 @@ class Comparator:
             raise SimulationError(f"{table} does not hold the ramp's outputs")
 
         # Read the latch at each falling CLK edge, as the logic does
-        times = FIRST_EDGE + (np.arange(cycles) + 1.5) * PERIOD
+        times = FIRST_EDGE + (np.arange(cycles) + 1.5) * self.period
         up = np.interp(times, data[:, 0], data[:, 1])
         down = np.interp(times, data[:, 2], data[:, 3])
-        levels = start + slope * (times - 0.5 * PERIOD - origin)
+        levels = start + slope * (times - 0.5 * self.period - origin)
         decisions = list(up > down)
         self.spice.run(["destroy all", "alter @vramp[pwl] = [ 0 0 1 0 ]"])
         self.decisions += cycles
@@ -234,11 +234,10 @@ def read_residue(path):
     except (OSError, ValueError) as error:
         raise SimulationError(f"no residue waveforms: {error}") from None
     names = ["time", "v(clkc)", "v(outp)", "v(outn)"]
-    missing = [name for name in names if name not in table]
-    if missing:
-        raise SimulationError(f"{path}: no {', '.join(missing)}")
-    if not all(np.all(np.isfinite(table[name])) for name in names):
-        raise SimulationError(f"{path}: non-finite values")
+    try:
+        waveform.require_columns(table, names)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
     return tuple(table[name] for name in names)
 
 

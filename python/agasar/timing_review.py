@@ -4,13 +4,13 @@ import sys
 
 import numpy as np
 
-from . import converter_bench, waveform
+from . import codes, converter_bench, waveform
 
 DECISIONS = 11
 STEPS = 10
 
 # Units of one half of steps 1 to 9, and of the single step-10 capacitor
-UNITS = (96, 64, 40, 24, 16, 8, 4, 2, 1, 1)
+UNITS = tuple(step // 2 for step in codes.STEPS[:-1]) + (1,)
 
 # Decisions from which redundancy no longer covers settling or droop
 LATE_DECISION = 5
@@ -40,16 +40,6 @@ def required_columns():
     for step in range(1, STEPS + 1):
         names += plates(step)
     return names
-
-
-def check_columns(table, names):
-    """Raise on a missing column or one holding anything but finite numbers."""
-    missing = [name for name in names if name not in table]
-    if missing:
-        raise ValueError(f"table lacks {', '.join(missing)}")
-    broken = [name for name in names if not np.all(np.isfinite(table[name]))]
-    if broken:
-        raise ValueError(f"non-finite values in {', '.join(broken)}")
 
 
 def within(instants, start, stop):
@@ -193,7 +183,7 @@ def shorted_step_release(table, frame, conversion):
 
 def measure(table, vdd, vref, period, threshold):
     """Every figure of every conversion."""
-    check_columns(table, required_columns())
+    waveform.require_columns(table, required_columns())
     result = []
     for conversion, frame in enumerate(frames(table, vdd, period, threshold)):
         sampled, levels = reference_levels(table, frame)

@@ -25,6 +25,16 @@ def read_table(path):
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
+def require_columns(table, names):
+    """Raise on a missing column or one holding anything but finite numbers."""
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise ValueError(f"table lacks {', '.join(missing)}")
+    broken = [name for name in names if not np.all(np.isfinite(table[name]))]
+    if broken:
+        raise ValueError(f"non-finite values in {', '.join(broken)}")
+
+
 def crossings(time, signal, level, edge):
     """Times at which signal crosses level, rising or falling, by linear interpolation."""
     if edge not in ("rise", "fall"):
