@@ -40,37 +40,39 @@ clean:
 	rm -rf $(BUILD)
 
 # Design-review runs, one bench at the corners its fault names
+# A loop's status is that of its last run, so each run stops the target when it fails.
 SIM := signoff sim signoff/agasar.toml
+at_corners = for corner in $(2); do $(SIM) $(1) --corner $$corner || exit 1; done
 REVIEW := review-comparator review-decap review-timing review-step6 review-bootswitch review-cp review-trim review-dc review-sine
 .PHONY: review $(REVIEW)
 
 review: $(REVIEW)
 
 review-decap: all
-	for corner in tt ss_cold ff_hot; do $(SIM) vref_decap --corner $$corner; done
+	$(call at_corners,vref_decap,tt ss_cold ff_hot)
 
 review-timing: all
-	for corner in ss_cold tt; do $(SIM) adc_timing --corner $$corner; done
+	$(call at_corners,adc_timing,ss_cold tt)
 
 review-step6: all
-	for corner in ss_cold tt ff_hot; do $(SIM) step6_short --corner $$corner; done
+	$(call at_corners,step6_short,ss_cold tt ff_hot)
 
 review-bootswitch: all
-	for corner in ss_cold ff_hot tt; do $(SIM) bootswitch_gain --corner $$corner; done
-	for corner in ff_hot tt ss_cold; do $(SIM) bootswitch_stress --corner $$corner; done
+	$(call at_corners,bootswitch_gain,ss_cold ff_hot tt)
+	$(call at_corners,bootswitch_stress,ff_hot tt ss_cold)
 	$(SIM) bootswitch_ron --corner ss_cold
 
 review-cp: all
-	for corner in tt ss_cold ff_hot; do $(SIM) cp_units --corner $$corner; done
+	$(call at_corners,cp_units,tt ss_cold ff_hot)
 
 review-trim: all
 	$(SIM) trim_range --corner tt
 
 review-dc: all
-	for corner in tt ss_cold ff_hot; do $(SIM) adc_dc --corner $$corner; done
+	$(call at_corners,adc_dc,tt ss_cold ff_hot)
 
 review-sine: all
 	$(SIM) adc_sine --corner tt
 
 review-comparator: all
-	for corner in ss_cold tt ff_hot; do $(SIM) comp_residue --corner $$corner; done
+	$(call at_corners,comp_residue,ss_cold tt ff_hot)
