@@ -8,7 +8,7 @@ CELLS := bootswitch cdac cdac_driver comparator vref_decap
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim test clean
+.PHONY: all netlists cosim layout test clean
 
 all: netlists cosim
 
@@ -32,6 +32,16 @@ $(BUILD)/cosim/sar_cosim.so: rtl/sar_cosim.sv rtl/sar_logic.sv
 	cd $(@D) && ngspice vlnggen -- --top-module sar_cosim $(abspath $^) > vlnggen.log 2>&1 \
 	  || { tail -20 vlnggen.log; exit 1; }
 	mv $(@D)/.so $@
+
+layout: $(BUILD)/layout/comparator.gds
+
+# Draw the comparator with the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+$(BUILD)/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl $@ > $(@D)/comparator.log 2>&1 \
+	  || { tail -20 $(@D)/comparator.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/comparator.log; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q tests

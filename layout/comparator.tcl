@@ -1,0 +1,287 @@
+# Comparator layout
+
+# Device sizes from the schematics, um (width per finger)
+set tail_w 3.0
+set tail_nf 4
+set input_w 2.0
+set nlatch_w 1.0
+set nlatch_nf 2
+set platch_w 1.0
+set platch_nf 2
+set reset_w 1.0
+
+# Placement, um
+set pitch 0.51
+set input_pitch 1.1
+set latch_x 1.2
+set reset_rg_x 2.6
+set reset_int_x 3.7
+set tail_x 3.6
+set int_x 4.6
+set in_x 5.6
+set rg_x 0.6
+set edge 6.2
+set line 0.3
+
+set out [lindex $argv end]
+if {![string match *.gds $out]} {set out build/layout/comparator.gds}
+
+drc off
+units microns
+load comparator
+box values 0 0 0 0
+
+# Paint one rectangle, corners in any order
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc hline {layer y x1 x2} {
+    global line
+    set h [expr {$line / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vline {layer x y1 y2} {
+    global line
+    set h [expr {$line / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+proc via1 {x y {half_x 0.15} {half_y 0.15}} {
+    rect metal1 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Place a kit transistor with its diffusion centred on cx cy
+# Gate contacts sit on one side (pads top or bottom), so the cell's outline
+# reaches 0.37 um past the diffusion there and 0.18 um (poly) or 0.31 um
+# (n-well) on the other side.
+proc fet {name type w nf cx cy flip pads} {
+    set shift [expr {(0.37 - ([string match *pmos $type] ? 0.31 : 0.18)) / 2.0}]
+    if {$pads eq "top"} {
+        set contacts {topc 1 botc 0}
+    } else {
+        set contacts {topc 0 botc 1}
+        set shift [expr {-$shift}]
+    }
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name w $w l 0.13 nf $nf m 1 guard 0 \
+        viasrc 0 viadrn 0 viagate 0 {*}$contacts
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    if {$flip} {sideways}
+    move to [expr {$cx - ($x2 - $x1) / 2.0}] [expr {$cy + $shift - ($y2 - $y1) / 2.0}]
+    select clear
+}
+
+# Source/drain strip k and gate k of a placed transistor
+proc strip {cx nf k flip} {
+    global pitch
+    expr {$cx + ($flip ? -1 : 1) * ($k - $nf / 2.0) * $pitch}
+}
+
+proc gate {cx nf k flip} {
+    global pitch
+    expr {$cx + ($flip ? -1 : 1) * ($k + 0.5 - $nf / 2.0) * $pitch}
+}
+
+# Centre of the gate contact pad
+proc pad {cy w pads} {
+    expr {$pads eq "top" ? $cy + $w / 2.0 + 0.22 : $cy - $w / 2.0 - 0.22}
+}
+
+# Substrate or well tie row under a Metal1 rail
+proc tie {kind x1 x2 y} {
+    if {$kind eq "sub"} {
+        rect psd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+        rect psc [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    } else {
+        rect nsd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+        rect nsc [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    }
+    rect metal1 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+}
+
+# Rows of the StrongARM, from the VDDA rail up to the VSS rail
+set vdda_y 0.0
+set pmos_y 1.6
+set clk_low_y 2.7
+set rgn_cross_y 3.25
+set rgp_cross_y 3.8
+set clk_high_y 4.35
+set nlatch_y 5.15
+set inp_low_y 6.0
+set inn_low_y 6.55
+set lower_pair_y 8.32
+set upper_pair_y 10.92
+set inp_high_y 12.69
+set inn_high_y 13.24
+set clk_tail_y 13.8
+set tail_y 15.6
+set vss_y 17.8
+
+# Rails and ties
+tie well [expr {-$edge}] $edge $vdda_y
+tie sub [expr {-$edge}] $edge $vss_y
+rect nwell [expr {-$edge - 0.3}] [expr {$vdda_y - 0.6}] [expr {$edge + 0.3}] [expr {$pmos_y + $reset_w / 2.0 + 0.45}]
+
+# Tail, gate contacts towards the pair, sources up to the VSS rail
+fet xm0 sg13_lv_nmos $tail_w $tail_nf 0 $tail_y 0 bottom
+set tail_top [expr {$tail_y + $tail_w / 2.0 - 0.07}]
+for {set k 0} {$k <= $tail_nf} {incr k} {
+    set x [strip 0 $tail_nf $k 0]
+    if {$k % 2} {
+        rect metal1 [expr {$x - 0.13}] $tail_top [expr {$x + 0.13}] [expr {$vss_y - 0.3}]
+    } else {
+        via1 $x $tail_y
+    }
+}
+hline metal2 $tail_y [expr {-$tail_x}] $tail_x
+set pad_y [pad $tail_y $tail_w bottom]
+rect metal1 [strip 0 $tail_nf 0 0] [expr {$pad_y - 0.08}] [strip 0 $tail_nf $tail_nf 0] [expr {$pad_y + 0.08}]
+# Keep the CLKC via clear of the TAIL strips above it
+via1 0 $clk_tail_y 0.15 0.11
+rect metal2 -0.22 [expr {$clk_tail_y - 0.18}] 0.22 [expr {$clk_tail_y + 0.18}]
+via2 0 $clk_tail_y
+
+# Input pair: ABBA over BAAB with a dummy at each end, A = M1 on INP, B = M2 on INN
+set upper_row {dummy a b b a dummy}
+set lower_row {dummy b a a b dummy}
+set half_row [expr {$input_pitch * 2.5}]
+foreach {row y pads} [list $upper_row $upper_pair_y top $lower_row $lower_pair_y bottom] {
+    set i 0
+    foreach kind $row {
+        set x [expr {$i * $input_pitch - $half_row}]
+        set flip [expr {$x > 0}]
+        fet xpair_${pads}_$i sg13_lv_nmos $input_w 1 $x $y $flip $pads
+        set drain [strip $x 1 0 $flip]
+        set source [strip $x 1 1 $flip]
+        set pad_y [pad $y $input_w $pads]
+        if {$kind eq "dummy"} {
+            # Tie gate, source and drain of the dummy to VSS
+            set strip_end [expr {$pads eq "top" ? $y + $input_w / 2.0 - 0.2 : $y - $input_w / 2.0 + 0.2}]
+            rect metal1 [expr {min($drain, $source) - 0.13}] $strip_end [expr {max($drain, $source) + 0.13}] [expr {$pad_y + ($pads eq "top" ? 0.08 : -0.08)}]
+            set outer [expr {$x > 0 ? max($drain, $source) : min($drain, $source)}]
+            rect metal1 [expr {$outer - 0.13}] $y [expr {$outer + 0.13}] [expr {$vss_y - 0.3}]
+        } else {
+            # Drains to INTP/INTN, sources to TAIL, gates to INP/INN
+            set int_y [expr {(($kind eq "a") == ($pads eq "top")) ? $y + 0.55 : $y - 0.55}]
+            via1 $drain $int_y
+            via1 $source $y
+            if {$pads eq "top"} {
+                set gate_y [expr {$kind eq "a" ? $inp_high_y : $inn_high_y}]
+            } else {
+                set gate_y [expr {$kind eq "a" ? $inp_low_y : $inn_low_y}]
+            }
+            rect metal1 [expr {$x - 0.13}] $pad_y [expr {$x + 0.13}] $gate_y
+            via1 $x $gate_y
+        }
+        incr i
+    }
+    set intp_y [expr {$pads eq "top" ? $y + 0.55 : $y - 0.55}]
+    set intn_y [expr {$pads eq "top" ? $y - 0.55 : $y + 0.55}]
+    hline metal2 $intp_y [expr {-$int_x}] $int_x
+    hline metal2 $y [expr {-$tail_x}] $tail_x
+    hline metal2 $intn_y [expr {-$int_x}] $int_x
+    via2 [expr {-$int_x}] $intp_y
+    via2 $int_x $intn_y
+}
+
+# Gate lines of the pair, INP from the left, INN from the right
+foreach y [list $inp_high_y $inp_low_y] {
+    hline metal2 $y [expr {-$in_x}] [expr {1.5 * $input_pitch}]
+    via2 [expr {-$in_x}] $y
+}
+foreach y [list $inn_high_y $inn_low_y] {
+    hline metal2 $y [expr {-1.5 * $input_pitch}] $in_x
+    via2 $in_x $y
+}
+vline metal3 [expr {-$in_x}] $inp_low_y $vss_y
+vline metal3 $in_x $inn_low_y $vss_y
+
+# Tail and integration nodes down the sides
+foreach side {-1 1} {
+    set x [expr {$side * $tail_x}]
+    vline metal3 $x $lower_pair_y $tail_y
+    foreach y [list $lower_pair_y $upper_pair_y $tail_y] {via2 $x $y}
+}
+
+# Latch and reset devices, left half on INTP/RGP, right half mirrored
+# The NMOS latch has its gate contacts down and the PMOS row up, so each
+# inverter's gates join in one Metal1 block between the rows.
+foreach side {-1 1} {
+    set flip [expr {$side > 0}]
+    set latch [expr {$side * $latch_x}]
+    set reset_rg [expr {$side * $reset_rg_x}]
+    set reset_int [expr {$side * $reset_int_x}]
+    set rg [expr {$side * $rg_x}]
+    set int [expr {$side * $int_x}]
+    set n [expr {$flip ? "n" : "p"}]
+    fet xnlatch_$n sg13_lv_nmos $nlatch_w $nlatch_nf $latch $nlatch_y $flip bottom
+    fet xplatch_$n sg13_lv_pmos $platch_w $platch_nf $latch $pmos_y $flip top
+    fet xreset_rg_$n sg13_lv_pmos $reset_w 1 $reset_rg $pmos_y $flip top
+    fet xreset_int_$n sg13_lv_pmos $reset_w 1 $reset_int $pmos_y $flip top
+
+    # Latch drains and sources
+    set rg_row [expr {$nlatch_y + 0.26}]
+    set int_row [expr {$nlatch_y - 0.26}]
+    foreach k {0 2} {via1 [strip $latch $nlatch_nf $k $flip] $rg_row}
+    via1 $latch $int_row
+    hline metal2 $rg_row [strip $latch $nlatch_nf 0 $flip] $rg
+    hline metal2 $int_row $int $latch
+    via2 $rg $rg_row
+    via2 $int $int_row
+
+    # PMOS drains, sources down to the VDDA rail
+    set prg_row [expr {$pmos_y + 0.26}]
+    set pint_row [expr {$pmos_y - 0.26}]
+    foreach k {0 2} {via1 [strip $latch $platch_nf $k $flip] $prg_row}
+    via1 [strip $reset_rg 1 0 $flip] $prg_row
+    hline metal2 $prg_row [strip $reset_rg 1 0 $flip] $rg
+    via2 $rg $prg_row
+    via1 [strip $reset_int 1 0 $flip] $pint_row
+    hline metal2 $pint_row [strip $reset_int 1 0 $flip] $int
+    via2 $int $pint_row
+    set strip_low [expr {$pmos_y - $platch_w / 2.0 + 0.07}]
+    foreach x [list $latch [strip $reset_rg 1 1 $flip] [strip $reset_int 1 1 $flip]] {
+        rect metal1 [expr {$x - 0.13}] $strip_low [expr {$x + 0.13}] [expr {$vdda_y + 0.3}]
+    }
+
+    # Inverter gates in one block, reached by the other side's cross line
+    set low_pad [pad $pmos_y $platch_w top]
+    set high_pad [pad $nlatch_y $nlatch_w bottom]
+    rect metal1 [expr {[gate $latch 2 0 0] - 0.13}] [expr {$low_pad - 0.08}] [expr {[gate $latch 2 1 0] + 0.13}] [expr {$high_pad + 0.08}]
+    set cross_y [expr {$flip ? $rgp_cross_y : $rgn_cross_y}]
+    via1 $latch $cross_y
+    hline metal2 $cross_y $latch [expr {-$rg}]
+
+    # Reset gates on CLKC
+    foreach x [list $reset_rg $reset_int] {
+        rect metal1 [expr {$x - 0.13}] $low_pad [expr {$x + 0.13}] $clk_low_y
+        via1 $x $clk_low_y
+    }
+
+    # Regeneration and integration nodes down the cell
+    vline metal3 $rg $rg_row $vdda_y
+    via2 [expr {-$rg}] $cross_y
+    vline metal3 $int $pint_row [expr {$upper_pair_y + 0.55}]
+}
+
+# CLKC along the axis, with a twin line above the cross lines for equal neighbours
+hline metal2 $clk_low_y [expr {-$reset_int_x}] $reset_int_x
+hline metal2 $clk_high_y [expr {-$reset_int_x}] $reset_int_x
+foreach y [list $clk_low_y $clk_high_y] {via2 0 $y}
+vline metal3 0 $vdda_y $clk_tail_y
+
+select top cell
+gds write $out
+quit -noprompt
