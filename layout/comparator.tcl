@@ -61,6 +61,13 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Label a port on metal
+proc pin {name layer x y} {
+    box values $x $y $x $y
+    label $name c $layer
+    port make
+}
+
 # Place a kit transistor with its diffusion centred on cx cy
 # Gate contacts sit on one side (pads top or bottom), so the cell's outline
 # reaches 0.37 um past the diffusion there and 0.18 um (poly) or 0.31 um
@@ -154,6 +161,8 @@ rect metal2 -0.22 [expr {$clk_tail_y - 0.18}] 0.22 [expr {$clk_tail_y + 0.18}]
 via2 0 $clk_tail_y
 
 # Input pair: ABBA over BAAB with a dummy at each end, A = M1 on INP, B = M2 on INN
+# INTP runs above each row and INTN below it, so that each faces the gate line
+# of its own input once.
 set upper_row {dummy a b b a dummy}
 set lower_row {dummy b a a b dummy}
 set half_row [expr {$input_pitch * 2.5}]
@@ -174,7 +183,7 @@ foreach {row y pads} [list $upper_row $upper_pair_y top $lower_row $lower_pair_y
             rect metal1 [expr {$outer - 0.13}] $y [expr {$outer + 0.13}] [expr {$vss_y - 0.3}]
         } else {
             # Drains to INTP/INTN, sources to TAIL, gates to INP/INN
-            set int_y [expr {(($kind eq "a") == ($pads eq "top")) ? $y + 0.55 : $y - 0.55}]
+            set int_y [expr {$kind eq "a" ? $y + 0.55 : $y - 0.55}]
             via1 $drain $int_y
             via1 $source $y
             if {$pads eq "top"} {
@@ -187,8 +196,8 @@ foreach {row y pads} [list $upper_row $upper_pair_y top $lower_row $lower_pair_y
         }
         incr i
     }
-    set intp_y [expr {$pads eq "top" ? $y + 0.55 : $y - 0.55}]
-    set intn_y [expr {$pads eq "top" ? $y - 0.55 : $y + 0.55}]
+    set intp_y [expr {$y + 0.55}]
+    set intn_y [expr {$y - 0.55}]
     hline metal2 $intp_y [expr {-$int_x}] $int_x
     hline metal2 $y [expr {-$tail_x}] $tail_x
     hline metal2 $intn_y [expr {-$int_x}] $int_x

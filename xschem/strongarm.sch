@@ -11,7 +11,6 @@ T {NMOS latch, 2u ng=2: matches the PMOS pair for a symmetric trip} 520 -480 0 0
 T {reset of the integration nodes, 1u: restores INTP/INTN and the trim bank within the low phase} -80 -480 0 0 0.2 0.2 {}
 T {input pair, 8u ng=4: about 10 fF a side in evaluation; its current sets the ss_cold delay, which needs a common mode of 0.6 V} 200 -260 0 0 0.2 0.2 {}
 T {tail, 12u ng=4: about 40 mV drop at ss_cold, so the input pair keeps its Vgs} 200 -60 0 0 0.2 0.2 {}
-T {estimated wire loads} 900 -260 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -600 0 0 {name=p1 lab=VDDA}
 C {ipin.sym} -200 -570 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -540 0 0 {name=p3 lab=INP}
@@ -76,15 +75,3 @@ C {lab_pin.sym} 480 -20 0 0 {name=l41 lab=CLKC}
 C {lab_pin.sym} 520 -50 0 0 {name=l42 lab=TAIL}
 C {lab_pin.sym} 520 -20 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 520 10 0 0 {name=l44 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 -200 0 0 {name=C1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 900 -230 0 0 {name=l45 lab=INTP}
-C {lab_pin.sym} 900 -170 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 -200 0 0 {name=C2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1000 -230 0 0 {name=l47 lab=INTN}
-C {lab_pin.sym} 1000 -170 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 -200 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1100 -230 0 0 {name=l49 lab=RGP}
-C {lab_pin.sym} 1100 -170 0 0 {name=l50 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 -200 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 -230 0 0 {name=l51 lab=RGN}
-C {lab_pin.sym} 1200 -170 0 0 {name=l52 lab=VSS}
