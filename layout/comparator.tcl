@@ -9,6 +9,14 @@ set nlatch_nf 2
 set platch_w 1.0
 set platch_nf 2
 set reset_w 1.0
+set set_p_w 1.5
+set set_n_w 0.5
+set setb_p_w 0.3
+set setb_n_w 1.0
+set drive_p_w 2.0
+set drive_n_w 1.25
+set keep_p_w 0.5
+set keep_n_w 0.15
 
 # Placement, um
 set pitch 0.51
@@ -21,6 +29,8 @@ set int_x 4.6
 set in_x 5.6
 set rg_x 0.6
 set edge 6.2
+set latch_edge 7.3
+set out_x 3.2
 set line 0.3
 
 set out [lindex $argv end]
@@ -76,9 +86,12 @@ proc fet {name type w nf cx cy flip pads} {
     set shift [expr {(0.37 - ([string match *pmos $type] ? 0.31 : 0.18)) / 2.0}]
     if {$pads eq "top"} {
         set contacts {topc 1 botc 0}
-    } else {
+    } elseif {$pads eq "bottom"} {
         set contacts {topc 0 botc 1}
         set shift [expr {-$shift}]
+    } else {
+        set contacts {topc 0 botc 0}
+        set shift 0
     }
     box values 0 0 0 0
     magic::gencell sg13g2::$type $name w $w l 0.13 nf $nf m 1 guard 0 \
@@ -104,6 +117,13 @@ proc gate {cx nf k flip} {
 # Centre of the gate contact pad
 proc pad {cy w pads} {
     expr {$pads eq "top" ? $cy + $w / 2.0 + 0.22 : $cy - $w / 2.0 - 0.22}
+}
+
+# Poly contact with a via up to Metal2
+proc gate_contact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    via1 $x $y 0.16 0.16
 }
 
 # Substrate or well tie row under a Metal1 rail
@@ -136,10 +156,24 @@ set clk_tail_y 13.8
 set tail_y 15.6
 set vss_y 17.8
 
+# Rows of the SR latch below the VDDA rail: PMOS diffusions end at one line, NMOS
+# diffusions start at another, and the gap between them holds the poly gates and
+# one Metal2 slot per net.
+set wide_p [expr {max($set_p_w, $setb_p_w, $drive_p_w, $keep_p_w)}]
+set wide_n [expr {max($set_n_w, $setb_n_w, $drive_n_w, $keep_n_w)}]
+set latch_p_edge [expr {$vdda_y - 0.75 - $wide_p}]
+set slot_pitch 0.51
+foreach name {rg set_p set_n setb out_p out_n} k {1 2 3 4 5 6} {
+    set ${name}_slot [expr {$latch_p_edge - 0.0 - $k * $slot_pitch}]
+}
+set latch_n_edge [expr {$out_n_slot - 0.5}]
+set latch_vss_y [expr {$latch_n_edge - 0.75 - $wide_n}]
+
 # Rails and ties
-tie well [expr {-$edge}] $edge $vdda_y
+tie well [expr {-$latch_edge}] $latch_edge $vdda_y
 tie sub [expr {-$edge}] $edge $vss_y
-rect nwell [expr {-$edge - 0.3}] [expr {$vdda_y - 0.6}] [expr {$edge + 0.3}] [expr {$pmos_y + $reset_w / 2.0 + 0.45}]
+tie sub [expr {-$latch_edge}] $latch_edge $latch_vss_y
+rect nwell [expr {-$latch_edge - 0.3}] [expr {$latch_p_edge - 0.35}] [expr {$latch_edge + 0.3}] [expr {$pmos_y + $reset_w / 2.0 + 0.45}]
 
 # Tail, gate contacts towards the pair, sources up to the VSS rail
 fet xm0 sg13_lv_nmos $tail_w $tail_nf 0 $tail_y 0 bottom
@@ -280,7 +314,7 @@ foreach side {-1 1} {
     }
 
     # Regeneration and integration nodes down the cell
-    vline metal3 $rg $rg_row $vdda_y
+    vline metal3 $rg $rg_row $rg_slot
     via2 [expr {-$rg}] $cross_y
     vline metal3 $int $pint_row [expr {$upper_pair_y + 0.55}]
 }
@@ -289,7 +323,65 @@ foreach side {-1 1} {
 hline metal2 $clk_low_y [expr {-$reset_int_x}] $reset_int_x
 hline metal2 $clk_high_y [expr {-$reset_int_x}] $reset_int_x
 foreach y [list $clk_low_y $clk_high_y] {via2 0 $y}
-vline metal3 0 $vdda_y $clk_tail_y
+vline metal3 0 $latch_vss_y $clk_tail_y
+
+# SR latch: columns of one PMOS over one NMOS with a shared poly gate
+# Single devices face their drain outwards and their gate contact inwards. The
+# drivers are two-finger stacks whose inner gate crosses under the output strip.
+proc column {name p_w n_w nf x flip gates} {
+    global latch_p_edge latch_n_edge vdda_y latch_vss_y
+    set p_y [expr {$latch_p_edge + $p_w / 2.0}]
+    set n_y [expr {$latch_n_edge - $n_w / 2.0}]
+    fet x${name}_p sg13_lv_pmos $p_w $nf $x $p_y $flip none
+    fet x${name}_n sg13_lv_nmos $n_w $nf $x $n_y $flip none
+
+    # Sources to the rails, drain strips joined across the gap
+    set source [strip $x $nf 0 $flip]
+    set out [strip $x $nf $nf $flip]
+    rect metal1 [expr {$source - 0.13}] $p_y [expr {$source + 0.13}] [expr {$vdda_y - 0.3}]
+    rect metal1 [expr {$source - 0.13}] $n_y [expr {$source + 0.13}] [expr {$latch_vss_y + 0.3}]
+    rect metal1 [expr {$out - 0.13}] $n_y [expr {$out + 0.13}] $p_y
+
+    # Gates through the gap, each out to its contact on its net's slot
+    set k 0
+    foreach {slot contact_x} $gates {
+        set g [gate $x $nf $k $flip]
+        rect poly [expr {$g - 0.065}] [expr {$latch_n_edge + 0.05}] [expr {$g + 0.065}] [expr {$latch_p_edge - 0.05}]
+        rect poly $g [expr {$slot - 0.15}] $contact_x [expr {$slot + 0.15}]
+        gate_contact $contact_x $slot
+        incr k
+    }
+    return $out
+}
+
+foreach side {-1 1} {
+    set flip [expr {$side < 0 ? 0 : 1}]
+    set single [expr {1 - $flip}]
+    set s [expr {$side < 0 ? "p" : "n"}]
+    set o [expr {$side < 0 ? "n" : "p"}]
+    set own_set [set set_${s}_slot]
+    set other_set [set set_${o}_slot]
+    set own_out [set out_${s}_slot]
+    set other_out [set out_${o}_slot]
+    set set_drain [column set_$s $set_p_w $set_n_w 1 [expr {$side * 1.1}] $single [list $rg_slot [expr {$side * $rg_x}]]]
+    set setb_drain [column setb_$s $setb_p_w $setb_n_w 1 [expr {$side * 2.5}] $single [list $own_set [expr {$side * 2.0}]]]
+    set drive_drain [column drive_$s $drive_p_w $drive_n_w 2 [expr {$side * 4.6}] $flip [list $setb_slot [expr {$side * 5.35}] $other_set [expr {$side * 3.6}]]]
+    set keep_drain [column keep_$s $keep_p_w $keep_n_w 1 [expr {$side * 6.5}] $single [list $other_out [expr {$side * 6.05}]]]
+    via2 [expr {$side * $rg_x}] $rg_slot
+    rect metal2 [expr {$side * $rg_x - 0.26}] [expr {$rg_slot - 0.15}] [expr {$side * $rg_x + 0.26}] [expr {$rg_slot + 0.15}]
+
+    # Slots: SET to its second inverter and across to the other driver,
+    # SETB to its driver, OUT to its keeper, across to the other keeper and down
+    via1 $set_drain $own_set
+    hline metal2 $own_set [expr {$side * 2.0}] [expr {-$side * 3.6}]
+    via1 $setb_drain $setb_slot
+    hline metal2 $setb_slot $setb_drain [expr {$side * 5.35}]
+    via1 $drive_drain $own_out
+    via1 $keep_drain $own_out
+    hline metal2 $own_out $keep_drain [expr {-$side * 6.05}]
+    via2 [expr {$side * $out_x}] $own_out
+    vline metal3 [expr {$side * $out_x}] $own_out [expr {$latch_vss_y - 0.4}]
+}
 
 select top cell
 gds write $out
