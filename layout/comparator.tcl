@@ -171,8 +171,9 @@ set latch_vss_y [expr {$latch_n_edge - 0.75 - $wide_n}]
 
 # Rails and ties
 tie well [expr {-$latch_edge}] $latch_edge $vdda_y
-tie sub [expr {-$edge}] $edge $vss_y
-tie sub [expr {-$latch_edge}] $latch_edge $latch_vss_y
+set strap_x [expr {$latch_edge + 0.35}]
+tie sub [expr {-$strap_x - 0.3}] [expr {$strap_x + 0.3}] $vss_y
+tie sub [expr {-$strap_x - 0.3}] [expr {$strap_x + 0.3}] $latch_vss_y
 rect nwell [expr {-$latch_edge - 0.3}] [expr {$latch_p_edge - 0.35}] [expr {$latch_edge + 0.3}] [expr {$pmos_y + $reset_w / 2.0 + 0.45}]
 
 # Tail, gate contacts towards the pair, sources up to the VSS rail
@@ -324,6 +325,15 @@ hline metal2 $clk_low_y [expr {-$reset_int_x}] $reset_int_x
 hline metal2 $clk_high_y [expr {-$reset_int_x}] $reset_int_x
 foreach y [list $clk_low_y $clk_high_y] {via2 0 $y}
 vline metal3 0 $latch_vss_y $clk_tail_y
+
+# VSS straps joining the latch rail to the StrongARM rail along both edges
+foreach side {-1 1} {
+    set x [expr {$side * $strap_x}]
+    rect metal2 [expr {$x - 0.3}] $latch_vss_y [expr {$x + 0.3}] $vss_y
+    foreach y [list $latch_vss_y $vss_y] {
+        rect via1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
 
 # SR latch: columns of one PMOS over one NMOS with a shared poly gate
 # Single devices face their drain outwards and their gate contact inwards. The
