@@ -38,6 +38,8 @@ if {![string match *.gds $out]} {set out build/layout/comparator.gds}
 
 drc off
 units microns
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 load comparator
 box values 0 0 0 0
 
@@ -71,6 +73,60 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Vias from metal "from" up to metal "to" at x y, each with its minimum pads
+# The lowest metal is a vertical stub or pin and the highest a horizontal
+# track, so each gets its 0.05 um end cap along its own run. A metal strictly
+# between the two is a lone pad, so it is stretched (dir) to the 0.144 um2
+# minimum area.
+proc stack {x y from to {dir right}} {
+    for {set m $from} {$m < $to} {incr m} {
+        rect via$m [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+    for {set m $from} {$m <= $to} {incr m} {
+        if {$m == $from} {
+            set half [expr {$m == 1 ? 0.105 : 0.1}]
+            rect metal$m [expr {$x - $half}] [expr {$y - 0.15}] [expr {$x + $half}] [expr {$y + 0.15}]
+        } elseif {$m == $to && $to == 2} {
+            rect metal$m [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+        } elseif {$m == $to} {
+            rect metal$m [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+        } else {
+            switch $dir {
+                right {rect metal$m [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.59}] [expr {$y + 0.1}]}
+                left {rect metal$m [expr {$x - 0.59}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]}
+                down {rect metal$m [expr {$x - 0.1}] [expr {$y - 0.59}] [expr {$x + 0.1}] [expr {$y + 0.15}]}
+                up {rect metal$m [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.59}]}
+            }
+        }
+    }
+}
+
+# A vertical stub is kept 0.72 um long for the minimum area.
+proc stub {x y1 y2} {
+    if {abs($y2 - $y1) < 0.52} {
+        set y2 [expr {$y2 < $y1 ? $y1 - 0.52 : $y1 + 0.52}]
+    }
+    track metal2 $x $y1 $x $y2
+}
+
+proc track {layer x1 y1 x2 y2} {
+    if {$y1 == $y2} {
+        rect $layer [expr {min($x1, $x2) - 0.1}] [expr {$y1 - 0.1}] [expr {max($x1, $x2) + 0.1}] [expr {$y1 + 0.1}]
+    } else {
+        rect $layer [expr {$x1 - 0.1}] [expr {min($y1, $y2) - 0.1}] [expr {$x1 + 0.1}] [expr {max($y1, $y2) + 0.1}]
+    }
+}
+
+# Place a standard cell with its lower-left corner at x y, or mirrored into that box
+proc cell {name x y {mirror 0}} {
+    global cell_width
+    if {$mirror} {
+        getcell sg13g2_$name h child $cell_width($name) 0 parent $x $y
+    } else {
+        getcell sg13g2_$name child 0 0 parent $x $y
+    }
+}
+
 # Label a port on metal
 proc pin {name layer x y} {
     box values $x $y $x $y
@@ -82,7 +138,7 @@ proc pin {name layer x y} {
 # Gate contacts sit on one side (pads top or bottom), so the cell's outline
 # reaches 0.37 um past the diffusion there and 0.18 um (poly) or 0.31 um
 # (n-well) on the other side.
-proc fet {name type w nf cx cy flip pads} {
+proc fet {name type w nf cx cy flip pads {corner {}}} {
     set shift [expr {(0.37 - ([string match *pmos $type] ? 0.31 : 0.18)) / 2.0}]
     if {$pads eq "top"} {
         set contacts {topc 1 botc 0}
@@ -99,7 +155,12 @@ proc fet {name type w nf cx cy flip pads} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     if {$flip} {sideways}
-    move to [expr {$cx - ($x2 - $x1) / 2.0}] [expr {$cy + $shift - ($y2 - $y1) / 2.0}]
+    if {$corner ne ""} {
+        # Put the cell's origin on cx cy, its outline's corner being known
+        move to [expr {$cx + [lindex $corner 0]}] [expr {$cy + [lindex $corner 1]}]
+    } else {
+        move to [expr {$cx - ($x2 - $x1) / 2.0}] [expr {$cy + $shift - ($y2 - $y1) / 2.0}]
+    }
     select clear
 }
 
@@ -391,6 +452,228 @@ foreach side {-1 1} {
     hline metal2 $own_out $keep_drain [expr {-$side * 6.05}]
     via2 [expr {$side * $out_x}] $own_out
     vline metal3 [expr {$side * $out_x}] $own_out [expr {$latch_vss_y - 0.4}]
+}
+
+# Trim bank above the VSS rail: the unit capacitors stand in four columns about
+# the axis, INTP units left of it and INTN units right of it, each pair of
+# columns facing its INT bar, with a substrate tie column on the axis. The
+# segment drivers (inverter and a21oi, one tile each) sit in rows left and right
+# of the columns, four tiles a side in each of four bands. Each band has a
+# channel under its row with eight slots: right tiles use slots 0-3, left tiles
+# slots 4-7, a tile's local line on Metal3 and its line across the axis on
+# Metal4. The band's decoder lines run on Metal5 in the slots the other side uses.
+set cell_width(inv_1) 1.44
+set cell_width(a21oi_1) 2.4
+set cell_width(fill_1) 0.48
+set tile_width 3.84
+set bands 4
+set tiles 4
+set slot_pitch 0.42
+set band_pitch 7.58
+set bank_y [expr {$vss_y + 1.0}]
+set near_x 3.2
+set bar_x $int_x
+set far_x [expr {2 * $bar_x - $near_x}]
+set tile_x0 8.8
+set unit_length 0.72
+
+# Slot y of band b, and the bottom rail of its row
+proc slot {b s} {
+    global bank_y band_pitch slot_pitch
+    expr {$bank_y + $b * $band_pitch + 0.3 + $s * $slot_pitch}
+}
+proc row_y {b} {
+    global bank_y band_pitch
+    expr {$bank_y + $b * $band_pitch + 3.5}
+}
+
+# Left edge of tile j on side -1 or 1
+proc tile_x {side j} {
+    global tile_x0 tile_width
+    expr {$side > 0 ? $tile_x0 + $j * $tile_width : -$tile_x0 - ($j + 1) * $tile_width}
+}
+
+# Unit capacitors: column at cx, control strips joined and run to stub_x,
+# gate pads joined and run to the INT bar
+proc unit {name nf cx y stub_x} {
+    global bar_x unit_w
+    set side [expr {$cx > 0 ? 1 : -1}]
+    fet $name sg13_lv_nmos $unit_w $nf $cx $y 0 top [list [expr {$nf == 1 ? -0.435 : -0.72}] -0.39]
+    set span [expr {$nf * 0.57 / 2.0 + 0.13}]
+    set strip_y [expr {$y - 0.135}]
+    rect metal1 [expr {$cx - $span}] [expr {$strip_y - 0.08}] [expr {$cx + $span}] [expr {$strip_y + 0.08}]
+    rect metal1 $stub_x [expr {$strip_y - 0.08}] [expr {$cx + ($stub_x > $cx ? $span : -$span)}] [expr {$strip_y + 0.08}]
+    set pad_y [expr {$y + 0.235}]
+    set bar [expr {$side * $bar_x}]
+    set reach [expr {$nf == 1 ? 0.13 : 0.415}]
+    rect metal1 [expr {$cx - $reach}] [expr {$pad_y - 0.08}] [expr {$cx + $reach}] [expr {$pad_y + 0.08}]
+    rect metal1 $bar [expr {$pad_y - 0.08}] [expr {$cx + ($bar > $cx ? $reach : -$reach)}] [expr {$pad_y + 0.08}]
+    return $strip_y
+}
+set unit_w 0.15
+
+# Substrate ties on the axis and the INT bars
+set bank_top [expr {$bank_y + $bands * $band_pitch}]
+rect psd -0.45 [expr {$vss_y + 0.25}] 0.45 $bank_top
+rect psc -0.3 [expr {$vss_y + 0.4}] 0.3 [expr {$bank_top - 0.15}]
+rect metal1 -0.4 [expr {$vss_y + 0.3}] 0.4 $bank_top
+foreach side {-1 1} {
+    rect metal1 [expr {$side * $bar_x - 0.15}] [expr {$bank_y + 0.5}] [expr {$side * $bar_x + 0.15}] [expr {$bank_top - 0.5}]
+}
+
+for {set b 0} {$b < $bands} {incr b} {
+    for {set j 0} {$j < $tiles} {incr j} {
+        set y [expr {$bank_y + $b * $band_pitch + 0.8 + 1.9 * $j}]
+        set nf [expr {$b == 0 && $j == 3 ? 1 : 2}]
+        foreach side {-1 1} {
+            # Near column (crossing line) and far column (local line)
+            set s [expr {$side > 0 ? "n" : "p"}]
+            set near_stub [expr {$side * ($near_x - 0.7 - 0.45 - 0.42 * $j)}]
+            set far_stub [expr {$side * ($far_x + 0.7 + 0.45 + 0.42 * $j)}]
+            set near_y [unit xunit_${s}near_${b}_$j $nf [expr {$side * $near_x}] $y $near_stub]
+            set far_y [unit xunit_${s}far_${b}_$j $nf [expr {$side * $far_x}] $y $far_stub]
+
+            # The near column feeds the tiles on the other side
+            set own [expr {$side > 0 ? $j : 4 + $j}]
+            set other [expr {$side > 0 ? 4 + $j : $j}]
+            stack $near_stub $near_y 1 2
+            stub $near_stub $near_y [slot $b $other]
+            stack $near_stub [slot $b $other] 2 4 down
+            stack $far_stub $far_y 1 2
+            stub $far_stub $far_y [slot $b $own]
+            stack $far_stub [slot $b $own] 2 3
+        }
+    }
+}
+
+# Segment tiles: an inverter (mirrored) and an a21oi, or for TRIM0 two
+# inverters. Pin offsets in a tile: inverter Y 0.47, inverter A 1.0, B1 1.9,
+# a21oi Y 2.405, A1 2.89, A2 3.38.
+set pin_offsets {inv_y 0.47 inv_a 1.0 b1 1.9 y 2.405 a1 2.89 a2 3.38}
+for {set b 0} {$b < $bands} {incr b} {
+    set ry [row_y $b]
+    foreach side {-1 1} {
+        for {set j 0} {$j < $tiles} {incr j} {
+            set tx [tile_x $side $j]
+            array set at {}
+            foreach {name offset} $pin_offsets {set at($name) [expr {$tx + $offset}]}
+            set trim0 [expr {$b == 0 && $side < 0 && $j == 3}]
+            cell inv_1 $tx $ry 1
+            if {$trim0} {
+                cell inv_1 [expr {$tx + 1.44}] $ry
+                cell fill_1 [expr {$tx + 2.88}] $ry
+                cell fill_1 [expr {$tx + 3.36}] $ry
+            } else {
+                cell a21oi_1 [expr {$tx + 1.44}] $ry
+            }
+
+            # Lines to the capacitor columns: the tile's local line on Metal3,
+            # its line across the axis on Metal4
+            set own [expr {$side > 0 ? $j : 4 + $j}]
+            set own_y [slot $b $own]
+            set near_stub [expr {-$side * ($near_x - 1.15 - 0.42 * $j)}]
+            set far_stub [expr {$side * ($far_x + 1.15 + 0.42 * $j)}]
+            set inv_y [expr {$ry + 1.0}]
+            stack $at(inv_y) $inv_y 1 2
+            stub $at(inv_y) $inv_y $own_y
+            stack $at(inv_a) [expr {$ry + 1.685}] 1 2
+            stub $at(inv_a) [expr {$ry + 1.685}] $own_y
+            stack $at(y) [expr {$ry + 1.0}] 1 2
+            stub $at(y) [expr {$ry + 1.0}] $own_y
+            if {$side > 0} {
+                # capN local on Metal3, capP across on Metal4
+                stack $at(inv_y) $own_y 2 3
+                track metal3 $far_stub $own_y $at(inv_y) $own_y
+                stack $at(inv_a) $own_y 2 4 right
+                stack $at(y) $own_y 2 4 right
+                track metal4 $near_stub $own_y $at(y) $own_y
+            } else {
+                # capP local on Metal3, capN across on Metal4
+                stack $at(inv_a) $own_y 2 3
+                stack $at(y) $own_y 2 3
+                track metal3 $far_stub $own_y $at(inv_a) $own_y
+                stack $at(inv_y) $own_y 2 4 left
+                track metal4 $near_stub $own_y $at(inv_y) $own_y
+            }
+
+            # Decoder inputs: B1 and A1 to the band's Metal5 lines, A2 up its column
+            set band_slot [expr {$side > 0 ? 4 : 0}]
+            if {$trim0} {
+                stack $at(b1) [expr {$ry + 1.685}] 1 2
+                stub $at(b1) [expr {$ry + 1.685}] [slot $b 2]
+                stack $at(b1) [slot $b 2] 2 5 right
+            } else {
+                stack $at(b1) [expr {$ry + 1.6}] 1 2
+                stub $at(b1) [expr {$ry + 1.6}] [slot $b $band_slot]
+                stack $at(b1) [slot $b $band_slot] 2 5 right
+                stack $at(a1) [expr {$ry + 1.6}] 1 2
+                stub $at(a1) [expr {$ry + 1.6}] [slot $b [expr {$band_slot + 1}]]
+                stack $at(a1) [slot $b [expr {$band_slot + 1}]] 2 5 right
+                stack $at(a2) [expr {$ry + 1.69}] 1 2
+            }
+        }
+    }
+}
+
+# A2 of each tile position runs up through the bands on Metal2
+set bank_rows_top [expr {[row_y [expr {$bands - 1}]] + 3.78}]
+set decoder_channel [expr {$bank_y + $bands * $band_pitch}]
+foreach side {-1 1} {
+    for {set j 0} {$j < $tiles} {incr j} {
+        set x [expr {[tile_x $side $j] + 3.38}]
+        track metal2 $x [expr {[row_y 0] + 1.69}] $x [expr {$decoder_channel + 3.0}]
+    }
+}
+
+# Rails of the tile rows, fed by straps on the outer edges from the VDDA and VSS rails
+set rail_end 25.35
+set vss_strap 24.55
+set vdd_strap 25.15
+foreach side {-1 1} {
+    for {set b 0} {$b <= $bands} {incr b} {
+        foreach y [list [row_y $b] [expr {[row_y $b] + 3.78}]] {
+            rect metal1 [expr {$side * ($tile_x0 + $tiles * $tile_width)}] [expr {$y - 0.22}] [expr {$side * $rail_end}] [expr {$y + 0.22}]
+        }
+        rect via1 [expr {$side * $vss_strap - 0.1}] [expr {[row_y $b] - 0.1}] [expr {$side * $vss_strap + 0.1}] [expr {[row_y $b] + 0.1}]
+        rect via1 [expr {$side * $vdd_strap - 0.1}] [expr {[row_y $b] + 3.68}] [expr {$side * $vdd_strap + 0.1}] [expr {[row_y $b] + 3.88}]
+    }
+    rect metal1 [expr {$side * $strap_x}] [expr {$vss_y - 0.4}] [expr {$side * $rail_end}] [expr {$vss_y + 0.4}]
+    rect metal1 [expr {$side * $latch_edge}] [expr {$vdda_y - 0.4}] [expr {$side * $rail_end}] [expr {$vdda_y + 0.4}]
+    rect via1 [expr {$side * $vss_strap - 0.1}] [expr {$vss_y - 0.1}] [expr {$side * $vss_strap + 0.1}] [expr {$vss_y + 0.1}]
+    rect via1 [expr {$side * $vdd_strap - 0.1}] [expr {$vdda_y - 0.1}] [expr {$side * $vdd_strap + 0.1}] [expr {$vdda_y + 0.1}]
+    set top [expr {[row_y $bands] + 3.78}]
+    rect metal2 [expr {$side * $vss_strap - 0.15}] [expr {$vss_y - 0.3}] [expr {$side * $vss_strap + 0.15}] [expr {$top - 0.2}]
+    rect metal2 [expr {$side * $vdd_strap - 0.15}] [expr {$vdda_y - 0.3}] [expr {$side * $vdd_strap + 0.15}] [expr {$top + 0.2}]
+}
+
+# Decoder lines down the outer edges on Metal4, into each band on Metal5
+# Left tiles of band b take gt(2b) on B1 and gt(2b-1) on A1, right tiles
+# gt(2b+1) and gt(2b); gt(-1) is VDDA and gt(7) is VSS.
+proc edge_x {side i} {expr {$side * (25.8 + 0.42 * $i)}}
+foreach side {-1 1} {
+    for {set i 0} {$i < 7} {incr i} {
+        track metal4 [edge_x $side $i] [slot 0 0] [edge_x $side $i] [expr {$decoder_channel + 3.0}]
+    }
+    for {set b 0} {$b < $bands} {incr b} {
+        set first [expr {$side < 0 ? 0 : 4}]
+        set inner [expr {[tile_x $side 0] + 1.9}]
+        foreach s [list $first [expr {$first + 1}]] gt [expr {$side < 0 ? [list [expr {2 * $b}] [expr {2 * $b - 1}]] : [list [expr {2 * $b + 1}] [expr {2 * $b}]]}] {
+            set y [slot $b $s]
+            if {$gt < 0} {
+                set x [expr {$side * $vdd_strap}]
+            } elseif {$gt > 6} {
+                set x [expr {$side * $vss_strap}]
+            } else {
+                set x [edge_x $side $gt]
+            }
+            track metal5 $x $y [expr {$s % 2 ? $inner + 0.99 : $inner}] $y
+            if {$gt < 0 || $gt > 6} {
+                stack $x $y 2 5 [expr {$side < 0 ? "right" : "left"}]
+            } else {
+                stack $x $y 4 5
+            }
+        }
+    }
 }
 
 select top cell
