@@ -38,7 +38,7 @@ layout: $(BUILD)/layout/comparator.gds
 # Draw the comparator with the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 $(BUILD)/layout/comparator.gds: layout/comparator.tcl
-	@mkdir -p $(@D)
+	@mkdir -p $(@D) && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl $@ > $(@D)/comparator.log 2>&1 \
 	  || { tail -20 $(@D)/comparator.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/comparator.log; exit 1; }

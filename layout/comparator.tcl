@@ -33,8 +33,8 @@ set latch_edge 7.3
 set out_x 3.2
 set line 0.3
 
-set out [lindex $argv end]
-if {![string match *.gds $out]} {set out build/layout/comparator.gds}
+set gds_file [lindex $argv end]
+if {![string match *.gds $gds_file]} {set gds_file build/layout/comparator.gds}
 
 drc off
 units microns
@@ -310,8 +310,8 @@ foreach y [list $inn_high_y $inn_low_y] {
     hline metal2 $y [expr {-1.5 * $input_pitch}] $in_x
     via2 $in_x $y
 }
-vline metal3 [expr {-$in_x}] $inp_low_y $vss_y
-vline metal3 $in_x $inn_low_y $vss_y
+vline metal3 [expr {-$in_x}] $inp_low_y $inp_high_y
+vline metal3 $in_x $inn_low_y $inn_high_y
 
 # Tail and integration nodes down the sides
 foreach side {-1 1} {
@@ -378,14 +378,14 @@ foreach side {-1 1} {
     # Regeneration and integration nodes down the cell
     vline metal3 $rg $rg_row $rg_slot
     via2 [expr {-$rg}] $cross_y
-    vline metal3 $int $pint_row [expr {$upper_pair_y + 0.55}]
+    vline metal3 $int $pint_row [expr {$vss_y + 1.8}]
 }
 
 # CLKC along the axis, with a twin line above the cross lines for equal neighbours
 hline metal2 $clk_low_y [expr {-$reset_int_x}] $reset_int_x
 hline metal2 $clk_high_y [expr {-$reset_int_x}] $reset_int_x
 foreach y [list $clk_low_y $clk_high_y] {via2 0 $y}
-vline metal3 0 $latch_vss_y $clk_tail_y
+vline metal3 0 [expr {$latch_vss_y - 0.4}] $clk_tail_y
 
 # VSS straps joining the latch rail to the StrongARM rail along both edges
 foreach side {-1 1} {
@@ -616,32 +616,81 @@ for {set b 0} {$b < $bands} {incr b} {
 }
 
 # A2 of each tile position runs up through the bands on Metal2
-set bank_rows_top [expr {[row_y [expr {$bands - 1}]] + 3.78}]
+# The decoder row sits above the bands with eleven slots under it for its
+# outputs and five over it for TRIM5..TRIM1.
 set decoder_channel [expr {$bank_y + $bands * $band_pitch}]
+set decoder_y [expr {$decoder_channel + 5.0}]
+proc out_slot {s} {
+    global decoder_channel slot_pitch
+    expr {$decoder_channel + 0.3 + $s * $slot_pitch}
+}
+proc in_slot {s} {
+    global decoder_y slot_pitch
+    expr {$decoder_y + 3.78 + 0.6 + $s * $slot_pitch}
+}
+
+# Tile position j takes bge(3-j) on A2; position 3 takes VDDA from the top rail
+# of the last band.
 foreach side {-1 1} {
     for {set j 0} {$j < $tiles} {incr j} {
         set x [expr {[tile_x $side $j] + 3.38}]
-        track metal2 $x [expr {[row_y 0] + 1.69}] $x [expr {$decoder_channel + 3.0}]
+        if {$j == 3} {
+            set top [expr {[row_y [expr {$bands - 1}]] + 3.78}]
+            track metal2 $x [expr {[row_y 0] + 1.69}] $x $top
+            stack $x $top 1 2
+        } else {
+            track metal2 $x [expr {[row_y 0] + 1.69}] $x [out_slot [expr {9 - $j}]]
+        }
     }
 }
+
+# Decoder cells: {cell output slot {input net ...}}; input and output pins as
+# {name x y} inside the cell. gt(k) is TRIM5..TRIM3 above k, bge(r) is
+# TRIM2..TRIM1 at least r.
+set decoder {
+    or3_1 0 {T5 T4 T3} {1.905 1.70 1.325 1.70 0.565 1.70} {2.875 2.69}
+    or2_1 1 {T5 T4} {1.05 1.765 0.95 2.39} {1.975 2.8}
+    a21o_1 2 {T5 T4 T3} {1.9 1.76 2.4 1.76 2.935 0.685} {0.325 2.6}
+    buf_1 3 {T5} {0.48 2.095} {1.45 2.6}
+    o21ai_1 10 {T4 T3 T5} {0.42 1.72 0.94 1.72 1.44 1.72} {1.98 1.5}
+    inv_1 4 {} {} {0.97 2.5}
+    and2_1 5 {T5 T4} {0.3 0.68 0.975 1.65} {2.16 2.6}
+    and3_1 6 {T5 T4 T3} {0.6 0.63 1.325 1.69 1.91 1.68} {2.92 2.7}
+    or2_1 9 {T2 T1} {1.05 1.765 0.95 2.39} {1.975 2.8}
+    buf_1 8 {T2} {0.48 2.095} {1.45 2.6}
+    and2_1 7 {T2 T1} {0.3 0.68 0.975 1.65} {2.16 2.6}
+}
+set cell_width(or3_1) 3.36
+set cell_width(or2_1) 2.4
+set cell_width(a21o_1) 3.36
+set cell_width(buf_1) 1.92
+set cell_width(o21ai_1) 2.4
+set cell_width(and2_1) 2.4
+set cell_width(and3_1) 3.36
+set decoder_width 0
+foreach {name slot inputs pins output} $decoder {set decoder_width [expr {$decoder_width + $cell_width($name)}]}
+set decoder_half [expr {$decoder_width / 2.0}]
 
 # Rails of the tile rows, fed by straps on the outer edges from the VDDA and VSS rails
 set rail_end 25.35
 set vss_strap 24.55
 set vdd_strap 25.15
 foreach side {-1 1} {
-    for {set b 0} {$b <= $bands} {incr b} {
-        foreach y [list [row_y $b] [expr {[row_y $b] + 3.78}]] {
-            rect metal1 [expr {$side * ($tile_x0 + $tiles * $tile_width)}] [expr {$y - 0.22}] [expr {$side * $rail_end}] [expr {$y + 0.22}]
+    set rows {}
+    for {set b 0} {$b < $bands} {incr b} {lappend rows [row_y $b] [expr {$tile_x0 + $tiles * $tile_width}]}
+    lappend rows $decoder_y $decoder_half
+    foreach {y inner} $rows {
+        foreach rail [list $y [expr {$y + 3.78}]] {
+            rect metal1 [expr {$side * $inner}] [expr {$rail - 0.22}] [expr {$side * $rail_end}] [expr {$rail + 0.22}]
         }
-        rect via1 [expr {$side * $vss_strap - 0.1}] [expr {[row_y $b] - 0.1}] [expr {$side * $vss_strap + 0.1}] [expr {[row_y $b] + 0.1}]
-        rect via1 [expr {$side * $vdd_strap - 0.1}] [expr {[row_y $b] + 3.68}] [expr {$side * $vdd_strap + 0.1}] [expr {[row_y $b] + 3.88}]
+        rect via1 [expr {$side * $vss_strap - 0.1}] [expr {$y - 0.1}] [expr {$side * $vss_strap + 0.1}] [expr {$y + 0.1}]
+        rect via1 [expr {$side * $vdd_strap - 0.1}] [expr {$y + 3.68}] [expr {$side * $vdd_strap + 0.1}] [expr {$y + 3.88}]
     }
     rect metal1 [expr {$side * $strap_x}] [expr {$vss_y - 0.4}] [expr {$side * $rail_end}] [expr {$vss_y + 0.4}]
     rect metal1 [expr {$side * $latch_edge}] [expr {$vdda_y - 0.4}] [expr {$side * $rail_end}] [expr {$vdda_y + 0.4}]
     rect via1 [expr {$side * $vss_strap - 0.1}] [expr {$vss_y - 0.1}] [expr {$side * $vss_strap + 0.1}] [expr {$vss_y + 0.1}]
     rect via1 [expr {$side * $vdd_strap - 0.1}] [expr {$vdda_y - 0.1}] [expr {$side * $vdd_strap + 0.1}] [expr {$vdda_y + 0.1}]
-    set top [expr {[row_y $bands] + 3.78}]
+    set top [expr {$decoder_y + 3.78}]
     rect metal2 [expr {$side * $vss_strap - 0.15}] [expr {$vss_y - 0.3}] [expr {$side * $vss_strap + 0.15}] [expr {$top - 0.2}]
     rect metal2 [expr {$side * $vdd_strap - 0.15}] [expr {$vdda_y - 0.3}] [expr {$side * $vdd_strap + 0.15}] [expr {$top + 0.2}]
 }
@@ -652,7 +701,7 @@ foreach side {-1 1} {
 proc edge_x {side i} {expr {$side * (25.8 + 0.42 * $i)}}
 foreach side {-1 1} {
     for {set i 0} {$i < 7} {incr i} {
-        track metal4 [edge_x $side $i] [slot 0 0] [edge_x $side $i] [expr {$decoder_channel + 3.0}]
+        track metal4 [edge_x $side $i] [slot 0 0] [edge_x $side $i] [out_slot $i]
     }
     for {set b 0} {$b < $bands} {incr b} {
         set first [expr {$side < 0 ? 0 : 4}]
@@ -676,6 +725,81 @@ foreach side {-1 1} {
     }
 }
 
+# Decoder row: inputs up to TRIM5..TRIM1 over the row, outputs down to their
+# slots: gt(k) on Metal4 out to both edges, bge(r) on Metal3 to the A2 lines
+set x [expr {-$decoder_half}]
+set reach {}
+foreach {name slot inputs pins output} $decoder {
+    cell $name $x $decoder_y
+    foreach net $inputs {px py} $pins {
+        set px [expr {$x + $px}]
+        stack $px [expr {$decoder_y + $py}] 1 2
+        set k [expr {[string index $net 1] - 1}]
+        stub $px [expr {$decoder_y + $py}] [in_slot $k]
+        stack $px [in_slot $k] 2 3
+        dict lappend reach $net $px
+    }
+    lassign $output px py
+    set px [expr {$x + $px}]
+    stack $px [expr {$decoder_y + $py}] 1 2
+    stub $px [expr {$decoder_y + $py}] [out_slot $slot]
+    if {$slot < 7} {
+        stack $px [out_slot $slot] 2 4
+        track metal4 [edge_x -1 $slot] [out_slot $slot] [edge_x 1 $slot] [out_slot $slot]
+    } else {
+        stack $px [out_slot $slot] 2 3
+        if {$slot < 10} {
+            set j [expr {9 - $slot}]
+            track metal3 [expr {[tile_x -1 $j] + 3.38}] [out_slot $slot] [expr {[tile_x 1 $j] + 3.38}] [out_slot $slot]
+            foreach side {-1 1} {stack [expr {[tile_x $side $j] + 3.38}] [out_slot $slot] 2 3}
+        } else {
+            set o21ai_y $px
+        }
+    }
+    if {$name eq "inv_1"} {
+        # The inverter after the o21ai takes its input from slot 10
+        set ax [expr {$x + 0.47}]
+        stack $ax [expr {$decoder_y + 1.685}] 1 2
+        stub $ax [expr {$decoder_y + 1.685}] [out_slot 10]
+        stack $ax [out_slot 10] 2 3
+        track metal3 $o21ai_y [out_slot 10] $ax [out_slot 10]
+    }
+    set x [expr {$x + $cell_width($name)}]
+}
+
+# TRIM pins come up the left edge on Metal3, TRIM0 into band 0 on Metal5
+proc trim_x {i} {expr {-29.0 - 0.42 * $i}}
+set bottom [expr {$latch_vss_y - 0.4}]
+track metal3 [trim_x 0] $bottom [trim_x 0] [slot 0 2]
+stack [trim_x 0] [slot 0 2] 3 5
+track metal5 [trim_x 0] [slot 0 2] [expr {[tile_x -1 3] + 1.9}] [slot 0 2]
+for {set i 1} {$i <= 5} {incr i} {
+    set y [in_slot [expr {$i - 1}]]
+    track metal3 [trim_x $i] $bottom [trim_x $i] $y
+    track metal3 [trim_x $i] $y [tcl::mathfunc::max {*}[dict get $reach T$i]] $y
+}
+
+# Inputs leave the pair's gate lines for the array on each side on Metal4
+foreach side {-1 1} y [list $inp_high_y $inn_high_y] edge [list [expr {[trim_x 5] - 0.6}] [expr {[edge_x 1 6] + 0.6}]] {
+    stack [expr {$side * $in_x}] $y 3 4
+    track metal4 [expr {$side * $in_x}] $y $edge $y
+}
+
+# Integration nodes onto their bars
+foreach side {-1 1} {
+    stack [expr {$side * $int_x}] [expr {$vss_y + 1.8}] 1 3
+}
+
+# Ports
+pin VDDA metal1 -25.0 $vdda_y
+pin VSS metal1 -25.0 $vss_y
+pin INP metal4 [expr {[trim_x 5] - 0.6}] $inp_high_y
+pin INN metal4 [expr {[edge_x 1 6] + 0.6}] $inn_high_y
+pin CLKC metal3 0 $bottom
+pin OUTP metal3 [expr {-$out_x}] $bottom
+pin OUTN metal3 $out_x $bottom
+for {set i 0} {$i <= 5} {incr i} {pin TRIM$i metal3 [trim_x $i] $bottom}
+
 select top cell
-gds write $out
+gds write $gds_file
 quit -noprompt
