@@ -75,4 +75,4 @@ review-sine: all
 	$(SIM) adc_sine --corner tt
 
 review-comparator: all
-	$(call at_corners,comp_residue,ss_cold tt ff_hot)
+	$(call at_corners,comp_delay,ss_cold tt ff_hot)

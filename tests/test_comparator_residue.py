@@ -62,6 +62,8 @@ class FakeComparator:
             return waveforms(True, True, EDGE)
         held = preset > 0.5 * (self.trips[False] + self.trips[True])
         residue = level - self.trips[held]
+        if abs(residue) < 1e-9:
+            return waveforms(held, held, EDGE)
         decision = residue > 0
         if self.wrong_band and self.wrong_band[0] < abs(residue) < self.wrong_band[1]:
             decision = not decision
@@ -139,10 +141,12 @@ def test_comp_residue_known_answer():
     print("residues about 0.31 mV from OUTN and 0.27 mV from OUTP")
     comparator = FakeComparator(0.31e-3, 0.27e-3, slowdown_outn=1.2)
     figures = bench.comp_residue(comparator)
-    assert [name for name, _ in figures] == ["trip_point_mv"] + ["t_resolve_0p1mv_ns"] * 2 + ["t_resolve_1mv_ns"] * 2
+    assert [name for name, _ in figures] == (["trip_point_mv"] + ["t_resolve_0p1mv_ns"] * 2 + ["t_resolve_ns"] * 2
+                                             + ["both_high_ns"])
     assert figure_values(figures, "trip_point_mv")[0] == pytest.approx(0.29, abs=0.005)
     assert figure_values(figures, "t_resolve_0p1mv_ns") == pytest.approx([0.5, 0.6], abs=0.003)
-    assert figure_values(figures, "t_resolve_1mv_ns") == pytest.approx([0.4, 0.48], abs=0.003)
+    assert figure_values(figures, "t_resolve_ns") == pytest.approx([0.4, 0.48], abs=0.003)
+    assert figure_values(figures, "both_high_ns") == pytest.approx([0.0], abs=0.002)
     print(f"{comparator.runs} runs")
     assert comparator.runs < 30
 
@@ -153,7 +157,7 @@ def test_comp_residue_worst_in_either_order(slowdown_outp, slowdown_outn):
     figures = bench.comp_residue(FakeComparator(-0.2e-3, -0.2e-3, slowdown_outp, slowdown_outn))
     worst = bench.worst(figures)
     assert worst["t_resolve_0p1mv_ns"] == pytest.approx(0.65, abs=0.003)
-    assert worst["t_resolve_1mv_ns"] == pytest.approx(0.52, abs=0.003)
+    assert worst["t_resolve_ns"] == pytest.approx(0.52, abs=0.003)
     assert bench.worst(list(reversed(figures))) == worst
 
 
@@ -175,7 +179,7 @@ def test_read_residue_round_trip(tmp_path):
     print("reading a written table")
     time, clock, outp, outn = waveforms(False, True, EDGE + 0.5e-9)
     path = tmp_path / "residue.txt"
-    np.savetxt(path, np.column_stack([time, clock, outp, outn]), header="time v(clkc) v(outp) v(outn)", comments="")
+    np.savetxt(path, np.column_stack([time, clock, outp, outn]), header="time v(clkc) v(bufp) v(bufn)", comments="")
     read = bench.read_residue(path)
     assert np.allclose(read[2], outp)
 
@@ -193,9 +197,10 @@ def test_read_residue_rejects_garbled_table():
 
 
 @pytest.mark.parametrize("header, row", [
-    ("time v(outp) v(outn)", "0 0 1.2\n1e-9 0 1.2\n"),
-    ("time v(clkc) v(outp) v(outn)", "0 0 0 1.2\n1e-9 nan 0 1.2\n"),
-    ("time v(clkc) v(outp) v(outn)", "0 0 0 1.2\n"),
+    ("time v(bufp) v(bufn)", "0 0 1.2\n1e-9 0 1.2\n"),
+    ("time v(clkc) v(bufp) v(bufn)", "0 0 0 1.2\n1e-9 nan 0 1.2\n"),
+    ("time v(clkc) v(bufp) v(bufn)", "0 0 0 1.2\n"),
+    ("time v(clkc) v(outp) v(outn)", "0 0 0 1.2\n1e-9 0 0 1.2\n"),
 ])
 def test_read_residue_rejects_incomplete_table(tmp_path, header, row):
     print(f"reading {header!r} over {row!r}")
@@ -203,6 +208,28 @@ def test_read_residue_rejects_incomplete_table(tmp_path, header, row):
     path.write_text(header + "\n" + row)
     with pytest.raises(SimulationError):
         bench.read_residue(path)
+
+
+# Outputs both high
+
+@pytest.mark.parametrize("first, second", [(0.3e-9, 0.0), (0.0, 0.3e-9)])
+def test_both_high_time_known_answer(first, second):
+    print(f"OUTP rising {first * 1e9:.1f} ns and OUTN falling {second * 1e9:.1f} ns after the flip")
+    time = np.arange(0.0, SCHEDULE["stop"], SAMPLE)
+    flip = EDGE + 0.5e-9
+    outp = trace(time, 0.0, [(flip - first, VDD, RAMP)])
+    outn = trace(time, VDD, [(flip - second, 0.0, RAMP)])
+    overlap = bench.both_high_time((time, time * 0, outp, outn), VDD)
+    assert overlap == pytest.approx(max(first - second, 0.0), abs=3e-12)
+
+
+def test_both_high_time_counts_a_glitch():
+    print("both outputs high for 0.4 ns before the loser falls")
+    time = np.arange(0.0, SCHEDULE["stop"], SAMPLE)
+    outp = trace(time, 0.0, [(EDGE + 0.2e-9, VDD, RAMP)])
+    outn = trace(time, VDD, [(EDGE + 0.6e-9, 0.0, RAMP)])
+    assert bench.both_high_time((time, time * 0, outp, outn), VDD) == pytest.approx(0.4e-9, abs=3e-12)
+    assert bench.both_high_time((time, time * 0, outn, outp), VDD) == pytest.approx(0.4e-9, abs=3e-12)
 
 
 def test_worst_takes_the_largest_under_each_name():

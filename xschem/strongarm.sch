@@ -9,8 +9,8 @@ T {reset of the regeneration nodes, 1u: precharges RGP/RGN within the 1.95 ns lo
 T {PMOS latch, 2u ng=2: larger pairs load RGP/RGN and gave no faster regeneration at ss_cold} 520 -700 0 0 0.2 0.2 {}
 T {NMOS latch, 2u ng=2: matches the PMOS pair for a symmetric trip} 520 -480 0 0 0.2 0.2 {}
 T {reset of the integration nodes, 1u: restores INTP/INTN and the trim bank within the low phase} -80 -480 0 0 0.2 0.2 {}
-T {input pair, 8u ng=4: about 10 fF a side in evaluation; its current sets the ss_cold delay, which needs a common mode of 0.6 V} 200 -260 0 0 0.2 0.2 {}
-T {tail, 12u ng=4: about 40 mV drop at ss_cold, so the input pair keeps its Vgs} 200 -60 0 0 0.2 0.2 {}
+T {input pair, 20u ng=10: its current sets the integration time at ss_cold with the top plates at 0.575 V; 8u took 1.63 ns to the buffered output there} 200 -260 0 0 0.2 0.2 {}
+T {tail, 30u ng=10: scaled with the input pair, so the pair keeps its Vgs at ss_cold} 200 -60 0 0 0.2 0.2 {}
 T {estimated wire loads} 900 -260 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -600 0 0 {name=p1 lab=VDDA}
 C {ipin.sym} -200 -570 0 0 {name=p2 lab=VSS}
@@ -61,17 +61,17 @@ C {lab_pin.sym} 180 -400 0 0 {name=l29 lab=CLKC}
 C {lab_pin.sym} 220 -430 0 0 {name=l30 lab=VDDA}
 C {lab_pin.sym} 220 -400 0 0 {name=l31 lab=VDDA}
 C {lab_pin.sym} 220 -370 0 0 {name=l32 lab=INTN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M1 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l33 lab=INP}
 C {lab_pin.sym} 420 -230 0 0 {name=l34 lab=INTP}
 C {lab_pin.sym} 420 -200 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 420 -170 0 0 {name=l36 lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=M2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=M2 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l37 lab=INN}
 C {lab_pin.sym} 620 -230 0 0 {name=l38 lab=INTN}
 C {lab_pin.sym} 620 -200 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 620 -170 0 0 {name=l40 lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -20 0 0 {name=M0 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -20 0 0 {name=M0 l=0.13u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -20 0 0 {name=l41 lab=CLKC}
 C {lab_pin.sym} 520 -50 0 0 {name=l42 lab=TAIL}
 C {lab_pin.sym} 520 -20 0 0 {name=l43 lab=VSS}

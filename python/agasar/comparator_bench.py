@@ -17,6 +17,8 @@ RESIDUE_PERIOD = 3.90625e-9
 RESIDUE_CODE = 32
 PRESET = 10e-3
 SETTLE_CYCLES = 4
+# Lowest top-plate common mode at a decision (adc_timing), by supply
+LOWEST_COMMON_MODE = {1.08: 0.575, 1.2: 0.575, 1.32: 0.575}
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ERRORS = ("error", "timestep too small", "simulation(s) aborted", "singular matrix", "fatal")
 
@@ -123,7 +125,7 @@ class Comparator:
         self.code = None
         self.decisions = 0
         self.spice = Spice(deck, folder / f"{name}.log")
-        self.spice.run(["save clkc outp outn"])
+        self.spice.run(["save clkc outp outn bufp bufn"])
 
     def set_code(self, code):
         if not 0 <= code <= trim.TOP_CODE:
@@ -178,7 +180,7 @@ class Comparator:
         return ramp_trip(levels, decisions)
 
     def residue(self, code, preset, level):
-        """CLKC, OUTP and OUTN over one residue sequence: the preset decided twice, then level after settling."""
+        """CLKC and the buffered outputs over one residue sequence: the preset decided twice, then level after settling."""
         self.set_code(code)
         schedule = residue_schedule(self.period)
         enable = " ".join(f"{time:.6g} {self.vdd * high:.6g}" for time, high in schedule["enable"])
@@ -190,7 +192,7 @@ class Comparator:
         # Write one table with named columns, then restore the sources and table format for the other benches
         self.spice.run(["alter vlevel dc = 0", f"alter @vramp[pwl] = [ {steps} ]",
                         f"alter @venable[pwl] = [ {enable} ]", f"tran 5p {schedule['stop']:.6g} 0 5p",
-                        "set wr_singlescale", "set wr_vecnames", f"wrdata {table.name} v(clkc) v(outp) v(outn)",
+                        "set wr_singlescale", "set wr_vecnames", f"wrdata {table.name} v(clkc) v(bufp) v(bufn)",
                         "unset wr_singlescale", "unset wr_vecnames", "destroy all",
                         "alter @vramp[pwl] = [ 0 0 1 0 ]", f"alter @venable[pwl] = [ 0 {self.vdd} 1 {self.vdd} ]"])
         self.decisions += 3
@@ -228,12 +230,12 @@ def residue_schedule(period, first_edge=FIRST_EDGE):
 
 
 def read_residue(path):
-    """Time, CLKC, OUTP and OUTN from a residue table."""
+    """Time, CLKC and the buffered OUTP and OUTN that the logic reads, from a residue table."""
     try:
         table = waveform.read_table(path)
     except (OSError, ValueError) as error:
         raise SimulationError(f"no residue waveforms: {error}") from None
-    names = ["time", "v(clkc)", "v(outp)", "v(outn)"]
+    names = ["time", "v(clkc)", "v(bufp)", "v(bufn)"]
     try:
         waveform.require_columns(table, names)
     except ValueError as error:
@@ -274,31 +276,52 @@ def resolve_time(waveforms, edge, period, vdd, positive):
     return flips[-1] - clock
 
 
+def both_high_time(waveforms, vdd):
+    """Seconds during which both buffered outputs stand above VDD/2."""
+    time, _, outp, outn = waveforms
+    both = (outp > vdd / 2) & (outn > vdd / 2)
+    return float(np.sum(np.diff(time) * (both[1:] & both[:-1])))
+
+
 def comp_residue(comparator, resolution=10e-6):
     """Trip point and resolve times for 0.1 mV and 1 mV of either sign about it."""
     schedule = residue_schedule(comparator.period)
+    capture = schedule["edge"] + comparator.period / 2
+    overlaps = []
 
     # Decide level after the latch was preset by a large residue of the opposite sign
-    def decide(level, sign):
+    def run(level, sign):
         waveforms = comparator.residue(RESIDUE_CODE, level - sign * PRESET, level)
         if latch_state(waveforms, schedule["edge"], comparator.vdd) == (sign > 0):
             raise SimulationError(f"the preset at {(level - sign * PRESET) * 1e3:.3f} mV did not hold the latch")
-        return latch_state(waveforms, waveforms[0][-1], comparator.vdd)
+        overlaps.append(both_high_time(waveforms, comparator.vdd))
+        return waveforms
 
     # Bisect the trip point from each latch state, because it moves by a few microvolts with the state
+    def decide(level, sign):
+        waveforms = run(level, sign)
+        return latch_state(waveforms, waveforms[0][-1], comparator.vdd)
+
     trips = {1: trim.bisect(lambda level: decide(level, 1), -2e-3, 2e-3, resolution)}
     trips[-1] = trim.bisect(lambda level: decide(level, -1), trips[1] - 0.1e-3, trips[1] + 0.1e-3, resolution)
     print(f"trip point: {trips[1] * 1e3:.4f} mV from OUTN, {trips[-1] * 1e3:.4f} mV from OUTP", flush=True)
 
-    # Time each residue against its own trip point
+    # Time each residue against its own trip point, back to back after the opposite decision
     figures = [("trip_point_mv", 0.5e3 * (trips[1] + trips[-1]))]
-    for residue, name in ((0.1e-3, "t_resolve_0p1mv_ns"), (1e-3, "t_resolve_1mv_ns")):
+    for residue, name in ((0.1e-3, "t_resolve_0p1mv_ns"), (1e-3, "t_resolve_ns")):
         for sign in (1, -1):
-            level = trips[sign] + sign * residue
-            waveforms = comparator.residue(RESIDUE_CODE, level - sign * PRESET, level)
+            waveforms = run(trips[sign] + sign * residue, sign)
             seconds = resolve_time(waveforms, schedule["edge"], comparator.period, comparator.vdd, sign > 0)
             print(f"{sign * residue * 1e3:+.1f} mV: {seconds * 1e9:.4f} ns", flush=True)
             figures.append((name, seconds * 1e9))
+
+    # Check that a residue on the trip point still gives logic levels at the capture edge
+    for sign in (1, -1):
+        waveforms = run(trips[sign], sign)
+        held = latch_state(waveforms, capture, comparator.vdd)
+        print(f"on the trip point from {'OUTN' if sign > 0 else 'OUTP'}: {'OUTP' if held else 'OUTN'} "
+              f"at the capture edge", flush=True)
+    figures.append(("both_high_ns", max(overlaps) * 1e9))
     print("worst: " + ", ".join(f"{name} {value:.4f} ns" for name, value in worst(figures[1:]).items()), flush=True)
     return figures
 
@@ -311,13 +334,25 @@ def worst(figures):
     return found
 
 
-def open_comparator(name, period=PERIOD):
-    """The comparator with sign-off's models and netlist, in sign-off's folder for this run."""
+def lowest_common_mode(vdd):
+    """Lowest top-plate common mode that adc_timing shows at a decision, at the corner of this supply."""
+    supply = min(LOWEST_COMMON_MODE, key=lambda level: abs(level - vdd))
+    return LOWEST_COMMON_MODE[supply]
+
+
+def open_comparator(name, period=PERIOD, lowest=False):
+    """The comparator with sign-off's models and netlist, in sign-off's folder for this run.
+
+    With lowest set, its inputs sit at the lowest top-plate common mode of the corner, else at 0.6 V.
+    """
     for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         if not os.environ.get(variable):
             raise SimulationError(f"{variable} is not set; run this through signoff")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    cm = lowest_common_mode(vdd) if lowest else 0.6
+    print(f"inputs at {cm:.3f} V common mode", flush=True)
     return Comparator(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                      float(os.environ["SIGNOFF_VDD"]), name=name, period=period)
+                      vdd, cm=cm, name=name, period=period)
 
 
 def trim_range(comparator, resolution=10e-6):
@@ -369,9 +404,12 @@ def trim_search(comparator, resolution=10e-6):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="comparator benches under signoff")
-    parser.add_argument("bench", choices=["trim_range", "trim_search", "comp_residue"])
+    parser.add_argument("bench", choices=["trim_range", "trim_search", "comp_delay"])
     bench = parser.parse_args(arguments).bench
-    comparator = open_comparator(bench, RESIDUE_PERIOD if bench == "comp_residue" else PERIOD)
+    if bench == "comp_delay":
+        comparator = open_comparator(bench, RESIDUE_PERIOD, lowest=True)
+    else:
+        comparator = open_comparator(bench)
     try:
         if bench == "trim_range":
             figures = list(report_range(trim_range(comparator)).items())

@@ -57,3 +57,11 @@ A residue of 0.1 mV referred to the comparator's trip point took 1.579 ns from C
 ## Trim step at the edge of its limit
 
 After the latch change the largest trim step read 0.691 mV against 0.7 mV, while the span was ±20.72 mV against ±20 mV. The mean step of 0.658 mV sat near the top of the window that both limits leave, since the steps spread by about ±0.03 mV. A slightly larger base load on the integration nodes brings the mean step to 0.651 mV, the largest step to 0.674 mV and the span to ±20.51 mV (trim_range at tt).
+
+## Both comparator outputs high on a residue at the trip point
+
+With a residue on the trip point at tt, both regeneration nodes dipped far enough that both SET lines rose, the two output drivers fought near 0.6 V, both buffered outputs read high for about 0.4 ns and the previous decision was lost 0.6 ns after CLKC. At ss_cold the weak keeper also stood near 0.56 V through reset. Each output of the SR latch is now driven by a series stack that conducts only while its own SET line is high and the other is low, so with both SET lines up neither stack conducts and the keeper holds the last decision. comp_delay prints the time both buffered outputs stand above VDD/2 (both_high_ns) and reads the latch at the capture edge after a residue on the trip point.
+
+## Comparator too slow at the converter's common mode
+
+The top plates sit below the 0.6 V input common mode during a conversion, and at 0.575 V and ss_cold the comparator with an 8 um input pair took 1.63 ns from CLKC to the buffered output for 1 mV, against 1.7 ns on the extracted layout. Most of it was integration, because the input pair has little overdrive there, and the regeneration nodes dip to about 0.6 V before the PMOS pair helps. The input pair is now 20 um with a 30 um tail, which gives 1.09 ns for 1 mV and 1.40 ns for 0.1 mV at ss_cold and 0.575 V (schematic), at the cost of about 24 fF of input capacitance a side in evaluation (comp_noise at tt).
