@@ -2,20 +2,21 @@
 
 # Device sizes from the schematics, um (width per finger)
 set tail_w 3.0
-set tail_nf 4
+set tail_nf 10
 set input_w 2.0
+set input_fingers 10
 set nlatch_w 1.0
 set nlatch_nf 2
 set platch_w 1.0
 set platch_nf 2
 set reset_w 1.0
-set set_p_w 1.5
-set set_n_w 0.5
+set set_p_w 1.0
+set set_n_w 0.3
 set setb_p_w 0.3
 set setb_n_w 1.0
-set drive_p_w 2.0
-set drive_n_w 1.25
-set keep_p_w 0.5
+set drive_p_w 1.0
+set drive_n_w 1.0
+set keep_p_w 0.3
 set keep_n_w 0.15
 
 # Placement, um
@@ -259,9 +260,17 @@ via2 0 $clk_tail_y
 # Input pair: ABBA over BAAB with a dummy at each end, A = M1 on INP, B = M2 on INN
 # INTP runs above each row and INTN below it, so that each faces the gate line
 # of its own input once.
-set upper_row {dummy a b b a dummy}
-set lower_row {dummy b a a b dummy}
-set half_row [expr {$input_pitch * 2.5}]
+set upper_row {dummy}
+set lower_row {dummy}
+for {set i 0} {$i < $input_fingers} {incr i} {
+    set a_first [expr {($i % 4) == 0 || ($i % 4) == 3}]
+    lappend upper_row [expr {$a_first ? "a" : "b"}]
+    lappend lower_row [expr {$a_first ? "b" : "a"}]
+}
+lappend upper_row dummy
+lappend lower_row dummy
+set half_row [expr {$input_pitch * ($input_fingers + 1) / 2.0}]
+set row_end [expr {$half_row - $input_pitch}]
 foreach {row y pads} [list $upper_row $upper_pair_y top $lower_row $lower_pair_y bottom] {
     set i 0
     foreach kind $row {
@@ -294,20 +303,20 @@ foreach {row y pads} [list $upper_row $upper_pair_y top $lower_row $lower_pair_y
     }
     set intp_y [expr {$y + 0.55}]
     set intn_y [expr {$y - 0.55}]
-    hline metal2 $intp_y [expr {-$int_x}] $int_x
-    hline metal2 $y [expr {-$tail_x}] $tail_x
-    hline metal2 $intn_y [expr {-$int_x}] $int_x
+    hline metal2 $intp_y [expr {-$row_end - 0.26}] [expr {$row_end + 0.26}]
+    hline metal2 $y [expr {-$row_end - 0.26}] [expr {$row_end + 0.26}]
+    hline metal2 $intn_y [expr {-$row_end - 0.26}] [expr {$row_end + 0.26}]
     via2 [expr {-$int_x}] $intp_y
     via2 $int_x $intn_y
 }
 
 # Gate lines of the pair, INP from the left, INN from the right
 foreach y [list $inp_high_y $inp_low_y] {
-    hline metal2 $y [expr {-$in_x}] [expr {1.5 * $input_pitch}]
+    hline metal2 $y [expr {-$in_x}] $row_end
     via2 [expr {-$in_x}] $y
 }
 foreach y [list $inn_high_y $inn_low_y] {
-    hline metal2 $y [expr {-1.5 * $input_pitch}] $in_x
+    hline metal2 $y [expr {-$row_end}] $in_x
     via2 $in_x $y
 }
 vline metal3 [expr {-$in_x}] $inp_low_y $inp_high_y
@@ -400,18 +409,30 @@ foreach side {-1 1} {
 # Single devices face their drain outwards and their gate contact inwards. The
 # drivers are two-finger stacks whose inner gate crosses under the output strip.
 proc column {name p_w n_w nf x flip gates} {
-    global latch_p_edge latch_n_edge vdda_y latch_vss_y
+    global latch_p_edge latch_n_edge vdda_y latch_vss_y slot_pitch
     set p_y [expr {$latch_p_edge + $p_w / 2.0}]
     set n_y [expr {$latch_n_edge - $n_w / 2.0}]
     fet x${name}_p sg13_lv_pmos $p_w $nf $x $p_y $flip none
     fet x${name}_n sg13_lv_nmos $n_w $nf $x $n_y $flip none
 
     # Sources to the rails, drain strips joined across the gap
+    # A driver stack has its PMOS output on the outer strip and its NMOS output
+    # on the inner one, so that both gates of a column share one net, and the
+    # output jogs across under the first slot.
     set source [strip $x $nf 0 $flip]
     set out [strip $x $nf $nf $flip]
-    rect metal1 [expr {$source - 0.13}] $p_y [expr {$source + 0.13}] [expr {$vdda_y - 0.3}]
+    set p_source [expr {$nf > 1 ? $out : $source}]
+    set p_out [expr {$nf > 1 ? $source : $out}]
+    rect metal1 [expr {$p_source - 0.13}] $p_y [expr {$p_source + 0.13}] [expr {$vdda_y - 0.3}]
     rect metal1 [expr {$source - 0.13}] $n_y [expr {$source + 0.13}] [expr {$latch_vss_y + 0.3}]
-    rect metal1 [expr {$out - 0.13}] $n_y [expr {$out + 0.13}] $p_y
+    if {$nf > 1} {
+        set jog [expr {$latch_p_edge - $slot_pitch}]
+        rect metal1 [expr {$p_out - 0.13}] [expr {$jog - 0.08}] [expr {$p_out + 0.13}] $p_y
+        rect metal1 [expr {min($p_out, $out) - 0.13}] [expr {$jog - 0.08}] [expr {max($p_out, $out) + 0.13}] [expr {$jog + 0.08}]
+        rect metal1 [expr {$out - 0.13}] $n_y [expr {$out + 0.13}] [expr {$jog + 0.08}]
+    } else {
+        rect metal1 [expr {$out - 0.13}] $n_y [expr {$out + 0.13}] $p_y
+    }
 
     # Gates through the gap, each out to its contact on its net's slot
     set k 0
@@ -524,14 +545,17 @@ foreach side {-1 1} {
 for {set b 0} {$b < $bands} {incr b} {
     for {set j 0} {$j < $tiles} {incr j} {
         set y [expr {$bank_y + $b * $band_pitch + 0.8 + 1.9 * $j}]
-        set nf [expr {$b == 0 && $j == 3 ? 1 : 2}]
         foreach side {-1 1} {
             # Near column (crossing line) and far column (local line)
             set s [expr {$side > 0 ? "n" : "p"}]
             set near_stub [expr {$side * ($near_x - 0.7 - 0.45 - 0.42 * $j)}]
             set far_stub [expr {$side * ($far_x + 0.7 + 0.45 + 0.42 * $j)}]
-            set near_y [unit xunit_${s}near_${b}_$j $nf [expr {$side * $near_x}] $y $near_stub]
-            set far_y [unit xunit_${s}far_${b}_$j $nf [expr {$side * $far_x}] $y $far_stub]
+            # Unit 0 of each side (TRIM0) is a single finger for the first left tile
+            set unit0 [expr {$b == 0 && $j == 3}]
+            set near_nf [expr {$unit0 && $side > 0 ? 1 : 2}]
+            set far_nf [expr {$unit0 && $side < 0 ? 1 : 2}]
+            set near_y [unit xunit_${s}near_${b}_$j $near_nf [expr {$side * $near_x}] $y $near_stub]
+            set far_y [unit xunit_${s}far_${b}_$j $far_nf [expr {$side * $far_x}] $y $far_stub]
 
             # The near column feeds the tiles on the other side
             set own [expr {$side > 0 ? $j : 4 + $j}]
@@ -644,21 +668,21 @@ foreach side {-1 1} {
     }
 }
 
-# Decoder cells: {cell output slot {input net ...}}; input and output pins as
-# {name x y} inside the cell. gt(k) is TRIM5..TRIM3 above k, bge(r) is
-# TRIM2..TRIM1 at least r.
+# Decoder cells: cell, output slot, input nets, input pins {x y ?x of its stub?},
+# output pin. gt(k) is TRIM5..TRIM3 above k, bge(r) is TRIM2..TRIM1 at least r.
+# The or2 inputs lie 0.1 um apart in x, so A's stub rises 0.5 um to the right.
 set decoder {
-    or3_1 0 {T5 T4 T3} {1.905 1.70 1.325 1.70 0.565 1.70} {2.875 2.69}
-    or2_1 1 {T5 T4} {1.05 1.765 0.95 2.39} {1.975 2.8}
-    a21o_1 2 {T5 T4 T3} {1.9 1.76 2.4 1.76 2.935 0.685} {0.325 2.6}
-    buf_1 3 {T5} {0.48 2.095} {1.45 2.6}
-    o21ai_1 10 {T4 T3 T5} {0.42 1.72 0.94 1.72 1.44 1.72} {1.98 1.5}
+    or3_1 0 {T5 T4 T3} {{1.905 1.70} {1.325 1.70} {0.565 1.70}} {2.875 2.69}
+    or2_1 1 {T5 T4} {{1.05 1.765 1.55} {0.95 2.39}} {1.975 2.8}
+    a21o_1 2 {T5 T4 T3} {{1.9 1.76} {2.4 1.76} {2.935 0.685}} {0.325 2.6}
+    buf_1 3 {T5} {{0.48 2.095}} {1.45 2.6}
+    o21ai_1 10 {T4 T3 T5} {{0.42 1.72} {0.94 1.72} {1.44 1.72}} {1.98 1.5}
     inv_1 4 {} {} {0.97 2.5}
-    and2_1 5 {T5 T4} {0.3 0.68 0.975 1.65} {2.16 2.6}
-    and3_1 6 {T5 T4 T3} {0.6 0.63 1.325 1.69 1.91 1.68} {2.92 2.7}
-    or2_1 9 {T2 T1} {1.05 1.765 0.95 2.39} {1.975 2.8}
-    buf_1 8 {T2} {0.48 2.095} {1.45 2.6}
-    and2_1 7 {T2 T1} {0.3 0.68 0.975 1.65} {2.16 2.6}
+    and2_1 5 {T5 T4} {{0.3 0.68} {0.975 1.65}} {2.16 2.6}
+    and3_1 6 {T5 T4 T3} {{0.6 0.63} {1.325 1.69} {1.91 1.68}} {2.92 2.7}
+    or2_1 9 {T2 T1} {{1.05 1.765 1.55} {0.95 2.39}} {1.975 2.8}
+    buf_1 8 {T2} {{0.48 2.095}} {1.45 2.6}
+    and2_1 7 {T2 T1} {{0.3 0.68} {0.975 1.65}} {2.16 2.6}
 }
 set cell_width(or3_1) 3.36
 set cell_width(or2_1) 2.4
@@ -731,11 +755,18 @@ set x [expr {-$decoder_half}]
 set reach {}
 foreach {name slot inputs pins output} $decoder {
     cell $name $x $decoder_y
-    foreach net $inputs {px py} $pins {
+    foreach net $inputs pin $pins {
+        lassign $pin px py jog
         set px [expr {$x + $px}]
-        stack $px [expr {$decoder_y + $py}] 1 2
+        set py [expr {$decoder_y + $py}]
+        stack $px $py 1 2
+        if {$jog ne ""} {
+            set jog [expr {$x + $jog}]
+            track metal2 $px $py $jog $py
+            set px $jog
+        }
         set k [expr {[string index $net 1] - 1}]
-        stub $px [expr {$decoder_y + $py}] [in_slot $k]
+        stub $px $py [in_slot $k]
         stack $px [in_slot $k] 2 3
         dict lappend reach $net $px
     }
@@ -771,7 +802,7 @@ foreach {name slot inputs pins output} $decoder {
 proc trim_x {i} {expr {-29.0 - 0.42 * $i}}
 set bottom [expr {$latch_vss_y - 0.4}]
 track metal3 [trim_x 0] $bottom [trim_x 0] [slot 0 2]
-stack [trim_x 0] [slot 0 2] 3 5
+stack [trim_x 0] [slot 0 2] 3 5 left
 track metal5 [trim_x 0] [slot 0 2] [expr {[tile_x -1 3] + 1.9}] [slot 0 2]
 for {set i 1} {$i <= 5} {incr i} {
     set y [in_slot [expr {$i - 1}]]
