@@ -18,6 +18,9 @@ set drive_p_w 1.0
 set drive_n_w 1.0
 set keep_p_w 0.3
 set keep_n_w 0.15
+set unit_w 0.15
+set unit_l 0.15
+set base_w 1.5
 
 # Placement, um
 set pitch 0.51
@@ -139,7 +142,7 @@ proc pin {name layer x y} {
 # Gate contacts sit on one side (pads top or bottom), so the cell's outline
 # reaches 0.37 um past the diffusion there and 0.18 um (poly) or 0.31 um
 # (n-well) on the other side.
-proc fet {name type w nf cx cy flip pads {corner {}}} {
+proc fet {name type w nf cx cy flip pads {corner {}} {l 0.13}} {
     set shift [expr {(0.37 - ([string match *pmos $type] ? 0.31 : 0.18)) / 2.0}]
     if {$pads eq "top"} {
         set contacts {topc 1 botc 0}
@@ -151,7 +154,7 @@ proc fet {name type w nf cx cy flip pads {corner {}}} {
         set shift 0
     }
     box values 0 0 0 0
-    magic::gencell sg13g2::$type $name w $w l 0.13 nf $nf m 1 guard 0 \
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf m 1 guard 0 \
         viasrc 0 viadrn 0 viagate 0 {*}$contacts
     select cell $name
     lassign [box values] x1 y1 x2 y2
@@ -517,21 +520,22 @@ proc tile_x {side j} {
 # Unit capacitors: column at cx, control strips joined and run to stub_x,
 # gate pads joined and run to the INT bar
 proc unit {name nf cx y stub_x} {
-    global bar_x unit_w
+    global bar_x unit_w unit_l
     set side [expr {$cx > 0 ? 1 : -1}]
-    fet $name sg13_lv_nmos $unit_w $nf $cx $y 0 top [list [expr {$nf == 1 ? -0.435 : -0.72}] -0.39]
-    set span [expr {$nf * 0.57 / 2.0 + 0.13}]
+    set pitch [expr {$unit_l + 0.44}]
+    set half [expr {$nf * $pitch / 2.0 + 0.15}]
+    fet $name sg13_lv_nmos $unit_w $nf $cx $y 0 top [list [expr {-$half}] -0.39] $unit_l
+    set span [expr {$nf * $pitch / 2.0 + 0.13}]
     set strip_y [expr {$y - 0.135}]
     rect metal1 [expr {$cx - $span}] [expr {$strip_y - 0.08}] [expr {$cx + $span}] [expr {$strip_y + 0.08}]
     rect metal1 $stub_x [expr {$strip_y - 0.08}] [expr {$cx + ($stub_x > $cx ? $span : -$span)}] [expr {$strip_y + 0.08}]
     set pad_y [expr {$y + 0.235}]
     set bar [expr {$side * $bar_x}]
-    set reach [expr {$nf == 1 ? 0.13 : 0.415}]
+    set reach [expr {$nf == 1 ? 0.13 : $pitch / 2.0 + 0.13}]
     rect metal1 [expr {$cx - $reach}] [expr {$pad_y - 0.08}] [expr {$cx + $reach}] [expr {$pad_y + 0.08}]
     rect metal1 $bar [expr {$pad_y - 0.08}] [expr {$cx + ($bar > $cx ? $reach : -$reach)}] [expr {$pad_y + 0.08}]
     return $strip_y
 }
-set unit_w 0.15
 
 # Substrate ties on the axis and the INT bars
 set bank_top [expr {$bank_y + $bands * $band_pitch}]
@@ -540,6 +544,20 @@ rect psc -0.3 [expr {$vss_y + 0.4}] 0.3 [expr {$bank_top - 0.15}]
 rect metal1 -0.4 [expr {$vss_y + 0.3}] 0.4 $bank_top
 foreach side {-1 1} {
     rect metal1 [expr {$side * $bar_x - 0.15}] [expr {$bank_y + 0.5}] [expr {$side * $bar_x + 0.15}] [expr {$bank_top - 0.5}]
+}
+
+# Base loads above the columns: gate on the INT bar, source and drain on VSS
+set base_y [expr {$bank_top + 1.1}]
+rect metal1 -0.4 $bank_top 0.4 [expr {$base_y - 0.5}]
+foreach side {-1 1} {
+    set x [expr {$side * $near_x}]
+    fet xbase_$side sg13_lv_nmos $base_w 1 $x $base_y 0 top
+    set low [expr {$base_y - $base_w / 2.0}]
+    rect metal1 [expr {$x - 0.385}] [expr {$low - 0.1}] [expr {$x + 0.385}] [expr {$low + 0.14}]
+    rect metal1 [expr {$side * 0.4}] [expr {$low - 0.1}] $x [expr {$low + 0.14}]
+    set pad_y [pad $base_y $base_w top]
+    rect metal1 [expr {$side * $bar_x}] [expr {$pad_y - 0.08}] $x [expr {$pad_y + 0.08}]
+    rect metal1 [expr {$side * $bar_x - 0.15}] [expr {$bank_top - 0.6}] [expr {$side * $bar_x + 0.15}] [expr {$pad_y + 0.08}]
 }
 
 for {set b 0} {$b < $bands} {incr b} {
@@ -653,36 +671,41 @@ proc in_slot {s} {
     expr {$decoder_y + 3.78 + 0.6 + $s * $slot_pitch}
 }
 
-# Tile position j takes bge(3-j) on A2; position 3 takes VDDA from the top rail
-# of the last band.
+# The bands are the decoder's rows r and the tile positions its columns c:
+# left position j is column 3-j, right position j column 4+j. A2 of each
+# position runs up through the bands on Metal2 to its column line; column 0
+# takes VDDA from the top rail of the last band.
+proc column_of {side j} {expr {$side < 0 ? 3 - $j : 4 + $j}}
 foreach side {-1 1} {
     for {set j 0} {$j < $tiles} {incr j} {
         set x [expr {[tile_x $side $j] + 3.38}]
-        if {$j == 3} {
+        set c [column_of $side $j]
+        if {$c == 0} {
             set top [expr {[row_y [expr {$bands - 1}]] + 3.78}]
             track metal2 $x [expr {[row_y 0] + 1.69}] $x $top
             stack $x $top 1 2
         } else {
-            track metal2 $x [expr {[row_y 0] + 1.69}] $x [out_slot [expr {9 - $j}]]
+            track metal2 $x [expr {[row_y 0] + 1.69}] $x [out_slot [expr {$c + 2}]]
         }
     }
 }
 
-# Decoder cells: cell, output slot, input nets, input pins {x y ?x of its stub?},
-# output pin. gt(k) is TRIM5..TRIM3 above k, bge(r) is TRIM2..TRIM1 at least r.
+# Decoder cells: cell, output slot, input nets and pins {x y ?x of its stub?} in
+# the same order, output pin. Slots 0 and 1 carry ABOVE0 (rows above 0) and
+# ABOVE2 on Metal4 to both edges, slot 2 TRIM5, slots 3 to 9 the column lines
+# COL1..COL7 (TRIM3..TRIM1 at least c) on Metal3, slot 10 the o21ai output.
 # The or2 inputs lie 0.1 um apart in x, so A's stub rises 0.5 um to the right.
 set decoder {
-    or3_1 0 {T5 T4 T3} {{1.905 1.70} {1.325 1.70} {0.565 1.70}} {2.875 2.69}
-    or2_1 1 {T5 T4} {{1.05 1.765 1.55} {0.95 2.39}} {1.975 2.8}
-    a21o_1 2 {T5 T4 T3} {{1.9 1.76} {2.4 1.76} {2.935 0.685}} {0.325 2.6}
-    buf_1 3 {T5} {{0.48 2.095}} {1.45 2.6}
-    o21ai_1 10 {T4 T3 T5} {{0.42 1.72} {0.94 1.72} {1.44 1.72}} {1.98 1.5}
-    inv_1 4 {} {} {0.97 2.5}
-    and2_1 5 {T5 T4} {{0.3 0.68} {0.975 1.65}} {2.16 2.6}
-    and3_1 6 {T5 T4 T3} {{0.6 0.63} {1.325 1.69} {1.91 1.68}} {2.92 2.7}
-    or2_1 9 {T2 T1} {{1.05 1.765 1.55} {0.95 2.39}} {1.975 2.8}
-    buf_1 8 {T2} {{0.48 2.095}} {1.45 2.6}
-    and2_1 7 {T2 T1} {{0.3 0.68} {0.975 1.65}} {2.16 2.6}
+    or2_1 0 {T5 T4} {{1.05 1.765 1.55} {0.95 2.39}} {1.975 2.8}
+    and2_1 1 {T5 T4} {{0.3 0.68} {0.975 1.65}} {2.16 2.6}
+    or3_1 3 {T3 T2 T1} {{1.905 1.70} {1.325 1.70} {0.565 1.70}} {2.875 2.69}
+    or2_1 4 {T3 T2} {{1.05 1.765 1.55} {0.95 2.39}} {1.975 2.8}
+    a21o_1 5 {T3 T2 T1} {{1.9 1.76} {2.4 1.76} {2.935 0.685}} {0.325 2.6}
+    buf_1 6 {T3} {{0.48 2.095}} {1.45 2.6}
+    o21ai_1 10 {T2 T1 T3} {{0.42 1.72} {0.94 1.72} {1.44 1.72}} {1.98 1.5}
+    inv_1 7 {} {} {0.97 2.5}
+    and2_1 8 {T3 T2} {{0.3 0.68} {0.975 1.65}} {2.16 2.6}
+    and3_1 9 {T3 T2 T1} {{0.6 0.63} {1.325 1.69} {1.91 1.68}} {2.92 2.7}
 }
 set cell_width(or3_1) 3.36
 set cell_width(or2_1) 2.4
@@ -719,28 +742,28 @@ foreach side {-1 1} {
     rect metal2 [expr {$side * $vdd_strap - 0.15}] [expr {$vdda_y - 0.3}] [expr {$side * $vdd_strap + 0.15}] [expr {$top + 0.2}]
 }
 
-# Decoder lines down the outer edges on Metal4, into each band on Metal5
-# Left tiles of band b take gt(2b) on B1 and gt(2b-1) on A1, right tiles
-# gt(2b+1) and gt(2b); gt(-1) is VDDA and gt(7) is VSS.
+# Row lines down the outer edges on Metal4, into each band on Metal5: ABOVE0,
+# ABOVE2 and TRIM5 (rows above 1). Band r takes the line for rows above r on
+# B1 and for rows above r-1 on A1; above 3 is VSS, above -1 is VDDA.
 proc edge_x {side i} {expr {$side * (25.8 + 0.42 * $i)}}
+set above {0 2 1 vss}
+set reached {vdda 0 2 1}
 foreach side {-1 1} {
-    for {set i 0} {$i < 7} {incr i} {
+    for {set i 0} {$i < 3} {incr i} {
         track metal4 [edge_x $side $i] [slot 0 0] [edge_x $side $i] [out_slot $i]
     }
     for {set b 0} {$b < $bands} {incr b} {
         set first [expr {$side < 0 ? 0 : 4}]
         set inner [expr {[tile_x $side 0] + 1.9}]
-        foreach s [list $first [expr {$first + 1}]] gt [expr {$side < 0 ? [list [expr {2 * $b}] [expr {2 * $b - 1}]] : [list [expr {2 * $b + 1}] [expr {2 * $b}]]}] {
+        foreach s [list $first [expr {$first + 1}]] line [list [lindex $above $b] [lindex $reached $b]] {
             set y [slot $b $s]
-            if {$gt < 0} {
-                set x [expr {$side * $vdd_strap}]
-            } elseif {$gt > 6} {
-                set x [expr {$side * $vss_strap}]
-            } else {
-                set x [edge_x $side $gt]
+            switch $line {
+                vdda {set x [expr {$side * $vdd_strap}]}
+                vss {set x [expr {$side * $vss_strap}]}
+                default {set x [edge_x $side $line]}
             }
             track metal5 $x $y [expr {$s % 2 ? $inner + 0.99 : $inner}] $y
-            if {$gt < 0 || $gt > 6} {
+            if {$line eq "vdda" || $line eq "vss"} {
                 stack $x $y 2 5 [expr {$side < 0 ? "right" : "left"}]
             } else {
                 stack $x $y 4 5
@@ -749,8 +772,7 @@ foreach side {-1 1} {
     }
 }
 
-# Decoder row: inputs up to TRIM5..TRIM1 over the row, outputs down to their
-# slots: gt(k) on Metal4 out to both edges, bge(r) on Metal3 to the A2 lines
+# Decoder row: inputs up to TRIM5..TRIM1 over the row, outputs down to their slots
 set x [expr {-$decoder_half}]
 set reach {}
 foreach {name slot inputs pins output} $decoder {
@@ -774,15 +796,18 @@ foreach {name slot inputs pins output} $decoder {
     set px [expr {$x + $px}]
     stack $px [expr {$decoder_y + $py}] 1 2
     stub $px [expr {$decoder_y + $py}] [out_slot $slot]
-    if {$slot < 7} {
+    if {$slot < 2} {
         stack $px [out_slot $slot] 2 4
         track metal4 [edge_x -1 $slot] [out_slot $slot] [edge_x 1 $slot] [out_slot $slot]
     } else {
         stack $px [out_slot $slot] 2 3
         if {$slot < 10} {
-            set j [expr {9 - $slot}]
-            track metal3 [expr {[tile_x -1 $j] + 3.38}] [out_slot $slot] [expr {[tile_x 1 $j] + 3.38}] [out_slot $slot]
-            foreach side {-1 1} {stack [expr {[tile_x $side $j] + 3.38}] [out_slot $slot] 2 3}
+            set c [expr {$slot - 2}]
+            set side [expr {$c < 4 ? -1 : 1}]
+            set j [expr {$c < 4 ? 3 - $c : $c - 4}]
+            set a2 [expr {[tile_x $side $j] + 3.38}]
+            track metal3 $px [out_slot $slot] $a2 [out_slot $slot]
+            stack $a2 [out_slot $slot] 2 3
         } else {
             set o21ai_y $px
         }
@@ -810,8 +835,12 @@ for {set i 1} {$i <= 5} {incr i} {
     track metal3 [trim_x $i] $y [tcl::mathfunc::max {*}[dict get $reach T$i]] $y
 }
 
+# TRIM5 is also the row line for rows above 1, from its pin line to both edges
+stack [trim_x 5] [out_slot 2] 3 4
+track metal4 [trim_x 5] [out_slot 2] [edge_x 1 2] [out_slot 2]
+
 # Inputs leave the pair's gate lines for the array on each side on Metal4
-foreach side {-1 1} y [list $inp_high_y $inn_high_y] edge [list [expr {[trim_x 5] - 0.6}] [expr {[edge_x 1 6] + 0.6}]] {
+foreach side {-1 1} y [list $inp_high_y $inn_high_y] edge [list [expr {[trim_x 5] - 0.6}] [expr {[edge_x 1 2] + 0.6}]] {
     stack [expr {$side * $in_x}] $y 3 4
     track metal4 [expr {$side * $in_x}] $y $edge $y
 }
@@ -825,7 +854,7 @@ foreach side {-1 1} {
 pin VDDA metal1 -25.0 $vdda_y
 pin VSS metal1 -25.0 $vss_y
 pin INP metal4 [expr {[trim_x 5] - 0.6}] $inp_high_y
-pin INN metal4 [expr {[edge_x 1 6] + 0.6}] $inn_high_y
+pin INN metal4 [expr {[edge_x 1 2] + 0.6}] $inn_high_y
 pin CLKC metal3 0 $bottom
 pin OUTP metal3 [expr {-$out_x}] $bottom
 pin OUTN metal3 $out_x $bottom
