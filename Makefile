@@ -8,7 +8,7 @@ CELLS := bootswitch cdac cdac_driver comparator vref_decap
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim layout test clean
+.PHONY: all netlists cosim layout layout-png test clean
 
 all: netlists cosim
 
@@ -42,6 +42,13 @@ $(BUILD)/layout/comparator.gds: layout/comparator.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl $@ > $(@D)/comparator.log 2>&1 \
 	  || { tail -20 $(@D)/comparator.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/comparator.log; exit 1; }
+
+# Picture of the drawn comparator for the documents, from KLayout's Python module
+PYTHON_EXE ?= python3
+layout-png: doc/comparator_layout.png
+
+doc/comparator_layout.png: $(BUILD)/layout/comparator.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@ 900
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -65,3 +65,23 @@ With a residue on the trip point at tt, both regeneration nodes dipped far enoug
 ## Comparator too slow at the converter's common mode
 
 The top plates sit below the 0.6 V input common mode during a conversion, and at 0.575 V and ss_cold the comparator with an 8 um input pair took 1.63 ns from CLKC to the buffered output for 1 mV, against 1.7 ns on the extracted layout. Most of it was integration, because the input pair has little overdrive there, and the regeneration nodes dip to about 0.6 V before the PMOS pair helps. The input pair is now 20 um with a 30 um tail, which gives 1.09 ns for 1 mV and 1.40 ns for 0.1 mV at ss_cold and 0.575 V (schematic), at the cost of about 24 fF of input capacitance a side in evaluation (comp_noise at tt).
+
+## PMOS strips too close to the gate contacts in the drawn StrongARM
+
+The first layout put the PMOS row's drain strips 0.145 um from the joined gate contacts of the latch inverters, under the 0.18 um Metal1 space (M1.b). The script centred each kit transistor by its outline, and a PMOS outline includes its n-well, so a PMOS with its gate contacts on one side sat 0.065 um off the position an NMOS of the same size would take. The script now shifts a one-sided device by half the difference between the contact head (0.37 um) and the far edge, which is the poly end (0.18 um) on an NMOS and the n-well (0.31 um) on a PMOS.
+
+## Latch ground reached the StrongARM ground only through the substrate
+
+LVS matched the first StrongARM and latch, but sign-off reported the latch NMOS as reaching the rest of VSS only through the substrate, because the latch's VSS rail had no metal path to the labelled VSS rail above the StrongARM. Metal2 straps along both edges now join the two rails.
+
+## Stale GDS after a failed layout script
+
+Magic reports no error when a sourced script stops, so a stopped run left the previous GDS in build/layout and the sign-off checked it. The decoder loop had reused the variable that held the output file name, and gds write had put the layout into a file named after an output pin. The layout target now deletes the GDS before Magic runs and fails when none is written, and the file name has its own variable.
+
+## Vias in adjacent routing slots of the trim bank
+
+Vias stacked into slots 0.42 um apart broke the 0.21 um Metal3 and Metal4 space (M3.b, M4.b) wherever their pads overlapped in x, since a square 0.3 um pad leaves only 0.12 um to the next slot. A pad on a horizontal track now takes its 0.05 um end cap along the track (0.3 um by 0.2 um), and a lone intermediate pad is stretched along the slot to the 0.144 um2 minimum area, which leaves 0.22 um between slots.
+
+## Shorted TRIM inputs at the or2 cells
+
+LVS found TRIM5 shorted to TRIM4, and TRIM2 to TRIM1. The A and B pins of sg13g2_or2_1 lie 0.1 um apart in x, so the two Metal2 stubs that rose from them to the TRIM lines merged, which a DRC check cannot see. A's stub now jogs 0.5 um to the right on Metal2 before it rises.
