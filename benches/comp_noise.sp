@@ -3,7 +3,7 @@ comp_noise: comparator input-referred noise, a .noise estimate
 .include sg13g2_stdcell.spice
 .param vdd=1.2 vref=1.0
 * inputs at the lowest top-plate common mode that adc_timing shows at a decision, by supply
-.param cm={vdd < 1.14 ? 0.575 : vdd < 1.26 ? 0.575 : 0.575}
+.param cm={vdd < 1.14 ? 0.580 : vdd < 1.26 ? 0.575 : 0.570}
 .param period=3.906n
 
 * ngspice has no periodic noise analysis, so the noise is estimated in two steps. A clocked copy

@@ -18,7 +18,7 @@ RESIDUE_CODE = 32
 PRESET = 10e-3
 SETTLE_CYCLES = 4
 # Lowest top-plate common mode at a decision (adc_timing), by supply
-LOWEST_COMMON_MODE = {1.08: 0.575, 1.2: 0.575, 1.32: 0.575}
+LOWEST_COMMON_MODE = {1.08: 0.580, 1.2: 0.575, 1.32: 0.570}
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ERRORS = ("error", "timestep too small", "simulation(s) aborted", "singular matrix", "fatal")
 
