@@ -262,7 +262,7 @@ via2 0 $clk_tail_y
 
 # Input pair: ABBA over BAAB with a dummy at each end, A = M1 on INP, B = M2 on INN
 # INTP runs above each row and INTN below it, so that each faces the gate line
-# of its own input once.
+# of its own input once, both at the strip ends, away from TAIL in the middle.
 set upper_row {dummy}
 set lower_row {dummy}
 for {set i 0} {$i < $input_fingers} {incr i} {
@@ -291,7 +291,7 @@ foreach {row y pads} [list $upper_row $upper_pair_y top $lower_row $lower_pair_y
             rect metal1 [expr {$outer - 0.13}] $y [expr {$outer + 0.13}] [expr {$vss_y - 0.3}]
         } else {
             # Drains to INTP/INTN, sources to TAIL, gates to INP/INN
-            set int_y [expr {$kind eq "a" ? $y + 0.55 : $y - 0.55}]
+            set int_y [expr {$kind eq "a" ? $y + 0.75 : $y - 0.75}]
             via1 $drain $int_y
             via1 $source $y
             if {$pads eq "top"} {
@@ -304,8 +304,8 @@ foreach {row y pads} [list $upper_row $upper_pair_y top $lower_row $lower_pair_y
         }
         incr i
     }
-    set intp_y [expr {$y + 0.55}]
-    set intn_y [expr {$y - 0.55}]
+    set intp_y [expr {$y + 0.75}]
+    set intn_y [expr {$y - 0.75}]
     hline metal2 $intp_y [expr {-$row_end - 0.26}] [expr {$row_end + 0.26}]
     hline metal2 $y [expr {-$row_end - 0.26}] [expr {$row_end + 0.26}]
     hline metal2 $intn_y [expr {-$row_end - 0.26}] [expr {$row_end + 0.26}]
@@ -526,15 +526,22 @@ proc unit {name nf cx y stub_x} {
     set half [expr {$nf * $pitch / 2.0 + 0.15}]
     fet $name sg13_lv_nmos $unit_w $nf $cx $y 0 top [list [expr {-$half}] -0.39] $unit_l
     set span [expr {$nf * $pitch / 2.0 + 0.13}]
+
+    # Join the control strips 0.4 um below the device, away from the INT pads
     set strip_y [expr {$y - 0.135}]
-    rect metal1 [expr {$cx - $span}] [expr {$strip_y - 0.08}] [expr {$cx + $span}] [expr {$strip_y + 0.08}]
-    rect metal1 $stub_x [expr {$strip_y - 0.08}] [expr {$cx + ($stub_x > $cx ? $span : -$span)}] [expr {$strip_y + 0.08}]
+    set control_y [expr {$y - 0.55}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+        rect metal1 [expr {$x - 0.13}] [expr {$control_y - 0.08}] [expr {$x + 0.13}] $strip_y
+    }
+    rect metal1 [expr {$cx - $span}] [expr {$control_y - 0.08}] [expr {$cx + $span}] [expr {$control_y + 0.08}]
+    rect metal1 $stub_x [expr {$control_y - 0.08}] [expr {$cx + ($stub_x > $cx ? $span : -$span)}] [expr {$control_y + 0.08}]
     set pad_y [expr {$y + 0.235}]
     set bar [expr {$side * $bar_x}]
     set reach [expr {$nf == 1 ? 0.13 : $pitch / 2.0 + 0.13}]
     rect metal1 [expr {$cx - $reach}] [expr {$pad_y - 0.08}] [expr {$cx + $reach}] [expr {$pad_y + 0.08}]
     rect metal1 $bar [expr {$pad_y - 0.08}] [expr {$cx + ($bar > $cx ? $reach : -$reach)}] [expr {$pad_y + 0.08}]
-    return $strip_y
+    return $control_y
 }
 
 # Substrate ties on the axis and the INT bars
