@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from agasar import trim
-from agasar.comparator_bench import SimulationError, ramp_trip, report_range
+from agasar.comparator_bench import SimulationError, landing_step, largest_step, ramp_trip, report_range, trim_range
 
 CASES = Path(__file__).parent / "cases"
 STEP = 0.66
@@ -136,6 +136,78 @@ def test_report_range_picks_largest_step(where):
     assert figures["step_min_mv"] == pytest.approx(0.6)
 
 
+def read_offsets(name):
+    """Offsets of a case file as the strings it holds, in code order."""
+    rows = [line.split() for line in (CASES / name).read_text().splitlines() if line and not line.startswith("#")]
+    return [value for _, value in rows]
+
+
+def test_report_range_synthetic_bank():
+    print("range figures of the synthetic bank in tests/cases")
+    figures = report_range([float(value) for value in read_offsets("trim_offsets.txt")])
+    assert figures["centre_mv"] == pytest.approx(-0.7)
+    assert figures["span_neg_mv"] == pytest.approx(-20.915)
+    assert figures["span_pos_mv"] == pytest.approx(20.915)
+    assert figures["step_max_mv"] == pytest.approx(0.91)
+    assert figures["step_min_mv"] == pytest.approx(0.62)
+    assert figures["step_mean_mv"] == pytest.approx(41.83 / 63)
+    assert figures["shift_code31_mv"] == pytest.approx(16 * 0.62 + 15 * 0.70 - 20.915)
+    assert figures["shift_code32_mv"] == pytest.approx(16 * 0.62 + 16 * 0.70 - 20.915)
+
+
+def test_report_range_rejects_garbled_case():
+    print("range figures of a garbled offset list")
+    with pytest.raises(trim.TrimError):
+        report_range(read_offsets("trim_offsets_garbled.txt"))
+
+
+@pytest.mark.parametrize("offsets", [[0.0] * 63, [0.0] * 65, [], [0.0] * 31 + [float("nan")] + [0.0] * 32,
+                                     [0.0] * 63 + ["oops"], None])
+def test_report_range_rejects_missing_or_garbled(offsets):
+    print(f"range figures of {offsets if offsets is None else len(offsets)} offsets")
+    with pytest.raises(trim.TrimError):
+        report_range(offsets)
+
+
+@pytest.mark.parametrize("first, second", [(5, 50), (50, 5)])
+def test_largest_step_in_either_order(first, second):
+    print(f"largest step with 0.9 mV after code {first} and 0.85 mV after code {second}")
+    steps = np.full(63, 0.6)
+    steps[first] = 0.9
+    steps[second] = 0.85
+    offsets = np.concatenate([[-20.0], -20.0 + np.cumsum(steps)]) * 1e-3
+    step, code = largest_step(offsets)
+    assert step == pytest.approx(0.9)
+    assert code == first
+
+
+def test_largest_step_rejects_short_list():
+    with pytest.raises(trim.TrimError):
+        largest_step([0.0, 1e-3])
+
+
+# Local step at the landing code
+
+def test_landing_step_is_the_step_above():
+    print("local step at landing code 39")
+    measured = {38: -1.25, 39: -0.61, 40: 0.04, 41: 0.66}
+    assert landing_step(measured, 39) == pytest.approx(0.65)
+    assert landing_step(measured, 38) == pytest.approx(0.64)
+
+
+def test_landing_step_at_the_top_code():
+    print("local step at the top code")
+    assert landing_step({62: -1.5, 63: -0.8}, 63) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("measured", [{39: -0.6}, {39: -0.6, 40: float("nan")}, {39: -0.6, 40: -0.7},
+                                      {38: -1.2, 39: -0.6}])
+def test_landing_step_rejects_missing_or_falling(measured):
+    print(f"local step from {measured}")
+    with pytest.raises(trim.TrimError):
+        landing_step(measured, 39)
+
+
 # Parsing
 
 def test_parse_values_takes_last_value():
@@ -159,3 +231,29 @@ def test_parse_values_rejects_simulator_log():
 
 def test_simulation_error_is_a_runtime_error():
     assert issubclass(SimulationError, RuntimeError)
+
+
+# Range walk
+
+class BankComparator:
+    """Trip points of a bank whose steps alternate, with one wide step, bisected as the bench does."""
+
+    def __init__(self, offsets):
+        self.offsets = offsets
+        self.decisions = 0
+
+    def offset(self, code, low, high, resolution):
+        def decide(level):
+            self.decisions += 1
+            return level > self.offsets[code]
+        return trim.bisect(decide, low, high, resolution)
+
+
+def test_trim_range_walks_every_code():
+    print("walking a synthetic bank")
+    offsets = [float(value) for value in read_offsets("trim_offsets.txt")]
+    comparator = BankComparator(offsets)
+    found = trim_range(comparator)
+    assert len(found) == 64
+    assert np.allclose(found, offsets, atol=10e-6)
+    assert comparator.decisions < 64 * 8

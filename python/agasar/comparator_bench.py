@@ -320,51 +320,102 @@ def open_comparator(name, period=PERIOD):
                       float(os.environ["SIGNOFF_VDD"]), name=name, period=period)
 
 
-def trim_range(comparator, resolution=10e-6):
+def trim_range(comparator, resolution=10e-6, spread=0.15e-3):
     """Offset at each of the 64 codes, in volts."""
-    offsets = {0: comparator.offset(0, -40e-3, 0.0, resolution)}
+    offsets = [comparator.offset(0, -40e-3, 0.0, resolution)]
     print(f"code 0: {offsets[0] * 1e3:.3f} mV", flush=True)
-    offsets[trim.TOP_CODE] = comparator.offset(trim.TOP_CODE, 0.0, 40e-3, resolution)
-    print(f"code {trim.TOP_CODE}: {offsets[trim.TOP_CODE] * 1e3:.3f} mV", flush=True)
-    step = (offsets[trim.TOP_CODE] - offsets[0]) / trim.TOP_CODE
 
-    # Walk up the codes, each bracketed around the expected step
-    for code in range(1, trim.TOP_CODE):
-        previous = offsets[code - 1]
-        offsets[code] = comparator.offset(code, previous + 0.5 * step, previous + 1.5 * step, resolution)
+    # Walk up the codes, each bracketed around the mean of the earlier steps from codes of the same parity,
+    # since steps from even codes switch unit 0 alone and steps from odd codes a segment too.
+    # Bisection widens a bracket that misses.
+    offsets.append(comparator.offset(1, offsets[0], offsets[0] + 2e-3, resolution))
+    print(f"code 1: {offsets[1] * 1e3:.3f} mV", flush=True)
+    for code in range(2, trim.TOP_CODE + 1):
+        steps = np.diff(offsets)
+        expected = offsets[-1] + (steps[code - 3::-2].mean() if code > 2 else steps[0])
+        offsets.append(comparator.offset(code, expected - spread, expected + spread, resolution))
         print(f"code {code}: {offsets[code] * 1e3:.3f} mV", flush=True)
-    return [offsets[code] for code in range(trim.TOP_CODE + 1)]
+    return offsets
+
+
+def check_offsets(offsets):
+    """The 64 offsets as an array in millivolts, or TrimError."""
+    try:
+        shifts = np.asarray(offsets, dtype=float) * 1e3
+    except (TypeError, ValueError):
+        raise trim.TrimError("the offsets are not numbers") from None
+    if shifts.shape != (trim.TOP_CODE + 1,):
+        raise trim.TrimError(f"{shifts.size} offsets where {trim.TOP_CODE + 1} codes were measured")
+    if not np.all(np.isfinite(shifts)):
+        raise trim.TrimError("an offset is not finite")
+    return shifts
+
+
+def largest_step(offsets):
+    """Largest step between adjacent codes in millivolts and the lower code, from the 64 offsets in volts."""
+    steps = np.diff(check_offsets(offsets))
+    code = int(np.argmax(steps))
+    return steps[code], code
 
 
 def report_range(offsets):
     """The trim_range figures in millivolts from the 64 offsets in volts."""
-    shifts = np.asarray(offsets) * 1e3
+    shifts = check_offsets(offsets)
     centre = 0.5 * (shifts[0] + shifts[-1])
     steps = np.diff(shifts)
+    step_max, code = largest_step(offsets)
+    print(f"largest step {step_max:.4f} mV from code {code} to {code + 1}", flush=True)
     return {"centre_mv": centre, "span_neg_mv": shifts.min() - centre, "span_pos_mv": shifts.max() - centre,
-            "step_max_mv": steps.max(), "step_min_mv": steps.min(), "step_mean_mv": steps.mean(),
+            "step_max_mv": step_max, "step_min_mv": steps.min(), "step_mean_mv": steps.mean(),
             "shift_code0_mv": shifts[0] - centre, "shift_code31_mv": shifts[31] - centre,
             "shift_code32_mv": shifts[32] - centre, "shift_code63_mv": shifts[63] - centre}
 
 
-def trim_search(comparator, resolution=10e-6):
+def landing_step(measured, code):
+    """Local step in millivolts at a landing code, from offsets in millivolts by code.
+
+    The search keeps the last code whose trip point lies below zero, so the
+    residual lies within the step from that code to the next. At the top code
+    the step below it is taken.
+    """
+    lower, upper = (code - 1, code) if code == trim.TOP_CODE else (code, code + 1)
+    for neighbour in (lower, upper):
+        if neighbour not in measured:
+            raise trim.TrimError(f"no offset at code {neighbour} for the step at code {code}")
+        if not math.isfinite(measured[neighbour]):
+            raise trim.TrimError(f"the offset at code {neighbour} is {measured[neighbour]}")
+    step = measured[upper] - measured[lower]
+    if step <= 0:
+        raise trim.TrimError(f"the offset falls from code {lower} to {upper} ({step:.4f} mV)")
+    return step
+
+
+def trim_search(comparator, resolution=10e-6, window=0.15e-3):
     """Trim one mismatch sample as on the tester, then measure it."""
     result = trim.search(lambda code: comparator.decide(code, 0.0))
     searched = comparator.decisions
     print(f"search: code {result} after {searched} decisions", flush=True)
 
     # Best code: the bank is monotonic, so walk from the result while |offset| falls
-    best, measured = trim.best_code(lambda code: 1e3 * comparator.offset(code, -1e-3, 1e-3, resolution), result)
-    print("offsets: " + ", ".join(f"{code}: {value:.3f} mV" for code, value in measured.items()), flush=True)
+    def offset_mv(code):
+        return 1e3 * comparator.offset(code, -1e-3, 1e-3, resolution)
+
+    best, measured = trim.best_code(offset_mv, result)
+    neighbour = result - 1 if result == trim.TOP_CODE else result + 1
+    if neighbour not in measured:
+        measured[neighbour] = offset_mv(neighbour)
+    print("offsets: " + ", ".join(f"{code}: {value:.3f} mV" for code, value in sorted(measured.items())), flush=True)
 
     # Residual from a slow ramp across the bisected trip point
     centre = measured[result] * 1e-3
-    residual = comparator.ramp_offset(result, centre - 0.4e-3, centre + 0.4e-3)
+    residual = comparator.ramp_offset(result, centre - window, centre + window)
+    step = landing_step(measured, result)
+    print(f"landing code {result}: residual {residual * 1e3:.4f} mV, local step {step:.4f} mV", flush=True)
 
     # Offset at the bank centre, the mean of the end codes
     ends = [comparator.offset(0, -40e-3, 0.0, resolution), comparator.offset(trim.TOP_CODE, 0.0, 40e-3, resolution)]
     return {"code": result, "best_code": best, "steps_from_best": abs(result - best), "residual_mv": residual * 1e3,
-            "offset_untrimmed_mv": 0.5e3 * sum(ends), "search_decisions": searched}
+            "landing_step_mv": step, "offset_untrimmed_mv": 0.5e3 * sum(ends), "search_decisions": searched}
 
 
 def main(arguments=None):
