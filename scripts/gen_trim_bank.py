@@ -20,15 +20,16 @@ SEGMENT_SIZES = [
     2, 2, 2, 2, 2, 2, 2, 2,
 ]
 
-# Unit capacitor, a minimum-width lv NMOS. At the minimum length of 0.13 um
-# the mean step stayed below 0.56 mV with the INT wiring estimate below and
-# no base load, under the 0.645 mV that the span needs.
+# Unit capacitor, a minimum-width lv NMOS. With the INT wiring estimate
+# below, minimum units gave at most 0.56 mV a step against the 8 um input
+# pair, and 0.15 um long units at most 0.55 mV against the 20 um pair, short
+# of the 0.645 mV that the span needs.
 UNIT_W_UM = 0.15
-UNIT_L_UM = 0.15
+UNIT_L_UM = 0.18
 
 # Base load on each integration node. It sets the mean step, since the
 # offset step is the moved unit capacitance over the whole node.
-BASE_W_UM = 1.5
+BASE_W_UM = 2.3
 BASE_FINGERS = 1
 BASE_L_UM = 0.13
 
@@ -181,8 +182,8 @@ def schematic():
 
     # Place the unit capacitors, one instance each
     parts.append(text(f"unit capacitors, sg13_lv_nmos {UNIT_W_UM}u x {UNIT_L_UM}u: minimum width, and long enough "
-                      "that one unit moves a full trim step against the node with its wiring (at 0.13u the mean step "
-                      "stayed below 0.56 mV); each is its own instance and draws its own mismatch; a low control "
+                      "that one unit moves a full trim step against the node with its wiring (at 0.13u and 0.15u the "
+                      "mean step stayed below 0.56 mV); each is its own instance and draws its own mismatch; a low control "
                       "line puts a unit in inversion", -300, -300))
     for name, gate, control in units():
         side, unit = name[2] == "N", int(name[3:])
