@@ -65,3 +65,7 @@ With a residue on the trip point at tt, both regeneration nodes dipped far enoug
 ## Comparator too slow at the converter's common mode
 
 The top plates sit below the 0.6 V input common mode during a conversion, and at 0.575 V and ss_cold the comparator with an 8 um input pair took 1.63 ns from CLKC to the buffered output for 1 mV, against 1.7 ns on the extracted layout. Most of it was integration, because the input pair has little overdrive there, and the regeneration nodes dip to about 0.6 V before the PMOS pair helps. The input pair is now 20 um with a 30 um tail, which gives 1.09 ns for 1 mV and 1.40 ns for 0.1 mV at ss_cold and 0.575 V (schematic), at the cost of about 24 fF of input capacitance a side in evaluation (comp_noise at tt).
+
+## Trim step too small with the estimated INT wiring
+
+The rebuilt bank with minimum units (0.15 um by 0.13 um) and its estimated INT wiring of 6 fF on each integration node gave a mean step of 0.50 mV with the former 2.7 um base load and 0.56 mV with a minimum base load, where the ±20 mV span needs at least 0.645 mV (codes 0 and 63 at tt, 8 um input pair). The wiring adds about a quarter to the node, and a minimum unit moves too little charge against it. Wider units helped less than longer ones, because the overlap capacitance that every unit adds in both states grows with the width: 0.20 um by 0.13 um gave 0.64 mV and 0.15 um by 0.15 um gave 0.71 mV, each with a minimum base load. The 20 um input pair then loaded the nodes further and took 0.15 um long units down to 0.55 mV. The units are now 0.15 um by 0.18 um, which gives 0.73 mV with a minimum base load, and a 2.3 um base load brings the mean step near 0.67 mV.
