@@ -105,7 +105,23 @@ def test_ramp_trip_midway():
     assert ramp_trip(levels, decisions) == pytest.approx(0.35)
 
 
-@pytest.mark.parametrize("decisions", [[True] * 5, [False] * 5, [False, True, False, True, True], [False, True]])
+@pytest.mark.parametrize("decisions", [[False, False, True, False, True, True], [False, False, True, True, False, True]])
+def test_ramp_trip_middle_of_toggling_band(decisions):
+    print(f"ramp with decisions {decisions}")
+    levels = np.arange(6) * 0.02
+    first = decisions.index(True)
+    last = len(decisions) - 1 - decisions[::-1].index(False)
+    assert ramp_trip(levels, decisions) == pytest.approx(0.01 * (first + last))
+
+
+def test_ramp_trip_single_toggle():
+    print("ramp that toggled once after its first high decision")
+    levels = (np.arange(16) * 0.02 - 0.162) * 1e-3
+    decisions = [False] * 9 + [True, False] + [True] * 5
+    assert ramp_trip(levels, decisions) == pytest.approx(0.028e-3)
+
+
+@pytest.mark.parametrize("decisions", [[True] * 5, [False] * 5, [False, True, True, False], [False, True]])
 def test_ramp_trip_rejects_bad_ramps(decisions):
     print(f"ramp with decisions {decisions}")
     with pytest.raises(trim.TrimError):

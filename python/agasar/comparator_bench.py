@@ -177,7 +177,10 @@ class Comparator:
         decisions = list(up > down)
         self.spice.run(["destroy all", "alter @vramp[pwl] = [ 0 0 1 0 ]"])
         self.decisions += cycles
-        return ramp_trip(levels, decisions)
+        low, high = ramp_band(levels, decisions)
+        if high > low:
+            print(f"ramp decisions toggle from {low * 1e3:.4f} mV to {high * 1e3:.4f} mV", flush=True)
+        return 0.5 * (low + high)
 
     def residue(self, code, preset, level):
         """CLKC and the buffered outputs over one residue sequence: the preset decided twice, then level after settling."""
@@ -202,18 +205,27 @@ class Comparator:
         self.spice.close()
 
 
-def ramp_trip(levels, decisions):
-    """Input at the first low-to-high decision of a rising ramp, midway between the two cycles."""
+def ramp_band(levels, decisions):
+    """Inputs where a rising ramp first and last crosses its trip point, each midway between two cycles.
+
+    The previous decision's kickback can flip a decision near the trip point, so the decisions of a slow ramp
+    may toggle over a narrow band before they stay high.
+    """
     if len(levels) != len(decisions) or len(levels) < 2:
         raise trim.TrimError("a ramp needs two or more decisions, one for each level")
     if decisions[0]:
         raise trim.TrimError("the ramp starts above the trip point")
-    for index in range(1, len(decisions)):
-        if decisions[index]:
-            if not all(decisions[index:]):
-                raise trim.TrimError("the decisions of the ramp go back low after the trip point")
-            return 0.5 * (levels[index - 1] + levels[index])
-    raise trim.TrimError("the ramp ends below the trip point")
+    if not decisions[-1]:
+        raise trim.TrimError("the ramp ends below the trip point")
+    first = list(decisions).index(True)
+    last = len(decisions) - 1 - list(decisions)[::-1].index(False)
+    return 0.5 * (levels[first - 1] + levels[first]), 0.5 * (levels[last] + levels[last + 1])
+
+
+def ramp_trip(levels, decisions):
+    """Trip point of a rising ramp, the middle of the band where its decisions toggle."""
+    low, high = ramp_band(levels, decisions)
+    return 0.5 * (low + high)
 
 
 def residue_schedule(period, first_edge=FIRST_EDGE):
