@@ -19,8 +19,8 @@ set drive_n_w 1.0
 set keep_p_w 0.3
 set keep_n_w 0.15
 set unit_w 0.15
-set unit_l 0.15
-set base_w 1.5
+set unit_l 0.18
+set base_w 2.3
 
 # Placement, um
 set pitch 0.51
@@ -499,7 +499,6 @@ set near_x 3.2
 set bar_x $int_x
 set far_x [expr {2 * $bar_x - $near_x}]
 set tile_x0 8.8
-set unit_length 0.72
 
 # Slot y of band b, and the bottom rail of its row
 proc slot {b s} {
@@ -554,7 +553,7 @@ foreach side {-1 1} {
 }
 
 # Base loads above the columns: gate on the INT bar, source and drain on VSS
-set base_y [expr {$bank_top + 1.1}]
+set base_y [expr {$bank_top + 1.5}]
 rect metal1 -0.4 $bank_top 0.4 [expr {$base_y - 0.5}]
 foreach side {-1 1} {
     set x [expr {$side * $near_x}]

@@ -96,12 +96,12 @@ def test_each_segment_has_its_own_gates():
 
 
 def test_ports_and_wire_load():
-    print("checking ports and the wiring estimate")
+    print("checking ports, the wiring estimate and that the drawn bank carries no wire load")
     schematic = gen.schematic()
     ports = re.findall(r"C \{i(?:o)?pin\.sym\} .*\{name=p\d+ lab=(\w+)\}", schematic)
     assert ports == gen.PORTS
     assert 5.0 <= gen.wire_load_ff() <= 7.0
-    assert schematic.count(f"C={gen.wire_load_ff()}f") == 2
+    assert "cparasitic" not in schematic
 
 
 def test_schematic_says_it_is_generated(tmp_path):
