@@ -32,7 +32,6 @@ set tail_x 3.6
 set int_x 4.6
 set in_x 5.6
 set rg_x 0.6
-set edge 6.2
 set latch_edge 7.3
 set out_x 3.2
 set line 0.3
@@ -663,7 +662,6 @@ for {set b 0} {$b < $bands} {incr b} {
     }
 }
 
-# A2 of each tile position runs up through the bands on Metal2
 # The decoder row sits above the bands with eleven slots under it for its
 # outputs and five over it for TRIM5..TRIM1.
 set decoder_channel [expr {$bank_y + $bands * $band_pitch}]

@@ -89,3 +89,7 @@ Vias stacked into slots 0.42 um apart broke the 0.21 um Metal3 and Metal4 space 
 ## Shorted TRIM inputs at the or2 cells
 
 LVS found TRIM5 shorted to TRIM4, and TRIM2 to TRIM1. The A and B pins of sg13g2_or2_1 lie 0.1 um apart in x, so the two Metal2 stubs that rose from them to the TRIM lines merged, which a DRC check cannot see. A's stub now jogs 0.5 um to the right on Metal2 before it rises.
+
+## Extracted integration nodes heavier than the bank's wiring estimate
+
+The first drawn comparator took 1.61 ns for 1 mV at ss_cold on its extracted netlist (comp_delay), against 1.7 ns and the 1.5 ns aimed for. Magic found about 33 fF of wiring on each integration node where the bank's schematic had estimated 6 fF: the input pair rows coupled INT to TAIL by 9.6 fF, because the INT and TAIL Metal2 lines ran 0.25 um apart through each row, and each unit's joined control strips ran 0.21 um under its gate contacts. The INT lines now run at the strip ends and the control strips are joined 0.4 um below the units, which leaves 30 fF a node (13.7 fF in the StrongARM, 7.7 fF of it to TAIL, and 16.6 fF in the bank, of which 7.9 fF to the control lines and 8.6 fF to VSS) and 1.54 ns at ss_cold. The trim step, which is the moved unit capacitance over the whole node, will come out below the schematic's figure on this layout.
