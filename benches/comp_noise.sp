@@ -19,7 +19,7 @@ comp_noise: comparator input-referred noise, a .noise estimate
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* clocked copy, trim at code 32, inputs at the common mode through the top plates
+* clocked copy, trim at code 32 (SEG1 to SEG16 high), inputs at the common mode through the top plates
 vclk clk_src 0 pulse(0 {vdd} 0.5n 50p 50p {period/2-50p} {period})
 rclk clk_src clk 50
 xgate clkc clk vddd vddd 0 sg13g2_and2_2
@@ -28,13 +28,11 @@ rtopp cm_src inp 500
 rtopn cm_src inn 500
 xtopp inp 0 cap_cmim w=38.3u l=38.3u
 xtopn inn 0 cap_cmim w=38.3u l=38.3u
-vtrim5 trim5 0 {vdd}
-vtrim4 trim4 0 0
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-xdut vdda 0 inp inn clkc trim5 trim4 trim3 trim2 trim1 trim0 outp outn comparator
+vhigh high 0 {vdd}
+vlow low 0 0
+xdut vdda 0 inp inn clkc
++ low high high high high high high high high high high high high high high high high low low low low low low low low low low low low low low low
++ outp outn comparator
 xloadp bufp outp vddd 0 sg13g2_buf_2
 xloadn bufn outn vddd 0 sg13g2_buf_2
 
@@ -46,7 +44,9 @@ efp fsrcp 0 vol='cm + v(diff)/2'
 efn fsrcn 0 vol='cm - v(diff)/2'
 vprobe fsrcp finp 0
 rprobe fsrcn finn 0.001
-xfrz vdda 0 finp finn clkf trim5 trim4 trim3 trim2 trim1 trim0 foutp foutn comparator
+xfrz vdda 0 finp finn clkf
++ low high high high high high high high high high high high high high high high high low low low low low low low low low low low low low low low
++ foutp foutn comparator
 xloadfp fbufp foutp vddd 0 sg13g2_buf_2
 xloadfn fbufn foutn vddd 0 sg13g2_buf_2
 vholdp xfrz.intp 0 {vdd}

@@ -3,11 +3,12 @@
 // d_cosim maps the first node of each vector to its MSB. The generated header orders
 // ports by width class, so the two output halves share one class (17 to 32 bits) and
 // keep their declaration order. One 52-bit vector would break the ngspice shim, which
-// tests its bits with a 32-bit shift.
+// tests its bits with a 32-bit shift. The trim lines are a third vector of the same class.
 module sar_cosim (
-    input  logic [3:0]  inputs,
+    input  logic [9:0]  inputs,
     output logic [25:0] outputs_high,
-    output logic [25:0] outputs_low
+    output logic [25:0] outputs_low,
+    output logic [31:0] outputs_trim
 );
 
     logic [51:0] outputs;
@@ -20,6 +21,8 @@ module sar_cosim (
         .rst_n  (inputs[1]),
         .comp_p (inputs[2]),
         .comp_n (inputs[3]),
+        .trim   (inputs[9:4]),
+        .trim_segment (outputs_trim),
         .sample (outputs[0]),
         .track  (outputs[1]),
         .conv   (outputs[2]),

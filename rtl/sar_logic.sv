@@ -5,6 +5,8 @@ module sar_logic (
     input  logic        rst_n,
     input  logic        comp_p,
     input  logic        comp_n,
+    input  logic [5:0]  trim,
+    output logic [31:0] trim_segment,
     output logic        sample,
     output logic        track,
     output logic        conv,
@@ -99,6 +101,14 @@ module sar_logic (
         end
         dac_p[18] = ~(decided[9] & higher[9]);
         dac_n[18] = ~decided[9] | higher[9];
+    end
+
+    // Comparator trim lines: TRIM0 moves one unit, and segment s of two units is on
+    // while TRIM[5:1] >= s, so a carry switches at most three units
+    always_comb begin
+        trim_segment[0] = trim[0];
+        for (int segment = 1; segment < 32; segment++)
+            trim_segment[segment] = trim[5:1] >= 5'(segment);
     end
 
 endmodule

@@ -6,39 +6,30 @@ from pathlib import Path
 
 import pytest
 
+from agasar import trim
+
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("gen_trim_bank", ROOT / "scripts" / "gen_trim_bank.py")
 gen = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(gen)
 
-GATES = {
-    "inv_1": lambda pins: not pins["A"],
-    "buf_1": lambda pins: pins["A"],
-    "or2_1": lambda pins: pins["A"] or pins["B"],
-    "and2_1": lambda pins: pins["A"] and pins["B"],
-    "or3_1": lambda pins: pins["A"] or pins["B"] or pins["C"],
-    "and3_1": lambda pins: pins["A"] and pins["B"] and pins["C"],
-    "a21o_1": lambda pins: (pins["A1"] and pins["A2"]) or pins["B1"],
-    "a21oi_1": lambda pins: not ((pins["A1"] and pins["A2"]) or pins["B1"]),
-    "o21ai_1": lambda pins: not ((pins["A1"] or pins["A2"]) and pins["B1"]),
-}
+GATES = {"inv_1": lambda pins: not pins["A"]}
 
 
 def gates():
-    found = gen.lsb_drivers() + gen.decoder()
-    for segment in range(1, gen.SEGMENTS + 1):
-        found += gen.segment_drivers(segment)
+    found = []
+    for line in range(gen.LINES):
+        found += gen.line_drivers(line)
     return found
 
 
 def control_levels(code):
-    """Logic level of every net for a trim code, gates taken in the generator's order."""
+    """Logic level of every net for a trim code, with the lines as the SAR logic decodes them."""
     levels = {"VDDA": True, "VSS": False}
-    levels.update({f"TRIM{bit}": bool(code >> bit & 1) for bit in range(gen.BITS)})
+    levels.update({f"SEG{line}": level for line, level in enumerate(trim.segments(code))})
     for name, cell, nets in gates():
-        output = "Y" if "Y" in nets else "X"
-        inputs = {pin: levels[net] for pin, net in nets.items() if pin != output}
-        levels[nets[output]] = GATES[cell](inputs)
+        inputs = {pin: levels[net] for pin, net in nets.items() if pin != "Y"}
+        levels[nets["Y"]] = GATES[cell](inputs)
     return levels
 
 
@@ -86,11 +77,10 @@ def test_every_unit_is_its_own_instance():
     assert not re.search(r"\bm=(?!1\b)", schematic)
 
 
-def test_each_segment_has_its_own_gates():
+def test_each_line_has_its_own_inverters():
     print("counting kit cells")
     schematic = gen.schematic()
-    assert schematic.count("sg13g2_stdcells/sg13g2_a21oi_1.sym") == gen.SEGMENTS
-    assert schematic.count("sg13g2_stdcells/sg13g2_inv_1.sym") == gen.SEGMENTS + 3
+    assert schematic.count("sg13g2_stdcells/sg13g2_inv_1.sym") == 2 * gen.LINES
     assert "VDD=VDDA VSS=VSS" in schematic
     assert not re.search(r"sg13g2_\w+_[2-9]\.sym", schematic)
 

@@ -273,3 +273,31 @@ def test_trim_range_walks_every_code():
     assert len(found) == 64
     assert np.allclose(found, offsets, atol=10e-6)
     assert comparator.decisions < 64 * 8
+
+
+# Trim lines
+
+def test_segments_known_codes():
+    print("decoding codes 0, 1, 32, 33 and 63")
+    assert trim.segments(0) == [False] * 32
+    assert trim.segments(63) == [True] * 32
+    assert trim.segments(32) == [False] + [True] * 16 + [False] * 15
+    assert trim.segments(33) == [True] + [True] * 16 + [False] * 15
+    assert trim.segments(1) == [True] + [False] * 31
+
+
+def test_segments_count_the_code_and_carry_by_three_units():
+    print("units on INTP at every code")
+    units = [segments[0] + 2 * sum(segments[1:]) for segments in map(trim.segments, range(64))]
+    assert units == list(range(64))
+    for code in range(1, 64):
+        before, after = trim.segments(code - 1), trim.segments(code)
+        switched = (before[0] != after[0]) + 2 * sum(a != b for a, b in zip(before[1:], after[1:]))
+        assert switched <= 3
+
+
+def test_segments_refuse_a_code_out_of_range():
+    print("codes -1 and 64")
+    for code in (-1, 64):
+        with pytest.raises(trim.TrimError):
+            trim.segments(code)

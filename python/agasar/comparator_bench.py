@@ -52,15 +52,11 @@ rtopn srcn inn 500
 xtopp inp 0 cap_cmim w=38.3u l=38.3u
 xtopn inn 0 cap_cmim w=38.3u l=38.3u
 
-* trim pins
-vtrim5 trim5 0 dc 0
-vtrim4 trim4 0 dc 0
-vtrim3 trim3 0 dc 0
-vtrim2 trim2 0 dc 0
-vtrim1 trim1 0 dc 0
-vtrim0 trim0 0 dc 0
-
-xdut vdda 0 inp inn clkc trim5 trim4 trim3 trim2 trim1 trim0 outp outn comparator
+* trim lines, static levels from the SAR logic's decoder
+{trim_sources}
+xdut vdda 0 inp inn clkc
++ {trim_nodes}
++ outp outn comparator
 
 * next stage
 xloadp bufp outp vddd 0 sg13g2_buf_2
@@ -118,8 +114,11 @@ class Comparator:
     def __init__(self, folder, header, netlist, vdd, cm=0.6, name="trim_bench", period=PERIOD):
         folder = Path(folder)
         deck = folder / f"{name}.sp"
+        nodes = [f"seg{line}" for line in range(trim.LINES)]
         deck.write_text(DECK.format(header=header, netlist=netlist, stdcells=os.path.expandvars(STDCELLS), cm=cm,
-                                    first_edge=FIRST_EDGE, high_time=period / 2 - 50e-12, period=period))
+                                    first_edge=FIRST_EDGE, high_time=period / 2 - 50e-12, period=period,
+                                    trim_sources="".join(f"v{node} {node} 0 dc 0\n" for node in nodes),
+                                    trim_nodes=" ".join(nodes)))
         self.vdd = vdd
         self.period = period
         self.code = None
@@ -131,7 +130,8 @@ class Comparator:
         if not 0 <= code <= trim.TOP_CODE:
             raise trim.TrimError(f"trim code {code} is out of range")
         if code != self.code:
-            self.spice.run([f"alter vtrim{bit} dc = {self.vdd * (code >> bit & 1)}" for bit in range(trim.BITS)])
+            levels = trim.segments(code)
+            self.spice.run([f"alter vseg{line} dc = {self.vdd * level}" for line, level in enumerate(levels)])
             self.code = code
 
     def decide(self, code, level=0.0):

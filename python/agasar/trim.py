@@ -5,6 +5,17 @@ import re
 
 BITS = 6
 TOP_CODE = (1 << BITS) - 1
+LINES = 32
+
+
+def segments(code):
+    """Levels of the comparator's trim lines SEG0 to SEG31 for a code, as the SAR logic decodes them.
+
+    SEG0 follows the LSB and SEG s is high while the upper five bits reach s.
+    """
+    if not 0 <= code <= TOP_CODE:
+        raise TrimError(f"trim code {code} is out of range")
+    return [bool(code & 1)] + [code >> 1 >= segment for segment in range(1, LINES)]
 
 
 class TrimError(RuntimeError):

@@ -69,3 +69,7 @@ The top plates sit below the 0.6 V input common mode during a conversion, and at
 ## Trim step too small with the estimated INT wiring
 
 The rebuilt bank with minimum units (0.15 um by 0.13 um) and its estimated INT wiring of 6 fF on each integration node gave a mean step of 0.50 mV with the former 2.7 um base load and 0.56 mV with a minimum base load, where the ±20 mV span needs at least 0.645 mV (codes 0 and 63 at tt, 8 um input pair). The wiring adds about a quarter to the node, and a minimum unit moves too little charge against it. Wider units helped less than longer ones, because the overlap capacitance that every unit adds in both states grows with the width: 0.20 um by 0.13 um gave 0.64 mV and 0.15 um by 0.15 um gave 0.71 mV, each with a minimum base load. The 20 um input pair then loaded the nodes further and took 0.15 um long units down to 0.55 mV. The units are now 0.15 um by 0.18 um, which gives 0.73 mV with a minimum base load, and a 2.3 um base load brings the mean step near 0.67 mV.
+
+## Trim decoder too costly to simulate
+
+The first thermometer bank decoded TRIM5 to TRIM0 inside the comparator with 31 a21oi_1 gates, one inv_1 a segment and a row and column decoder, about 450 transistors. Every comparator run then took eight times as long (a 16 ns transient at ss_cold went from 6.3 s to 51 s), which put trim_range near two and a half hours and the comparator benches out of reach of CI. The decoder is static, so it now sits in the SAR logic, which drives 32 segment lines, and the comparator keeps only one inverter pair a line and the unit capacitors. The same transient takes about 20 s.
