@@ -19,7 +19,7 @@ comp_noise: comparator input-referred noise, a .noise estimate
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* clocked copy, trim at code 32 (SEG1 to SEG16 high), inputs at the common mode through the top plates
+* clocked copy, trim at code 32 (lines 1 to 16 on INTP), inputs at the common mode through the top plates
 vclk clk_src 0 pulse(0 {vdd} 0.5n 50p 50p {period/2-50p} {period})
 rclk clk_src clk 50
 xgate clkc clk vddd vddd 0 sg13g2_and2_2
@@ -31,6 +31,7 @@ xtopn inn 0 cap_cmim w=38.3u l=38.3u
 vhigh high 0 {vdd}
 vlow low 0 0
 xdut vdda 0 inp inn clkc
++ high low low low low low low low low low low low low low low low low high high high high high high high high high high high high high high high
 + low high high high high high high high high high high high high high high high high low low low low low low low low low low low low low low low
 + outp outn comparator
 xloadp bufp outp vddd 0 sg13g2_buf_2
@@ -45,6 +46,7 @@ efn fsrcn 0 vol='cm - v(diff)/2'
 vprobe fsrcp finp 0
 rprobe fsrcn finn 0.001
 xfrz vdda 0 finp finn clkf
++ high low low low low low low low low low low low low low low low low high high high high high high high high high high high high high high high
 + low high high high high high high high high high high high high high high high high low low low low low low low low low low low low low low low
 + foutp foutn comparator
 xloadfp fbufp foutp vddd 0 sg13g2_buf_2

@@ -28,8 +28,9 @@ xdriverp vref 0 low boost_p top_p low high low high low high low high low high l
 xdrivern vref 0 low boost_n top_n low high low high low high low high low high low high low high low high low high low
 + bn1a bn1b bn2a bn2b bn3a bn3b bn4a bn4b bn5a bn5b bn6a bn6b bn7a bn7b bn8a bn8b bn9a bn9b bn10 cdac_driver
 
-* Comparator in reset at trim code 32 (SEG1 to SEG16 high), loaded by its output buffers
+* Comparator in reset at trim code 32 (lines 1 to 16 on INTP), loaded by its output buffers
 xcomparator vdda 0 top_p top_n low
++ high low low low low low low low low low low low low low low low low high high high high high high high high high high high high high high high
 + low high high high high high high high high high high high high high high high high low low low low low low low low low low low low low low low
 + outp outn comparator
 xbufp comp_p outp vddd 0 sg13g2_buf_2

@@ -3,12 +3,14 @@
 // d_cosim maps the first node of each vector to its MSB. The generated header orders
 // ports by width class, so the two output halves share one class (17 to 32 bits) and
 // keep their declaration order. One 52-bit vector would break the ngspice shim, which
-// tests its bits with a 32-bit shift. The trim lines are a third vector of the same class.
+// tests its bits with a 32-bit shift. The two sides' trim lines are two more vectors of
+// the same class.
 module sar_cosim (
     input  logic [9:0]  inputs,
     output logic [25:0] outputs_high,
     output logic [25:0] outputs_low,
-    output logic [31:0] outputs_trim
+    output logic [31:0] outputs_trim_p,
+    output logic [31:0] outputs_trim_n
 );
 
     logic [51:0] outputs;
@@ -22,7 +24,8 @@ module sar_cosim (
         .comp_p (inputs[2]),
         .comp_n (inputs[3]),
         .trim   (inputs[9:4]),
-        .trim_segment (outputs_trim),
+        .trim_p (outputs_trim_p),
+        .trim_n (outputs_trim_n),
         .sample (outputs[0]),
         .track  (outputs[1]),
         .conv   (outputs[2]),

@@ -6,7 +6,8 @@ module sar_logic (
     input  logic        comp_p,
     input  logic        comp_n,
     input  logic [5:0]  trim,
-    output logic [31:0] trim_segment,
+    output logic [31:0] trim_p,
+    output logic [31:0] trim_n,
     output logic        sample,
     output logic        track,
     output logic        conv,
@@ -103,12 +104,15 @@ module sar_logic (
         dac_n[18] = ~decided[9] | higher[9];
     end
 
-    // Comparator trim lines: TRIM0 moves one unit, and segment s of two units is on
-    // while TRIM[5:1] >= s, so a carry switches at most three units
+    // Comparator trim lines, low for units in inversion
+    // TRIM0 moves one unit, and line s of two units moves to INTP while TRIM[5:1] >= s,
+    // so a carry switches at most three units. Each side has its own line, so the
+    // integration nodes see the same drive on both.
     always_comb begin
-        trim_segment[0] = trim[0];
-        for (int segment = 1; segment < 32; segment++)
-            trim_segment[segment] = trim[5:1] >= 5'(segment);
+        trim_p[0] = ~trim[0];
+        for (int line = 1; line < 32; line++)
+            trim_p[line] = ~(trim[5:1] >= 5'(line));
+        trim_n = ~trim_p;
     end
 
 endmodule

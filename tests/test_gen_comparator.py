@@ -20,10 +20,12 @@ def test_committed_files_are_generated(tmp_path):
 
 def test_symbols_carry_every_line_in_order():
     print("reading the pins of both symbols")
+    lines = [f"TRIMP{line}" for line in range(32)] + [f"TRIMN{line}" for line in range(32)]
     bank = list(gen.pin_positions(gen.trim_bank_symbol()))
-    assert bank == ["VDDA", "VSS"] + [f"SEG{line}" for line in range(32)] + ["INTP", "INTN"]
+    assert bank == ["VSS"] + lines + ["INTP", "INTN"]
     comparator = list(gen.pin_positions(gen.comparator_symbol()))
-    assert comparator[5:37] == [f"SEG{line}" for line in range(32)]
+    assert comparator[:5] == ["VDDA", "VSS", "INP", "INN", "CLKC"]
+    assert comparator[5:69] == lines
     assert comparator[-2:] == ["OUTP", "OUTN"]
 
 

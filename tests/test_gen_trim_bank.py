@@ -13,23 +13,12 @@ spec = importlib.util.spec_from_file_location("gen_trim_bank", ROOT / "scripts" 
 gen = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(gen)
 
-GATES = {"inv_1": lambda pins: not pins["A"]}
-
-
-def gates():
-    found = []
-    for line in range(gen.LINES):
-        found += gen.line_drivers(line)
-    return found
-
-
 def control_levels(code):
-    """Logic level of every net for a trim code, with the lines as the SAR logic decodes them."""
-    levels = {"VDDA": True, "VSS": False}
-    levels.update({f"SEG{line}": level for line, level in enumerate(trim.segments(code))})
-    for name, cell, nets in gates():
-        inputs = {pin: levels[net] for pin, net in nets.items() if pin != "Y"}
-        levels[nets["Y"]] = GATES[cell](inputs)
+    """Logic level of every trim line for a code, as the SAR logic drives them."""
+    levels = {}
+    for line, on in enumerate(trim.segments(code)):
+        levels[f"TRIMP{line}"] = not on
+        levels[f"TRIMN{line}"] = on
     return levels
 
 
@@ -77,12 +66,17 @@ def test_every_unit_is_its_own_instance():
     assert not re.search(r"\bm=(?!1\b)", schematic)
 
 
-def test_each_line_has_its_own_inverters():
-    print("counting kit cells")
+def test_bank_holds_no_gate():
+    print("looking for kit cells")
     schematic = gen.schematic()
-    assert schematic.count("sg13g2_stdcells/sg13g2_inv_1.sym") == 2 * gen.LINES
-    assert "VDD=VDDA VSS=VSS" in schematic
-    assert not re.search(r"sg13g2_\w+_[2-9]\.sym", schematic)
+    assert "sg13g2_stdcells" not in schematic
+    assert schematic.count("sg13g2_pr/sg13_lv_nmos.sym") == 2 * gen.UNITS + 2
+
+
+def test_each_side_has_its_own_lines():
+    print("checking the lines of each side")
+    for _, gate, control in gen.units():
+        assert control.startswith("TRIMP" if gate == "INTP" else "TRIMN")
 
 
 def test_ports_and_wire_load():

@@ -52,7 +52,7 @@ rtopn srcn inn 500
 xtopp inp 0 cap_cmim w=38.3u l=38.3u
 xtopn inn 0 cap_cmim w=38.3u l=38.3u
 
-* trim lines, static levels from the SAR logic's decoder
+* trim lines, static levels from the SAR logic's decoder, low for units in inversion
 {trim_sources}
 xdut vdda 0 inp inn clkc
 + {trim_nodes}
@@ -114,7 +114,7 @@ class Comparator:
     def __init__(self, folder, header, netlist, vdd, cm=0.6, name="trim_bench", period=PERIOD):
         folder = Path(folder)
         deck = folder / f"{name}.sp"
-        nodes = [f"seg{line}" for line in range(trim.LINES)]
+        nodes = [f"trim{side}{line}" for side in "pn" for line in range(trim.LINES)]
         deck.write_text(DECK.format(header=header, netlist=netlist, stdcells=os.path.expandvars(STDCELLS), cm=cm,
                                     first_edge=FIRST_EDGE, high_time=period / 2 - 50e-12, period=period,
                                     trim_sources="".join(f"v{node} {node} 0 dc 0\n" for node in nodes),
@@ -130,8 +130,10 @@ class Comparator:
         if not 0 <= code <= trim.TOP_CODE:
             raise trim.TrimError(f"trim code {code} is out of range")
         if code != self.code:
-            levels = trim.segments(code)
-            self.spice.run([f"alter vseg{line} dc = {self.vdd * level}" for line, level in enumerate(levels)])
+            segments = trim.segments(code)
+            levels = [(f"p{line}", not on) for line, on in enumerate(segments)]
+            levels += [(f"n{line}", on) for line, on in enumerate(segments)]
+            self.spice.run([f"alter vtrim{line} dc = {self.vdd * level}" for line, level in levels])
             self.code = code
 
     def decide(self, code, level=0.0):

@@ -72,4 +72,4 @@ The rebuilt bank with minimum units (0.15 um by 0.13 um) and its estimated INT w
 
 ## Trim decoder too costly to simulate
 
-The first thermometer bank decoded TRIM5 to TRIM0 inside the comparator with 31 a21oi_1 gates, one inv_1 a segment and a row and column decoder, about 450 transistors. Every comparator run then took eight times as long (a 16 ns transient at ss_cold went from 6.3 s to 51 s), which put trim_range near two and a half hours and the comparator benches out of reach of CI. The decoder is static, so it now sits in the SAR logic, which drives 32 segment lines, and the comparator keeps only one inverter pair a line and the unit capacitors. The same transient takes about 20 s.
+The first thermometer bank decoded TRIM5 to TRIM0 inside the comparator with 31 a21oi_1 gates, one inv_1 a segment and a row and column decoder, about 450 transistors. Every comparator run then took eight times as long (a 16 ns transient at ss_cold went from 6.3 s to 51 s), which put trim_range near two and a half hours and the comparator benches out of reach of CI. A version that kept one inv_1 pair a line in the comparator still took 33 s. The lines are static, so the decoder and the line drivers now sit in the SAR logic, which drives one line a side for each of the 32 lines, and the comparator holds only the unit capacitors of the bank. The same transient takes 12 s.
