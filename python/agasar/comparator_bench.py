@@ -17,6 +17,9 @@ RESIDUE_PERIOD = 3.90625e-9
 RESIDUE_CODE = 32
 PRESET = 10e-3
 SETTLE_CYCLES = 4
+# Largest time step of a decision run. At 50 ps the trip points of adjacent codes scattered by up to
+# 60 uV about a smooth line (trim_range at tt), and 10 ps gives equal steps.
+DECISION_STEP = 10e-12
 # Lowest top-plate common mode at a decision (adc_timing), by supply
 LOWEST_COMMON_MODE = {1.08: 0.580, 1.2: 0.575, 1.32: 0.570}
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -140,7 +143,7 @@ class Comparator:
         """Decision of the second cycle at a constant differential input (volts): True for OUTP."""
         self.set_code(code)
         stop = FIRST_EDGE + 1.5 * self.period
-        text = self.spice.run([f"alter vlevel dc = {level:.9g}", f"tran 50p {stop:.6g}",
+        text = self.spice.run([f"alter vlevel dc = {level:.9g}", f"tran {DECISION_STEP:.3g} {stop:.6g}",
                                "let last = length(time) - 1", "let decision = v(outp)[last] - v(outn)[last]",
                                "print decision", "destroy all"])
         value = trim.parse_values(text, ["decision"])["decision"]
@@ -165,7 +168,7 @@ class Comparator:
         points = f"0 {start - slope * origin:.9g} {end:.6g} {start + slope * (end - origin):.9g}"
         table = Path(self.spice.log.name).with_name("ramp.txt")
         table.unlink(missing_ok=True)
-        self.spice.run(["alter vlevel dc = 0", f"alter @vramp[pwl] = [ {points} ]", f"tran 50p {end:.6g}",
+        self.spice.run(["alter vlevel dc = 0", f"alter @vramp[pwl] = [ {points} ]", f"tran {DECISION_STEP:.3g} {end:.6g}",
                         f"wrdata {table.name} v(outp) v(outn)"])
         data = np.loadtxt(table, ndmin=2)
         if data.shape[0] < 2 or data.shape[1] != 4:
@@ -309,6 +312,9 @@ def comp_residue(comparator, resolution=10e-6):
         if latch_state(waveforms, schedule["edge"], comparator.vdd) == (sign > 0):
             raise SimulationError(f"the preset at {(level - sign * PRESET) * 1e3:.3f} mV did not hold the latch")
         overlaps.append(both_high_time(waveforms, comparator.vdd))
+        if overlaps[-1] > 0:
+            print(f"both outputs high for {overlaps[-1] * 1e9:.3f} ns at {level * 1e3:.4f} mV "
+                  f"after {(level - sign * PRESET) * 1e3:.3f} mV", flush=True)
         return waveforms
 
     # Bisect the trip point from each latch state, because it moves by a few microvolts with the state

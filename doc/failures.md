@@ -73,3 +73,7 @@ The rebuilt bank with minimum units (0.15 um by 0.13 um) and its estimated INT w
 ## Trim decoder too costly to simulate
 
 The first thermometer bank decoded TRIM5 to TRIM0 inside the comparator with 31 a21oi_1 gates, one inv_1 a segment and a row and column decoder, about 450 transistors. Every comparator run then took eight times as long (a 16 ns transient at ss_cold went from 6.3 s to 51 s), which put trim_range near two and a half hours and the comparator benches out of reach of CI. A version that kept one inv_1 pair a line in the comparator still took 33 s. The lines are static, so the decoder and the line drivers now sit in the SAR logic, which drives one line a side for each of the 32 lines, and the comparator holds only the unit capacitors of the bank. The same transient takes 12 s.
+
+## Trim steps scattered by the simulation time step
+
+With the thermometer bank, trim_range at tt read a largest step of 0.750 mV and a smallest of 0.591 mV on nominal devices, with neighbouring steps in compensating pairs (0.739 mV then 0.611 mV). The decision runs took time steps of up to 50 ps, and the trip points of adjacent codes scattered by up to 60 uV about a smooth line. At 10 ps the steps from code 55 to 60 are all 0.682 mV, so the decision and ramp runs now take at most 10 ps a step.
