@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from agasar import trim
-from agasar.comparator_bench import SimulationError, landing_step, largest_step, ramp_trip, report_range, trim_range
+from agasar.comparator_bench import (Comparator, SimulationError, landing_step, largest_step, ramp_trip, report_range,
+                                     trim_range)
 
 CASES = Path(__file__).parent / "cases"
 STEP = 0.66
@@ -273,3 +274,51 @@ def test_trim_range_walks_every_code():
     assert len(found) == 64
     assert np.allclose(found, offsets, atol=10e-6)
     assert comparator.decisions < 64 * 8
+
+
+# Retry after a failed transient
+
+class ScriptedSpice:
+    """Replies in turn to each batch of commands, raising where a reply is an exception."""
+
+    def __init__(self, replies):
+        self.replies = list(replies)
+        self.batches = []
+
+    def run(self, commands):
+        self.batches.append(commands)
+        reply = self.replies.pop(0)
+        if isinstance(reply, Exception):
+            raise reply
+        return reply
+
+
+def scripted_comparator(replies):
+    comparator = Comparator.__new__(Comparator)
+    comparator.vdd, comparator.period, comparator.code, comparator.decisions = 1.2, 3.906e-9, 5, 0
+    comparator.spice = ScriptedSpice(replies)
+    return comparator
+
+
+def test_decide_runs_again_after_timestep_too_small():
+    print("decision after one failed transient")
+    stop = SimulationError("ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.6e-09")
+    comparator = scripted_comparator([stop, "", "decision = -1.19\n"])
+    assert comparator.decide(5, 1e-3) is False
+    assert any(command.startswith("tran 10p") for command in comparator.spice.batches[-1])
+    assert comparator.decisions == 1
+
+
+def test_decide_stops_on_other_errors():
+    print("decision after a singular matrix")
+    comparator = scripted_comparator([SimulationError("ngspice: singular matrix")])
+    with pytest.raises(SimulationError):
+        comparator.decide(5, 1e-3)
+
+
+def test_decide_stops_when_the_retry_fails():
+    print("decision after two failed transients")
+    stop = SimulationError("ngspice: Timestep too small")
+    comparator = scripted_comparator([stop, "", stop])
+    with pytest.raises(SimulationError):
+        comparator.decide(5, 1e-3)

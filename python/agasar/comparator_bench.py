@@ -138,9 +138,18 @@ class Comparator:
         """Decision of the second cycle at a constant differential input (volts): True for OUTP."""
         self.set_code(code)
         stop = FIRST_EDGE + 1.5 * self.period
-        text = self.spice.run([f"alter vlevel dc = {level:.9g}", f"tran 50p {stop:.6g}",
-                               "let last = length(time) - 1", "let decision = v(outp)[last] - v(outn)[last]",
-                               "print decision", "destroy all"])
+        read = ["let last = length(time) - 1", "let decision = v(outp)[last] - v(outn)[last]", "print decision",
+                "destroy all"]
+        try:
+            text = self.spice.run([f"alter vlevel dc = {level:.9g}", f"tran 50p {stop:.6g}", *read])
+        except SimulationError as error:
+            # Retry once on a finer time grid, because PSP devices near a balanced decision
+            # sometimes stop the transient with a timestep too small
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"code {code}, {level * 1e3:.4f} mV: timestep too small, run again with 10 ps steps", flush=True)
+            self.spice.run(["destroy all"])
+            text = self.spice.run([f"tran 10p {stop:.6g} 0 10p", *read])
         value = trim.parse_values(text, ["decision"])["decision"]
         if abs(value) < 0.1 * self.vdd:
             raise SimulationError(f"the latch is unresolved at code {code}, {level * 1e3:.4f} mV ({value:.3f} V)")
