@@ -113,6 +113,6 @@ signoff sim signoff/agasar.toml adc_dc --corner ss_cold
 | rtl | sar_logic.sv and its d_cosim wrapper sar_cosim.sv |
 | benches | ngspice testbenches |
 | python/agasar | measurements and the production trim procedure |
-| scripts | generator of the capacitor array and driver schematics (their schematics say so) |
+| scripts | generators of the capacitor array, its drivers and the trim bank schematics (their schematics say so) |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | design review table and design failures |

@@ -69,3 +69,11 @@ The top plates sit below the 0.6 V input common mode during a conversion, and at
 ## Trim step too small with the estimated INT wiring
 
 The rebuilt bank with minimum units (0.15 um by 0.13 um) and its estimated INT wiring of 6 fF on each integration node gave a mean step of 0.50 mV with the former 2.7 um base load and 0.56 mV with a minimum base load, where the ±20 mV span needs at least 0.645 mV (codes 0 and 63 at tt, 8 um input pair). The wiring adds about a quarter to the node, and a minimum unit moves too little charge against it. Wider units helped less than longer ones, because the overlap capacitance that every unit adds in both states grows with the width: 0.20 um by 0.13 um gave 0.64 mV and 0.15 um by 0.15 um gave 0.71 mV, each with a minimum base load. The 20 um input pair then loaded the nodes further and took 0.15 um long units down to 0.55 mV. The units are now 0.15 um by 0.18 um, which gives 0.73 mV with a minimum base load, and a 2.3 um base load brings the mean step near 0.67 mV.
+
+## Slow-ramp decisions toggling near the trip point
+
+With the 20 um input pair, a seeded trim_search stopped because its slow ramp decided high, then low, then high again over 40 uV. The kickback of each decision is still about 20 uV on the top plates one cycle later through the 500 ohm source, and it pushes the next decision the other way. The ramp's trip point is now the middle of the band where the decisions toggle, and the band is printed. Every seed shows a band of 40 uV.
+
+## Timestep too small in a balanced trim decision
+
+One seeded trim_search and one nominal trim_range decision stopped with a timestep too small about 0.5 ns into the regeneration of a nearly balanced decision. The decision now runs again once on a 10 ps grid, which passed for the nominal decision (code 35 at 2.28 mV, trim_range walk at tt).
