@@ -60,7 +60,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - medium
      - The bank centre is the mean of the shifts at codes 0 and 63, and the step aims at 0.66 mV.
      - trim_range prints the shifts at codes 0, 31, 32 and 63 and the centre it used (make review-trim).
-     - trim_range (schematic, tt): -20.51 mV, -0.32 mV, +0.33 mV and +20.51 mV, centre -0.005 mV, largest step 0.674 mV against 0.7 mV, met. The base load of the bank was raised to centre the mean step (0.651 mV) between the span and step limits.
+     - trim_range walk (schematic, tt, bank rebuilt from unit capacitors): -21.16 mV, -0.36 mV, +0.34 mV and +21.16 mV, centre -0.06 mV, mean step 0.672 mV. The steps spread from 0.59 mV to 0.74 mV, so the largest step is not met against 0.7 mV.
    * - 9
      - The ideal code of the sine bench taken at the clock edge while sampling happens about 0.45 ns later costs 1.4 LSB of the 2 LSB limit.
      - medium
@@ -72,7 +72,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - medium
      - The input pair is 8 um (ng=4) with about 10 fF of input a side, and noise is estimated at every corner.
      - comp_noise at every corner (stretch row); offset_untrimmed and trim_residual over 20 seeds.
-     - comp_noise (schematic, .noise estimate): 0.183 mV rms at ss_cold to 0.326 mV rms at ff_hot, met. trim_search (schematic, 20 seeds at tt): offset sigma before trim 4.29 mV, residual -1.10 mV to -0.03 mV against +-1.2 mV, and every search within one code of the best. The residual is one-sided, because the search keeps the highest code whose trip point lies below zero.
+     - comp_noise (schematic, .noise estimate): 0.183 mV rms at ss_cold to 0.326 mV rms at ff_hot, met. trim_search (schematic, rebuilt bank, seeds 1 to 11 at tt, seed 9 stopped): offset sigma before trim 3.60 mV, residual -0.70 mV to +0.03 mV against +-1.2 mV, each within about the local step at its landing code (0.60 mV to 0.72 mV), and every search within one code of the best. The residual is nearly one-sided, because the search keeps the highest code whose trip point lies below zero.
    * - 11
      - Start-up and device stress: the boosted node reaches about 2.3 V against a 2.0 V minimum drain breakdown.
      - medium

@@ -20,18 +20,18 @@ VINN --+-- bootswitch --+-- TOP_N --+                                         | 
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/agasar.toml` on this revision (schematic netlists, nominal devices except the 20 mismatch seeds of the trim rows). Every measured figure comes from the schematic, because no block is drawn yet. The model that carries the SNDR, linearity and agreement rows is not built yet, so those rows are not measured and stand in signoff/pending with the logic rows.
+The table is spec/table.md of `signoff run signoff/agasar.toml` on this revision (schematic netlists, nominal devices except the 20 mismatch seeds of the trim rows). Every measured figure comes from the schematic, because no block is drawn yet. The trim rows were measured after the bank was rebuilt from unit capacitors: the span and step by the trim_range walk at tt, and the search rows by trim_search on seeds 1 to 11, of which seed 9 stopped on a timestep too small before the retry was added. The largest step over the 20 seeds is not measured yet. The model that carries the SNDR, linearity and agreement rows is not built yet, so those rows are not measured and stand in signoff/pending with the logic rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Comparator resolves 1 mV differential, from its clock edge, transistors (extracted once drawn) | at most 1.7 | 1.1012 | ns | ss_cold | 0.22534 | 1.1012 | met on the schematic |
 | Comparator input-referred noise, estimated from .noise | at most 0.6 | 0.32587 | mV rms | ff_hot | 0.18248 | 0.32587 | met on the schematic (stretch) |
-| Trim bank, most negative offset shift from the bank centre, transistors | at most -20 | -20.508 | mV | tt | -20.508 | -20.508 | met on the schematic |
-| Trim bank, most positive offset shift from the bank centre, transistors | at least 20 | 20.508 | mV | tt | 20.508 | 20.508 | met on the schematic |
-| Trim bank, largest offset step between adjacent codes, transistors | at most 0.7 | 0.67393 | mV | tt | 0.67393 | 0.67393 | met on the schematic |
-| Comparator offset after the trim search, slow-ramp residual, 20 mismatch seeds, transistors | at least -1.2, at most 1.2 | -1.1033 | mV | tt sample 12 | -1.1033 | -0.029531 | met on the schematic |
-| Trim search result against the best code, 20 mismatch seeds, transistors | at most 1 | 1 | codes | tt sample 4 | 0 | 1 | met on the schematic |
-| Comparator offset before trim, sigma over 20 mismatch seeds, transistors | no limit | 4.294 | mV | tt, sigma of 20 samples | 4.294 | 4.294 | measured on the schematic (stretch) |
+| Trim bank, most negative offset shift from the bank centre, transistors | at most -20 | -21.164 | mV | tt | -21.164 | -21.164 | met on the schematic |
+| Trim bank, most positive offset shift from the bank centre, transistors | at least 20 | 21.164 | mV | tt | 21.164 | 21.164 | met on the schematic |
+| Trim bank, largest offset step between adjacent codes, transistors | at most 0.7 | 0.741 | mV | tt | 0.741 | 0.741 | not met |
+| Comparator offset after the trim search, slow-ramp residual, 20 mismatch seeds, transistors | at least -1.2, at most 1.2 | -0.704 | mV | tt sample 7 | -0.704 | 0.028 | met on the schematic by 10 seeds |
+| Trim search result against the best code, 20 mismatch seeds, transistors | at most 1 | 1 | codes | tt sample 1 | 0 | 1 | met on the schematic by 10 seeds |
+| Comparator offset before trim, sigma over 20 mismatch seeds, transistors | no limit | 3.60 | mV | tt, sigma of 10 samples | 3.60 | 3.60 | measured on the schematic (stretch) |
 | 16 conversions of a sine near 1 MHz, corrected code against ideal, transistors | at most 2 | 2 | LSB | tt | 2 | 2 | met on the schematic |
 | 12 DC levels across full scale, corrected code against ideal, nominal devices, transistors | at most 3 | 2 | LSB | tt | 1 | 2 | met on the schematic |
 | Analog supply current at 16 MS/s over 16 conversions, logic and reference excluded, transistors | at most 0.3 | 0.033707 | mA | tt | 0.033707 | 0.033707 | met on the schematic |
@@ -80,7 +80,9 @@ Note that the DAC returns to its tracking state half a cycle before SAMPLE rises
 
 ## Offset trim
 
-The comparator offset is trimmed once on the production tester, at 1.2 V and 27 C. Hold both inputs at the 0.6 V common mode and set the trim code one bit at a time from TRIM5 down, with one conversion a step: keep a bit when the comparator still finds VINP above VINN with it set. The code found is the highest one whose trip point lies below zero, and it is then held on the TRIM pins. Each code moves the offset by about 0.66 mV over ±20.7 mV about the bank centre (trim_range at tt, schematic). `python/agasar/trim.py` holds the procedure, and the trim_search bench runs it on 20 mismatch seeds.
+The comparator offset is trimmed once on the production tester, at 1.2 V and 27 C. Hold both inputs at the 0.6 V common mode and set the trim code one bit at a time from TRIM5 down, with one conversion a step: keep a bit when the comparator still finds VINP above VINN with it set. The code found is the highest one whose trip point lies below zero, and it is then held on the TRIM pins, so the residual offset lies within one local step, the step from the code found to the next. `python/agasar/trim.py` holds the procedure, and the trim_search bench runs it on 20 mismatch seeds and prints that step for each.
+
+The bank moves unit MOS capacitors (0.15 um by 0.18 um) from one integration node of the StrongARM to the other, one unit for each code. TRIM0 switches unit 0, and TRIM5 to TRIM1 are decoded into a thermometer code over 31 segments of two units each, so that a carry switches at most three units. Each code moves the offset by about 0.67 mV over ±21.2 mV about the bank centre (trim_range at tt, schematic, with an estimated 6 fF of INT wiring on each node). `scripts/gen_trim_bank.py` writes the bank's schematic.
 
 ## Setup and test
 
