@@ -77,3 +77,11 @@ The first thermometer bank decoded TRIM5 to TRIM0 inside the comparator with 31 
 ## Trim steps scattered by the simulation time step
 
 With the thermometer bank, trim_range at tt read a largest step of 0.750 mV and a smallest of 0.591 mV on nominal devices, with neighbouring steps in compensating pairs (0.739 mV then 0.611 mV). The decision runs took time steps of up to 50 ps, and the trip points of adjacent codes scattered by up to 60 uV about a smooth line. At 10 ps the steps from code 55 to 60 are all 0.682 mV, so the decision and ramp runs now take at most 10 ps a step.
+
+## Slow-ramp decisions toggling near the trip point
+
+With the 20 um input pair, a seeded trim_search stopped because its slow ramp decided high, then low, then high again over 40 uV. The kickback of each decision is still about 20 uV on the top plates one cycle later through the 500 ohm source, and it pushes the next decision the other way. The ramp's trip point is now the middle of the band where the decisions toggle, and the band is printed. Every seed shows a band of 40 uV.
+
+## Timestep too small in a balanced trim decision
+
+One seeded trim_search and one nominal trim_range decision stopped with a timestep too small about 0.5 ns into the regeneration of a nearly balanced decision. The decision now runs again once on a finer grid, which passed for the nominal decision (code 35 at 2.28 mV, trim_range walk at tt). Decisions now take 10 ps steps from the start and 2 ps on the retry.
