@@ -76,3 +76,10 @@ review-sine: all
 
 review-comparator: all
 	$(call at_corners,comp_delay,ss_cold tt ff_hot)
+
+# Trim bank over 20 mismatch seeds, outside CI
+# Each seed walks all 64 codes, about 20 CPU-minutes a seed at tt.
+JOBS ?= 4
+.PHONY: trim-seeds
+trim-seeds: all
+	signoff sim signoff/records/trim_seeds.toml trim_range --samples 20 -j $(JOBS) --out $(BUILD)/signoff/trim_seeds
