@@ -85,3 +85,22 @@ def test_termination_out_of_range_fails(tmp_path):
         gen_cdac.main(["--term-units", "18", "--out", str(tmp_path)])
     with pytest.raises(SystemExit):
         gen_cdac.main(["--term-units", "six", "--out", str(tmp_path)])
+
+
+def test_committed_schematics_match_the_script(tmp_path):
+    print("writing the array and drivers with the script's defaults")
+    assert gen_cdac.main(["--out", str(tmp_path)]) == 0
+    committed = SCRIPT.parent.parent / "xschem"
+    for name in ("cdac.sch", "cdac.sym", "cdac_driver.sch", "cdac_driver.sym"):
+        print(f"comparing xschem/{name}")
+        assert (tmp_path / name).read_text() == (committed / name).read_text(), \
+            f"xschem/{name} differs from scripts/gen_cdac.py; run the script and commit its output"
+
+
+def test_cp_units_takes_the_committed_termination():
+    print("checking the termination that cp_units subtracts")
+    root = SCRIPT.parent.parent
+    committed = units_by_net((root / "xschem" / "cdac.sch").read_text())["VSS"]
+    bench = re.search(r"^\.csparam term_units=(\d+)$", (root / "benches" / "cp_units.sp").read_text(), re.M)
+    assert bench is not None
+    assert int(bench.group(1)) == committed == gen_cdac.DEFAULT_TERM_UNITS
