@@ -1,5 +1,8 @@
 bootswitch device stress
 .include ../build/netlist/bootswitch.spice
+.include ../build/netlist/cdac.spice
+.include ../build/netlist/cdac_driver.spice
+.include ../build/netlist/vref_decap.spice
 .include sg13g2_stdcell.spice
 
 .param cm=0.6
@@ -10,6 +13,7 @@ bootswitch device stress
 .param t_reset=100n
 .param t_conv=62.5n
 .param t_track=15.625n
+.param t_half=1.953125n
 .param cross=2.4u
 
 * ramp the supplies from zero
@@ -38,20 +42,31 @@ xn vdda vss sample vinn vinp topn boostn bootswitch
 xcxp boostp topn cap_cmim w={cross} l={cross}
 xcxn boostn topp cap_cmim w={cross} l={cross}
 
-* load the top plates and BOOST as in the converter
-xctp topp vss cap_cmim w=38.3u l=38.3u
-xctn topn vss cap_cmim w=38.3u l=38.3u
-xs6p1 topp boostp b6p1 vss sg13_lv_nmos w=1u l=0.13u
-xs6p2 topp boostp b6p2 vss sg13_lv_nmos w=1u l=0.13u
-xs6n1 topn boostn b6n1 vss sg13_lv_nmos w=1u l=0.13u
-xs6n2 topn boostn b6n2 vss sg13_lv_nmos w=1u l=0.13u
-xc6p1 topp b6p1 cap_cmim w=4.7u l=4.7u
-xc6p2 topp b6p2 cap_cmim w=4.7u l=4.7u
-xc6n1 topn b6n1 cap_cmim w=4.7u l=4.7u
-xc6n2 topn b6n2 cap_cmim w=4.7u l=4.7u
+* load each top plate with its array and drivers in the tracking state, step 6
+* on its short while BOOST is high, and the comparator input
+* The decoupling starts charged, because the 50 ohm source would take 160 ns to fill it.
+vref vref_src 0 {vref}
+rref vref_src vref 50
+xdecap vref vss vref_decap
+.ic v(vref)={vref}
+vtrk trk_src 0 pulse(0 {vdd} {t_reset - t_half} 50p 50p {t_track + 2*t_half - 50p} {t_conv})
+rtrk trk_src trk_in 50
+xtrack track trk_in vddd vss sg13g2_buf_2
+vhigh dhigh 0 {vdd}
+vlow dlow 0 0
+xca ca dhigh vddd vss sg13g2_inv_2
+xcb cb dlow vddd vss sg13g2_inv_2
+xdrvp vref vss vdda track boostp topp ca cb ca cb ca cb ca cb ca cb ca cb ca cb ca cb ca cb ca
++ bp1a bp1b bp2a bp2b bp3a bp3b bp4a bp4b bp5a bp5b bp6a bp6b bp7a bp7b bp8a bp8b bp9a bp9b bp10 cdac_driver
+xdacp topp vss bp1a bp1b bp2a bp2b bp3a bp3b bp4a bp4b bp5a bp5b bp6a bp6b bp7a bp7b bp8a bp8b bp9a bp9b bp10 cdac
+xcmpp topp vss cap_cmim w=3.1u l=3.1u
+xdrvn vref vss vdda track boostn topn ca cb ca cb ca cb ca cb ca cb ca cb ca cb ca cb ca cb ca
++ bn1a bn1b bn2a bn2b bn3a bn3b bn4a bn4b bn5a bn5b bn6a bn6b bn7a bn7b bn8a bn8b bn9a bn9b bn10 cdac_driver
+xdacn topn vss bn1a bn1b bn2a bn2b bn3a bn3b bn4a bn4b bn5a bn5b bn6a bn6b bn7a bn7b bn8a bn8b bn9a bn9b bn10 cdac
+xcmpn topn vss cap_cmim w=3.1u l=3.1u
 
 .control
-save v(b6p1) v(boostp) v(sample) v(topp) v(vdda) v(vinn) v(vinp) v(xp.body) v(xp.cb_bot) v(xp.cb_top) v(xp.discharge) v(xp.pgate) v(xp.sample_b) v(xp.sample_bd) v(xp.sample_d) v(xp.stack)
+save v(bp6a) v(bp6b) v(xdrvp.well) v(xdrvp.trackb) v(boostp) v(sample) v(topp) v(vdda) v(vinn) v(vinp) v(xp.body) v(xp.cb_bot) v(xp.cb_top) v(xp.discharge) v(xp.pgate) v(xp.sample_b) v(xp.sample_bd) v(xp.sample_d) v(xp.stack)
 tran 10p 290n uic
 
 * take the largest voltage across any two terminals
@@ -229,18 +244,48 @@ let stress_m19_v = (pair gt stress_m19_v) * pair + (pair le stress_m19_v) * stre
 * C1
 let stress_c1_v = vecmax(abs(v(xp.cb_bot) - v(xp.cb_top)))
 
-* step-6 short of the converter on BOOST
-let stress_s6_v = vecmax(abs(v(b6p1) - v(boostp)))
-let pair = vecmax(abs(v(b6p1) - v(topp)))
-let stress_s6_v = (pair gt stress_s6_v) * pair + (pair le stress_s6_v) * stress_s6_v
-let pair = vecmax(abs(v(b6p1)))
-let stress_s6_v = (pair gt stress_s6_v) * pair + (pair le stress_s6_v) * stress_s6_v
+* step-6 shorts and their well bias in the P-side driver
+* MS6A
+let stress_ms6a_v = vecmax(abs(v(bp6a) - v(boostp)))
+let pair = vecmax(abs(v(bp6a) - v(topp)))
+let stress_ms6a_v = (pair gt stress_ms6a_v) * pair + (pair le stress_ms6a_v) * stress_ms6a_v
+let pair = vecmax(abs(v(bp6a) - v(xdrvp.well)))
+let stress_ms6a_v = (pair gt stress_ms6a_v) * pair + (pair le stress_ms6a_v) * stress_ms6a_v
 let pair = vecmax(abs(v(boostp) - v(topp)))
-let stress_s6_v = (pair gt stress_s6_v) * pair + (pair le stress_s6_v) * stress_s6_v
-let pair = vecmax(abs(v(boostp)))
-let stress_s6_v = (pair gt stress_s6_v) * pair + (pair le stress_s6_v) * stress_s6_v
-let pair = vecmax(abs(v(topp)))
-let stress_s6_v = (pair gt stress_s6_v) * pair + (pair le stress_s6_v) * stress_s6_v
+let stress_ms6a_v = (pair gt stress_ms6a_v) * pair + (pair le stress_ms6a_v) * stress_ms6a_v
+let pair = vecmax(abs(v(boostp) - v(xdrvp.well)))
+let stress_ms6a_v = (pair gt stress_ms6a_v) * pair + (pair le stress_ms6a_v) * stress_ms6a_v
+let pair = vecmax(abs(v(topp) - v(xdrvp.well)))
+let stress_ms6a_v = (pair gt stress_ms6a_v) * pair + (pair le stress_ms6a_v) * stress_ms6a_v
+
+* MS6B
+let stress_ms6b_v = vecmax(abs(v(bp6b) - v(boostp)))
+let pair = vecmax(abs(v(bp6b) - v(topp)))
+let stress_ms6b_v = (pair gt stress_ms6b_v) * pair + (pair le stress_ms6b_v) * stress_ms6b_v
+let pair = vecmax(abs(v(bp6b) - v(xdrvp.well)))
+let stress_ms6b_v = (pair gt stress_ms6b_v) * pair + (pair le stress_ms6b_v) * stress_ms6b_v
+let pair = vecmax(abs(v(boostp) - v(topp)))
+let stress_ms6b_v = (pair gt stress_ms6b_v) * pair + (pair le stress_ms6b_v) * stress_ms6b_v
+let pair = vecmax(abs(v(boostp) - v(xdrvp.well)))
+let stress_ms6b_v = (pair gt stress_ms6b_v) * pair + (pair le stress_ms6b_v) * stress_ms6b_v
+let pair = vecmax(abs(v(topp) - v(xdrvp.well)))
+let stress_ms6b_v = (pair gt stress_ms6b_v) * pair + (pair le stress_ms6b_v) * stress_ms6b_v
+
+* MWF
+let stress_mwf_v = vecmax(abs(v(xdrvp.well) - v(boostp)))
+let pair = vecmax(abs(v(xdrvp.well) - v(topp)))
+let stress_mwf_v = (pair gt stress_mwf_v) * pair + (pair le stress_mwf_v) * stress_mwf_v
+let pair = vecmax(abs(v(boostp) - v(topp)))
+let stress_mwf_v = (pair gt stress_mwf_v) * pair + (pair le stress_mwf_v) * stress_mwf_v
+
+* MWC
+let stress_mwc_v = vecmax(abs(v(xdrvp.well) - v(xdrvp.trackb)))
+let pair = vecmax(abs(v(xdrvp.well)))
+let stress_mwc_v = (pair gt stress_mwc_v) * pair + (pair le stress_mwc_v) * stress_mwc_v
+let pair = vecmax(abs(v(xdrvp.trackb)))
+let stress_mwc_v = (pair gt stress_mwc_v) * pair + (pair le stress_mwc_v) * stress_mwc_v
+
+let stress_s6_v = (stress_ms6b_v gt stress_ms6a_v) * stress_ms6b_v + (stress_ms6b_v le stress_ms6a_v) * stress_ms6a_v
 
 let stress_max_v = stress_m1_v
 let stress_max_v = (stress_m2_v gt stress_max_v) * stress_m2_v + (stress_m2_v le stress_max_v) * stress_max_v
@@ -264,6 +309,10 @@ let stress_max_v = (stress_m17_v gt stress_max_v) * stress_m17_v + (stress_m17_v
 let stress_max_v = (stress_m18_v gt stress_max_v) * stress_m18_v + (stress_m18_v le stress_max_v) * stress_max_v
 let stress_max_v = (stress_m19_v gt stress_max_v) * stress_m19_v + (stress_m19_v le stress_max_v) * stress_max_v
 let stress_max_v = (stress_c1_v gt stress_max_v) * stress_c1_v + (stress_c1_v le stress_max_v) * stress_max_v
+let stress_max_v = (stress_ms6a_v gt stress_max_v) * stress_ms6a_v + (stress_ms6a_v le stress_max_v) * stress_max_v
+let stress_max_v = (stress_ms6b_v gt stress_max_v) * stress_ms6b_v + (stress_ms6b_v le stress_max_v) * stress_max_v
+let stress_max_v = (stress_mwf_v gt stress_max_v) * stress_mwf_v + (stress_mwf_v le stress_max_v) * stress_max_v
+let stress_max_v = (stress_mwc_v gt stress_max_v) * stress_mwc_v + (stress_mwc_v le stress_max_v) * stress_max_v
 
 echo "stress_m1_v = $&stress_m1_v"
 echo "stress_m2_v = $&stress_m2_v"
@@ -288,6 +337,10 @@ echo "stress_m18_v = $&stress_m18_v"
 echo "stress_m19_v = $&stress_m19_v"
 echo "stress_c1_v = $&stress_c1_v"
 echo "stress_max_v = $&stress_max_v"
+echo "stress_ms6a_v = $&stress_ms6a_v"
+echo "stress_ms6b_v = $&stress_ms6b_v"
+echo "stress_mwf_v = $&stress_mwf_v"
+echo "stress_mwc_v = $&stress_mwc_v"
 echo "stress_step6_short_v = $&stress_s6_v"
 if stress_m1_v = stress_max_v
   echo "worst device M1"
@@ -354,6 +407,18 @@ if stress_m19_v = stress_max_v
 end
 if stress_c1_v = stress_max_v
   echo "worst device C1"
+end
+if stress_ms6a_v = stress_max_v
+  echo "worst device MS6A"
+end
+if stress_ms6b_v = stress_max_v
+  echo "worst device MS6B"
+end
+if stress_mwf_v = stress_max_v
+  echo "worst device MWF"
+end
+if stress_mwc_v = stress_max_v
+  echo "worst device MWC"
 end
 .endc
 .end

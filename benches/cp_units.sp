@@ -23,9 +23,9 @@ xcrossn boost_n top_p cap_cmim w=2.4u l=2.4u
 * Arrays with bottom plates in the tracking state, step-6 drivers enabled
 xdacp top_p 0 bp1a bp1b bp2a bp2b bp3a bp3b bp4a bp4b bp5a bp5b bp6a bp6b bp7a bp7b bp8a bp8b bp9a bp9b bp10 cdac
 xdacn top_n 0 bn1a bn1b bn2a bn2b bn3a bn3b bn4a bn4b bn5a bn5b bn6a bn6b bn7a bn7b bn8a bn8b bn9a bn9b bn10 cdac
-xdriverp vref 0 low boost_p top_p low high low high low high low high low high low high low high low high low high low
+xdriverp vref 0 vdda low boost_p top_p low high low high low high low high low high low high low high low high low high low
 + bp1a bp1b bp2a bp2b bp3a bp3b bp4a bp4b bp5a bp5b bp6a bp6b bp7a bp7b bp8a bp8b bp9a bp9b bp10 cdac_driver
-xdrivern vref 0 low boost_n top_n low high low high low high low high low high low high low high low high low high low
+xdrivern vref 0 vdda low boost_n top_n low high low high low high low high low high low high low high low high low high low
 + bn1a bn1b bn2a bn2b bn3a bn3b bn4a bn4b bn5a bn5b bn6a bn6b bn7a bn7b bn8a bn8b bn9a bn9b bn10 cdac_driver
 
 * Comparator in reset at trim code 32, loaded by its output buffers

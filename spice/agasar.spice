@@ -23,11 +23,11 @@ xdacn top_n VSS botn1a botn1b botn2a botn2b botn3a botn3b botn4a botn4b botn5a b
 + botn6a botn6b botn7a botn7b botn8a botn8b botn9a botn9b botn10 cdac
 
 * Bottom-plate drivers
-xdriverp VREF VSS track boost_p top_p
+xdriverp VREF VSS VDDA track boost_p top_p
 + cp1a cp1b cp2a cp2b cp3a cp3b cp4a cp4b cp5a cp5b cp6a cp6b cp7a cp7b cp8a cp8b cp9a cp9b cp10
 + botp1a botp1b botp2a botp2b botp3a botp3b botp4a botp4b botp5a botp5b
 + botp6a botp6b botp7a botp7b botp8a botp8b botp9a botp9b botp10 cdac_driver
-xdrivern VREF VSS track boost_n top_n
+xdrivern VREF VSS VDDA track boost_n top_n
 + cn1a cn1b cn2a cn2b cn3a cn3b cn4a cn4b cn5a cn5b cn6a cn6b cn7a cn7b cn8a cn8b cn9a cn9b cn10
 + botn1a botn1b botn2a botn2b botn3a botn3b botn4a botn4b botn5a botn5b
 + botn6a botn6b botn7a botn7b botn8a botn8b botn9a botn9b botn10 cdac_driver
