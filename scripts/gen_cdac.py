@@ -9,7 +9,7 @@ from pathlib import Path
 STEPS_LSB = [192, 128, 80, 48, 32, 16, 8, 4, 2, 1]
 UNIT_W_UM = 1.6
 UNIT_L_UM = 1.6
-DEFAULT_TERM_UNITS = 7
+DEFAULT_TERM_UNITS = 6
 
 # Array geometry for the wire-load estimate. The pitch is the unit, the
 # Metal5 enclosure of MIM (0.6 um a side) and one 0.8 um routing channel.
