@@ -1,5 +1,8 @@
 bootswitch held-value gain and offset
 .include ../build/netlist/bootswitch.spice
+.include ../build/netlist/cdac.spice
+.include ../build/netlist/cdac_driver.spice
+.include ../build/netlist/vref_decap.spice
 .include sg13g2_stdcell.spice
 
 .param cm=0.6
@@ -10,6 +13,7 @@ bootswitch held-value gain and offset
 .param t_reset=100n
 .param t_conv=62.5n
 .param t_track=15.625n
+.param t_half=1.953125n
 .param cross=2.4u
 
 * ramp the supplies from zero
@@ -38,27 +42,41 @@ xn vdda vss sample vinn vinp topn boostn bootswitch
 xcxp boostp topn cap_cmim w={cross} l={cross}
 xcxn boostn topp cap_cmim w={cross} l={cross}
 
-* load the top plates and BOOST as in the converter
-xctp topp vss cap_cmim w=38.3u l=38.3u
-xctn topn vss cap_cmim w=38.3u l=38.3u
-xs6p1 topp boostp b6p1 vss sg13_lv_nmos w=1u l=0.13u
-xs6p2 topp boostp b6p2 vss sg13_lv_nmos w=1u l=0.13u
-xs6n1 topn boostn b6n1 vss sg13_lv_nmos w=1u l=0.13u
-xs6n2 topn boostn b6n2 vss sg13_lv_nmos w=1u l=0.13u
-xc6p1 topp b6p1 cap_cmim w=4.7u l=4.7u
-xc6p2 topp b6p2 cap_cmim w=4.7u l=4.7u
-xc6n1 topn b6n1 cap_cmim w=4.7u l=4.7u
-xc6n2 topn b6n2 cap_cmim w=4.7u l=4.7u
+* load each top plate with its array and drivers in the tracking state, step 6
+* on its short while BOOST is high, and the comparator input
+* The decoupling starts charged, because the 50 ohm source would take 160 ns to fill it.
+vref vref_src 0 {vref}
+rref vref_src vref 50
+xdecap vref vss vref_decap
+.ic v(vref)={vref}
+vtrk trk_src 0 pulse(0 {vdd} {t_reset - t_half} 50p 50p {t_track + 2*t_half - 50p} {t_conv})
+rtrk trk_src trk_in 50
+xtrack track trk_in vddd vss sg13g2_buf_2
+vhigh dhigh 0 {vdd}
+vlow dlow 0 0
+xca ca dhigh vddd vss sg13g2_inv_2
+xcb cb dlow vddd vss sg13g2_inv_2
+xdrvp vref vss vdda track boostp topp ca cb ca cb ca cb ca cb ca cb ca cb ca cb ca cb ca cb ca
++ bp1a bp1b bp2a bp2b bp3a bp3b bp4a bp4b bp5a bp5b bp6a bp6b bp7a bp7b bp8a bp8b bp9a bp9b bp10 cdac_driver
+xdacp topp vss bp1a bp1b bp2a bp2b bp3a bp3b bp4a bp4b bp5a bp5b bp6a bp6b bp7a bp7b bp8a bp8b bp9a bp9b bp10 cdac
+xcmpp topp vss cap_cmim w=3.1u l=3.1u
+xdrvn vref vss vdda track boostn topn ca cb ca cb ca cb ca cb ca cb ca cb ca cb ca cb ca cb ca
++ bn1a bn1b bn2a bn2b bn3a bn3b bn4a bn4b bn5a bn5b bn6a bn6b bn7a bn7b bn8a bn8b bn9a bn9b bn10 cdac_driver
+xdacn topn vss bn1a bn1b bn2a bn2b bn3a bn3b bn4a bn4b bn5a bn5b bn6a bn6b bn7a bn7b bn8a bn8b bn9a bn9b bn10 cdac
+xcmpn topn vss cap_cmim w=3.1u l=3.1u
 
 .control
 save v(topp) v(topn)
 tran 10p 290n uic
 let held = v(topp) - v(topn)
 
-* read each held value at the first decision, then before and after the input moves
-meas tran held_pos find held at=119.5n
-meas tran held_neg find held at=182n
-meas tran held_zero find held at=244.5n
+* read each held value before TRACK falls, after the step-6 drivers take over,
+* later in hold and after the input moves
+meas tran held_pos find held at=117.378n
+meas tran held_neg find held at=179.878n
+meas tran held_zero find held at=242.378n
+meas tran taken_pos find held at=119.5n
+meas tran taken_neg find held at=182n
 meas tran late_pos find held at=139n
 meas tran late_neg find held at=201.5n
 meas tran moved_pos find held at=161n
@@ -66,10 +84,12 @@ meas tran moved_neg find held at=223.5n
 
 let gain_error_pct = 100 * ((held_pos - held_neg) / 1.9 - 1)
 let offset_mv = 1000 * held_zero
-let droop_mv = 1000 * ((late_pos - held_pos) - (late_neg - held_neg)) / 2
+let step6_ratio = (taken_pos - taken_neg) / (held_pos - held_neg)
+let droop_mv = 1000 * ((late_pos - taken_pos) - (late_neg - taken_neg)) / 2
 let feedthrough_mv = 1000 * ((moved_pos - late_pos) - (moved_neg - late_neg)) / 2
 echo "gain_error_pct = $&gain_error_pct"
 echo "offset_mv = $&offset_mv"
+echo "step6_ratio = $&step6_ratio"
 echo "droop_mv = $&droop_mv"
 echo "feedthrough_mv = $&feedthrough_mv"
 echo "held_pos_v = $&held_pos"

@@ -1,7 +1,9 @@
 cdac_settle: bottom-plate settling of the largest half and smaller ones
 
+.include ../build/netlist/bootswitch.spice
 .include ../build/netlist/cdac.spice
 .include ../build/netlist/cdac_driver.spice
+.include ../build/netlist/vref_decap.spice
 .include sg13g2_stdcell.spice
 
 .param tstep1a = 1n
@@ -16,9 +18,10 @@ cdac_settle: bottom-plate settling of the largest half and smaller ones
 
 * Supplies and the reference network
 vvddd vddd 0 {vdd}
+vvdda vdda 0 {vdd}
 vref_src vref_in 0 {vref}
 rref vref_in vref 50
-cdecap vref 0 400p
+xdecap vref 0 vref_decap
 
 * Register outputs into the control inverters, A halves start high
 vd1a d1a_src 0 pwl(0 {vdd} {tstep1a} {vdd} {tstep1a + edge} 0)
@@ -62,18 +65,24 @@ xi9b c9b dlow vddd 0 sg13g2_inv_2
 xi10 c10 dlow vddd 0 sg13g2_inv_2
 xtrack track dlow vddd 0 sg13g2_buf_2
 
-* Hold phase, so the boosted gate is low
-vboost boost 0 0
+* Sampling switch in hold, SAMPLE low through the kit buffer, inputs at the common mode
+vsample dsample 0 0
+rsample dsample dsample_in 50
+xsample sample dsample_in vddd 0 sg13g2_buf_2
+vin_src vin_in 0 0.6
+rin vin_in vin 50
+xswitch vdda 0 sample vin vin top boost bootswitch
 
 * Drivers and array of one side
-xdrv vref 0 track boost top c1a c1b c2a c2b c3a c3b c4a c4b c5a c5b c6a c6b c7a c7b c8a c8b c9a c9b c10
+xdrv vref 0 vdda track boost top c1a c1b c2a c2b c3a c3b c4a c4b c5a c5b c6a c6b c7a c7b c8a c8b c9a c9b c10
 + bot1a bot1b bot2a bot2b bot3a bot3b bot4a bot4b bot5a bot5b bot6a bot6b bot7a bot7b bot8a bot8b bot9a bot9b bot10
 + cdac_driver
 xdac top 0 bot1a bot1b bot2a bot2b bot3a bot3b bot4a bot4b bot5a bot5b bot6a bot6b bot7a bot7b bot8a bot8b
 + bot9a bot9b bot10 cdac
 
-* Comparator input and switch stand-in on TOP, and a DC path for the floating plate
-xcp top 0 cap_cmim w=4.8e-6 l=4.8e-6 m=1
+* Comparator input and the cross-coupled capacitor on TOP, and a DC path for the floating plate
+xcp top 0 cap_cmim w=3.1u l=3.1u
+xcross top 0 cap_cmim w=2.4u l=2.4u
 vcm cm 0 0.6
 rcm cm top 1g
 
