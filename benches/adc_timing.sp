@@ -47,7 +47,7 @@ xadc vinp vinn vref vdda vddd 0 clk rst_n trim5 trim0 trim0 trim0 trim0 trim0
 * Save the codes, the decision chain and every bottom plate
 save v(inp_source) v(inn_source) v(vinp) v(vinn) v(clk) v(valid)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-+ v(vref) v(xadc.boost_p) v(xadc.boost_n) v(xadc.clk_buf) v(xadc.clkc)
++ v(vref) v(xadc.boost_p) v(xadc.boost_n) v(xadc.clk_buf) v(xadc.clkc) v(xadc.top_p) v(xadc.top_n)
 + v(xadc.outp) v(xadc.outn) v(xadc.xcomparator.rgp) v(xadc.xcomparator.rgn)
 + v(xadc.botp1a) v(xadc.botp1b) v(xadc.botp2a) v(xadc.botp2b) v(xadc.botp3a) v(xadc.botp3b)
 + v(xadc.botp4a) v(xadc.botp4b) v(xadc.botp5a) v(xadc.botp5b) v(xadc.botp6a) v(xadc.botp6b)
@@ -62,7 +62,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata adc_timing.txt v(inp_source) v(inn_source) v(vinp) v(vinn) v(clk) v(valid)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-+ v(vref) v(xadc.boost_p) v(xadc.boost_n) v(xadc.clk_buf) v(xadc.clkc)
++ v(vref) v(xadc.boost_p) v(xadc.boost_n) v(xadc.clk_buf) v(xadc.clkc) v(xadc.top_p) v(xadc.top_n)
 + v(xadc.outp) v(xadc.outn) v(xadc.xcomparator.rgp) v(xadc.xcomparator.rgn)
 + v(xadc.botp1a) v(xadc.botp1b) v(xadc.botp2a) v(xadc.botp2b) v(xadc.botp3a) v(xadc.botp3b)
 + v(xadc.botp4a) v(xadc.botp4b) v(xadc.botp5a) v(xadc.botp5b) v(xadc.botp6a) v(xadc.botp6b)

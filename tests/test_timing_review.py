@@ -51,13 +51,15 @@ def moving_plates(step, higher):
     return [(f"v(xadc.botp{step}b)", VREF), (f"v(xadc.botn{step}a)", 0.0)]
 
 
-def synthetic_run(decisions, latch=None, driver=None, residue=None, droop=None, regeneration=1.0e-9, step6_skew=10e-12, coupling=0.0):
+def synthetic_run(decisions, latch=None, driver=None, residue=None, droop=None, regeneration=1.0e-9, step6_skew=10e-12, coupling=0.0,
+                  common=None):
     """A run of len(decisions) conversions with the given timing; returns (table, frame start times)."""
     conversions = len(decisions)
     latch = latch or {}
     driver = driver or {}
     residue = residue or {}
     droop = droop or {}
+    common = common or {}
     start = [2 * PERIOD + 16 * index * PERIOD for index in range(conversions + 1)]
     stop = start[-1] + 2 * PERIOD
     waves = {name: Wave(0.0) for name in ("v(xadc.clk_buf)", "v(xadc.clkc)", "v(xadc.outp)", "v(valid)")}
@@ -67,6 +69,7 @@ def synthetic_run(decisions, latch=None, driver=None, residue=None, droop=None, 
         waves[name] = Wave(VDD)
     for side in "pn":
         waves[f"v(xadc.boost_{side})"] = Wave(LEVELS[side])
+        waves[f"v(xadc.top_{side})"] = Wave(LEVELS[side])
     for name in PLATES:
         waves[name] = Wave(resting(name, LEVELS[name[10]]))
     for name in converter_bench.BITS:
@@ -101,6 +104,9 @@ def synthetic_run(decisions, latch=None, driver=None, residue=None, droop=None, 
             rise = cycle + (4 + k) * PERIOD
             fall = rise + PERIOD / 2
             waves["v(xadc.clkc)"].move(rise + GATE, VDD)
+            level = common.get((index, k), 0.6)
+            waves["v(xadc.top_p)"].move(rise - 0.3e-9, level + 1e-3)
+            waves["v(xadc.top_n)"].move(rise - 0.3e-9, level - 1e-3)
             winner = timing_review.REGENERATION[0 if higher else 1]
             waves[winner].move(rise + GATE + regeneration, 0.0)
             settled = rise + GATE + latch.get((index, k), 1.2e-9)
@@ -244,7 +250,7 @@ def test_turn_off_coupling_is_not_a_driver_movement():
     assert min(result[0]["step6_plate"]) < 0
 
 
-@pytest.mark.parametrize("name", ["v(xadc.botn7b)", "v(xadc.clkc)", "v(vref)", "v(xadc.xcomparator.rgn)"])
+@pytest.mark.parametrize("name", ["v(xadc.botn7b)", "v(xadc.clkc)", "v(vref)", "v(xadc.xcomparator.rgn)", "v(xadc.top_n)"])
 def test_missing_column_raises(name):
     print(f"dropping {name}")
     table, _ = synthetic_run(BITS[:1])
@@ -325,3 +331,27 @@ def test_main_fails_without_a_table_or_supply(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VDD")
     assert timing_review.main(["adc_timing.txt"]) == 1
     assert "SIGNOFF_VDD not set" in capsys.readouterr().err
+
+
+def test_top_plate_common_mode_at_each_decision(capsys):
+    print("lowering the top-plate common mode at two decisions")
+    table, _ = synthetic_run(BITS, common={(0, 3): 0.571, (1, 9): 0.562, (1, 3): 0.590})
+    result = timing_review.measure(table, VDD, VREF, PERIOD, 0.4)
+    assert result[0]["top_cm"][2] == pytest.approx(0.571, abs=1e-9)
+    assert result[1]["top_cm"][8] == pytest.approx(0.562, abs=1e-9)
+    assert result[0]["top_cm"][0] == pytest.approx(0.6, abs=1e-9)
+    timing_review.report(result)
+    out = capsys.readouterr().out
+    assert "top_cm_decision3_min_v = 0.5710" in out
+    assert "top_cm_decision9_min_v = 0.5620" in out
+    assert "top_cm_decision1_min_v = 0.6000" in out
+    assert "top_cm_min_v = 0.5620" in out
+
+
+def test_lowest_common_mode_in_either_order():
+    print("swapping the conversion that holds the lowest common mode")
+    lowest = []
+    for first, second in ((0, 1), (1, 0)):
+        table, _ = synthetic_run(BITS, common={(first, 6): 0.55, (second, 6): 0.58})
+        lowest.append(timing_review.summary(timing_review.measure(table, VDD, VREF, PERIOD, 0.4))["top_cm_min_v"])
+    assert lowest == pytest.approx([0.55, 0.55], abs=1e-9)

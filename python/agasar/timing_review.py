@@ -24,6 +24,7 @@ COMPARATOR_CLOCK = "v(xadc.clkc)"
 LATCH = ("v(xadc.outp)", "v(xadc.outn)")
 REGENERATION = ("v(xadc.xcomparator.rgp)", "v(xadc.xcomparator.rgn)")
 REFERENCE = "v(vref)"
+TOP_PLATES = ("v(xadc.top_p)", "v(xadc.top_n)")
 
 
 def plates(step, sides="pn"):
@@ -35,7 +36,7 @@ def plates(step, sides="pn"):
 
 def required_columns():
     """Every column the measurement reads."""
-    names = ["time", CLOCK, COMPARATOR_CLOCK, REFERENCE, *LATCH, *REGENERATION]
+    names = ["time", CLOCK, COMPARATOR_CLOCK, REFERENCE, *LATCH, *REGENERATION, *TOP_PLATES]
     names += [name for pair in converter_bench.SIDES for name in pair]
     for step in range(1, STEPS + 1):
         names += plates(step)
@@ -157,6 +158,12 @@ def reference_levels(table, frame):
     return sampled, waveform.value_at(time, table[REFERENCE], frame["compare"])
 
 
+def top_common_mode(table, frame):
+    """Top-plate common mode (TOP_P + TOP_N) / 2 at each decision's CLKC rising edge."""
+    time = table["time"]
+    return sum(waveform.value_at(time, table[name], frame["compare"]) for name in TOP_PLATES) / 2
+
+
 def shorted_step_release(table, frame, conversion):
     """Per side, the time from the sampling instant to the step-6 drivers moving, and to the first plate movement."""
     time = table["time"]
@@ -193,6 +200,7 @@ def measure(table, vdd, vref, period, threshold):
             "steps": step_timing(table, vref, frame, conversion),
             "vref_sampled": sampled,
             "vref": levels,
+            "top_cm": top_common_mode(table, frame),
             "droop": sampled - levels[LATE_DECISION - 1:].min(),
             "step6": released,
             "step6_plate": coupled,
@@ -215,7 +223,13 @@ def summary(result):
         "plate_error_late_max_lsb": max(abs(step[3]) for step in late),
         "vref_droop_max_mv": max(entry["droop"] for entry in result) * 1e3,
         "step6_after_sampling_ns": min(min(entry["step6"]) for entry in result) * 1e9,
+        "top_cm_min_v": min(entry["top_cm"].min() for entry in result),
     }
+
+
+def common_mode_by_decision(result):
+    """Lowest top-plate common mode over the conversions, for each decision."""
+    return np.min([entry["top_cm"] for entry in result], axis=0)
 
 
 def report(result):
@@ -227,11 +241,14 @@ def report(result):
         for k in range(DECISIONS):
             margin, output, regeneration = entry["latch"][k]
             latch = "held" if margin is None else f"{margin * 1e9:+.3f} ns ({output})"
-            line = f"  decision {k + 1}: VREF {entry['vref'][k]:.5f} V, latch {latch}, regeneration {regeneration * 1e9:+.3f} ns"
+            line = (f"  decision {k + 1}: VREF {entry['vref'][k]:.5f} V, top-plate common mode {entry['top_cm'][k]:.4f} V,"
+                    f" latch {latch}, regeneration {regeneration * 1e9:+.3f} ns")
             if k < STEPS:
                 delay, plate, distance, lsb = entry["steps"][k]
                 line += f", step {k + 1} driver {delay * 1e9:.3f} ns, {plate} {distance * 1e3:+.3f} mV ({lsb:+.4f} LSB) from its rail"
             print(line)
+    for k, level in enumerate(common_mode_by_decision(result), start=1):
+        print(f"top_cm_decision{k}_min_v = {level:.4f}")
     for name, value in summary(result).items():
         print(f"{name} = {value:.4f}")
 
