@@ -39,11 +39,11 @@ xadc vinp vinn vref vdda vddd 0 clk rst_n trim5 trim0 trim0 trim0 trim0 trim0
 .meas tran idd_analog_ma param='-1000*idd_average'
 
 .control
-save v(inp_source) v(inn_source) v(vinp) v(vinn) v(clk) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xadc.boost_p) v(xadc.boost_n) i(vdda)
+save v(inp_source) v(inn_source) v(vinp) v(vinn) v(clk) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xadc.boost_p) v(xadc.boost_n) v(xadc.top_p) v(xadc.top_n) i(vdda)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata adc_sine.txt v(inp_source) v(inn_source) v(vinp) v(vinn) v(clk) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xadc.boost_p) v(xadc.boost_n)
+wrdata adc_sine.txt v(inp_source) v(inn_source) v(vinp) v(vinn) v(clk) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xadc.boost_p) v(xadc.boost_n) v(xadc.top_p) v(xadc.top_n)
 quit
 .endc
 

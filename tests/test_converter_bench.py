@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from agasar import converter_bench, waveform
+from agasar import codes, converter_bench, waveform
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / 256e6
@@ -100,3 +100,76 @@ def test_crossings_find_both_edges():
     assert np.allclose(waveform.crossings(time, signal, 0.25, "fall"), [2.75])
     with pytest.raises(ValueError):
         waveform.crossings(time, signal, 0.25, "up")
+
+
+def moving_run(signal, conversions, instant, lag, aperture=0.7e-9):
+    """A run on a moving input whose codes are ideal at instant after each cycle-4 edge and whose top plates lag by lag."""
+    step = 10e-12
+    frame = 16 * PERIOD
+    time = np.arange(0, (conversions + 1) * frame + 2 * PERIOD, step)
+    table = {"time": time, "v(clk)": ((time % PERIOD) < PERIOD / 2) * VDD}
+    edges = np.array([4 * PERIOD + index * frame for index in range(conversions)])
+    table["v(inp_source)"] = 0.6 + signal(time) / 2
+    table["v(inn_source)"] = 0.6 - signal(time) / 2
+    table["v(vinp)"], table["v(vinn)"] = table["v(inp_source)"], table["v(inn_source)"]
+    table["v(xadc.top_p)"] = 0.6 + signal(time - lag) / 2
+    table["v(xadc.top_n)"] = 0.6 - signal(time - lag) / 2
+    for gate, source in converter_bench.SIDES:
+        tracking = np.zeros_like(time, dtype=bool)
+        for edge in edges:
+            tracking |= (time > edge - 4 * PERIOD + aperture) & (time < edge + aperture)
+        table[gate] = table[source] + np.where(tracking, VDD, 0.0)
+    valid = np.zeros_like(time)
+    bits = {name: np.zeros_like(time) for name in converter_bench.BITS}
+    reported = codes.ideal_code(signal(edges + instant), 1.0)
+    for edge, code in zip(edges, reported):
+        start = edge + 12 * PERIOD
+        valid[(time >= start) & (time < start + PERIOD)] = VDD
+        for position, name in enumerate(converter_bench.BITS):
+            bits[name][time >= start] = VDD * ((int(code) >> (9 - position)) & 1)
+    table["v(valid)"] = valid
+    table.update(bits)
+    return table
+
+
+def sine(time):
+    return 0.95 * np.sin(2 * np.pi * 1e6 * time + 0.3)
+
+
+def test_effective_instant_removes_the_slope_error(capsys):
+    print("converting a sine whose codes are ideal 0.45 ns after the clock edge")
+    table = moving_run(sine, 8, 0.45e-9, 0.25e-9)
+    result = converter_bench.measure(table, VDD, 1.0, PERIOD, 0.4, 0.45e-9)
+    assert np.all(result["error"] == 0)
+    assert np.max(np.abs(result["error_at_edge"])) >= 1
+    converter_bench.report(result, 0)
+    out = capsys.readouterr().out
+    assert "max_code_error_lsb = 0" in out
+    assert "effective_instant_ns = 0.4500" in out
+    assert "clock_to_gate_ns = 0.70" in out
+
+
+def test_gate_instant_is_the_default():
+    print("taking the ideal at the gate without an effective instant")
+    table = moving_run(sine, 8, 0.7e-9, 0.0)
+    result = converter_bench.measure(table, VDD, 1.0, PERIOD, 0.4)
+    assert result["instant"] is None
+    assert np.all(np.abs(result["error"]) <= 1)
+
+
+def test_rc_lag_of_the_top_plates(capsys):
+    for lag in (0.25e-9, 0.6e-9):
+        print(f"lagging the top plates by {lag * 1e9} ns")
+        table = moving_run(sine, 8, 0.45e-9, lag)
+        result = converter_bench.measure(table, VDD, 1.0, PERIOD, 0.4)
+        assert result["lag"] == pytest.approx(lag, rel=0.02)
+        converter_bench.report(result, 0)
+        assert f"rc_lag_ns = {lag * 1e9:.2f}" in capsys.readouterr().out
+
+
+def test_rc_lag_needs_a_moving_input():
+    print("fitting the lag on DC levels")
+    table = synthetic_run([-0.5, 0.5], [256, 768])
+    table["v(xadc.top_p)"] = table["v(vinp)"]
+    table["v(xadc.top_n)"] = table["v(vinn)"]
+    assert converter_bench.measure(table, VDD, 1.0, PERIOD, 0.4)["lag"] is None
