@@ -43,7 +43,7 @@ clean:
 # A loop's status is that of its last run, so each run stops the target when it fails.
 SIM := signoff sim signoff/agasar.toml
 at_corners = for corner in $(2); do $(SIM) $(1) --corner $$corner || exit 1; done
-REVIEW := review-comparator review-decap review-timing review-step6 review-bootswitch review-cp review-trim review-dc review-sine
+REVIEW := review-comparator review-decap review-timing review-step6 review-bootswitch review-cp review-trim review-dc review-aperture review-sine
 .PHONY: review $(REVIEW)
 
 review: $(REVIEW)
@@ -52,7 +52,7 @@ review-decap: all
 	$(call at_corners,vref_decap,tt ss_cold ff_hot)
 
 review-timing: all
-	$(call at_corners,adc_timing,ss_cold tt)
+	$(call at_corners,adc_timing,ss_cold tt ff_hot)
 
 review-step6: all
 	$(call at_corners,step6_short,ss_cold tt ff_hot)
@@ -71,8 +71,49 @@ review-trim: all
 review-dc: all
 	$(call at_corners,adc_dc,tt ss_cold ff_hot)
 
+review-aperture: all
+	$(SIM) adc_aperture --corner tt
+
 review-sine: all
 	$(SIM) adc_sine --corner tt
 
 review-comparator: all
 	$(call at_corners,comp_residue,ss_cold tt ff_hot)
+
+# Corner crossings, outside CI
+# Each block's shortest benches run once at every corner of signoff/records/crossings.toml,
+# one run folder each under build/signoff/crossings.
+CROSSINGS := ss_hot ff_low ff_cold ss_cold_passives_bcs ff_hot_passives_wcs
+cross = for corner in $(CROSSINGS); do for bench in $(1); do \
+	signoff sim signoff/records/crossings.toml $$bench --corner $$corner -j 1 --out $(BUILD)/signoff/crossings/$${bench}_$$corner \
+	  || exit 1; done; done
+CROSSING_BLOCKS := crossings-bootswitch crossings-cdac crossings-driver crossings-decap crossings-comparator
+.PHONY: crossings $(CROSSING_BLOCKS)
+
+crossings: $(CROSSING_BLOCKS)
+
+crossings-bootswitch: all
+	$(call cross,bootswitch_ron bootswitch_gain bootswitch_stress)
+
+crossings-cdac: all
+	$(call cross,cdac_units)
+
+crossings-driver: all
+	$(call cross,cdac_settle step6_short)
+
+crossings-decap: all
+	$(call cross,vref_decap)
+
+crossings-comparator: all
+	$(call cross,comp_delay comp_residue)
+
+# Converter mismatch, outside CI
+# Three seeds at tt, each trimmed in the converter and then converting the DC levels.
+MISMATCH_SEEDS := 1 2 3
+MISMATCH := $(MISMATCH_SEEDS:%=mismatch-seed%)
+.PHONY: mismatch $(MISMATCH)
+
+mismatch: $(MISMATCH)
+
+$(MISMATCH): mismatch-seed%: all
+	signoff sim signoff/records/mismatch.toml adc_trimmed --samples 1 --seed $* -j 1 --out $(BUILD)/signoff/mismatch/seed$*
