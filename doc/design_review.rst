@@ -18,25 +18,25 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - high
      - vref_decap holds four PMOS capacitors of 34,000 um2 with the gate on VSS, since an NMOS bank leaked 31 uA at ff_hot. The model's reference network (50 ohm, decoupling, charge per step) is still to be built.
      - vref_decap at every corner (make review-decap); adc_timing prints VREF at each decision (make review-timing); linearity at every corner with the reference network in the model.
-     - vref_decap (schematic): 415 pF at tt, 409 pF at ss_cold and 421 pF at ff_hot, with 1.3 uA, 0.3 uA and 5.1 uA of leakage. adc_timing (schematic): largest drop of VREF over decisions 5 to 11 against the sampling instant is 1.12 mV at ss_cold and 0.96 mV at tt, both in the first conversion after reset, and 0.39 mV to 0.46 mV at the other levels. Linearity has not been run, because the model is not built.
+     - vref_decap (schematic): 415 pF at tt, 409 pF at ss_cold and 421 pF at ff_hot, with 1.3 uA, 0.3 uA and 5.1 uA of leakage. adc_timing (schematic, termination 6 units): largest drop of VREF over decisions 5 to 11 against the sampling instant is 1.11 mV at ss_cold, 0.96 mV at tt and 0.80 mV at ff_hot, each in the first conversion after reset, and 0.35 mV to 0.46 mV at the other levels. Linearity has not been run, because the model is not built.
    * - 2
      - Sampling switch and step-6 drivers released on one edge. The input would supply the step-6 charge, the gain would become 528/528 and codes would clip above 0.969 V.
      - high
      - sar_logic.sv drops SAMPLE on the cycle-4 rising edge and TRACK on the cycle-4 falling edge.
      - adc_dc levels at -0.9 V and +0.9 V, codes 51 and 972 (make review-dc); adc_timing prints the time from the switch gate crossing VIN + 0.4 V to the step-6 drivers moving.
-     - adc_timing (schematic): the step-6 halves start to move apart 1.63 ns after the sampling instant at ss_cold and 1.72 ns at tt. Both halves first follow the top plate by about 10 mV together through their shorts when the switch turns off, 0.2 ns before the sampling instant, so the figure times the difference of the halves. adc_dc (schematic): -0.9 V reads 50 at tt and ss_cold and 49 at ff_hot, and +0.9 V reads 973 at every corner, against 51 and 972.
+     - adc_timing (schematic, termination 6 units): the step-6 halves start to move apart 1.62 ns after the sampling instant at ss_cold, 1.72 ns at tt and 1.65 ns at ff_hot. Both halves first follow the top plate by about 10 mV together through their shorts when the switch turns off, 0.2 ns before the sampling instant, so the figure times the difference of the halves. adc_dc (schematic, termination 6 units): -0.9 V reads 51 at tt and ss_cold and 50 at ff_hot, and +0.9 V reads 972 at every corner, against 51 and 972.
    * - 3
      - Step-6 short as a transmission gate has a dead zone near 0.6 V at ss_cold, with a time constant of about 10 ns against the tracking time.
      - high
-     - The short is an NMOS on the boosted gate of the same side's switch. It was 1 um wide and left 26 mV on the plate, so it is 0.3 um wide.
-     - step6_short at ss_cold, 0.1 V to 1.1 V, from both previous states, aim 10 mV (make review-step6).
-     - step6_short (schematic): 6.6 mV at ss_cold, 7.9 mV at tt and 9.5 mV at ff_hot, met. Its gate sees 2.25 V to its body (VSS) at ff_hot, which misses the 1.5 V device rule of fault 11 and is listed in signoff/pending.
+     - The short is an NMOS on the boosted gate of the same side's switch. It was 1 um wide and left 26 mV on the plate, so it is 0.3 um wide. Its gate reaches VIN + VDDA, so it sits in an isolated p-well that an NMOS on BOOST ties to the top plate while tracking and an NMOS on TRACKB clears to VSS once TRACK falls.
+     - step6_short at every corner, 0.1 V to 1.1 V on both sides, from both previous states, with both switches, both arrays and their drivers and vref_decap through 50 ohm, aim 10 mV (make review-step6); bootswitch_stress prints the shorts and their well devices (make review-bootswitch).
+     - step6_short (schematic): 5.2 mV at ss_cold, 6.8 mV at tt and 7.9 mV at ff_hot, met. With the earlier 20 um switch on an ideal gate and an ideal decoupling it read 6.6 mV, 7.9 mV and 9.5 mV. bootswitch_stress (schematic): the shorts see at most 1.14 V at ss_cold, 1.20 V at tt and 1.28 V at ff_hot across any two terminals, met. With the body on VSS the gate saw 2.25 V to the body at ff_hot.
    * - 4
      - Switch turn-off injection acts as a gain error of -2.3 LSB at full scale, -3.5 LSB with the MIM corner.
      - high
      - R_on is about 80 ohm at ss_cold with a 12 um switch in an isolated p-well whose body follows the input while tracking. A 2.4 um x 2.4 um cap_cmim (9 fF) from each boosted gate to the opposite top plate cancels the overlap injection.
-     - bootswitch_gain with 2.2 pF loads at +-0.95 of full scale, ss_cold and ff_hot, aim within 0.1% (make review-bootswitch); adc_dc levels at +-0.95 of full scale (make review-dc).
-     - bootswitch_gain (schematic): +0.047% at ss_cold, -0.052% at ff_hot and +0.022% at tt, met. adc_dc (schematic): -0.9 V reads 50 at tt and ss_cold and 49 at ff_hot, and +0.9 V reads 973 at every corner, against 51 and 972.5
+     - bootswitch_gain loaded by both arrays with their drivers and step-6 shorts, the comparator inputs and vref_decap through 50 ohm, at +-0.95 of full scale, ss_cold, tt and ff_hot, aim within 0.1% (make review-bootswitch); adc_dc levels at +-0.95 of full scale (make review-dc).
+     - bootswitch_gain (schematic): +0.083% at ss_cold, -0.006% at ff_hot and +0.057% at tt, met, against +0.047%, -0.052% and +0.022% with the earlier 1 um shorts and one 2.2 pF load. adc_dc (schematic, termination 6 units): -0.95 V reads 25 at tt and ff_hot and 26 at ss_cold, and +0.95 V reads 998 at tt and ff_hot and 997 at ss_cold, against 25 and 998, met.
    * - 5
      - The cycle frame did not close at the slow corner: 3.90 ns of 3.906 ns were spent, and clock skew was not counted.
      - medium
@@ -52,9 +52,9 @@ The plan was read before design work, by reading and arithmetic with no circuit 
    * - 7
      - Gain error at the MIM corners, since C_term scales with the MIM corner and C_p does not.
      - medium
-     - The termination is 7 units, so that top-plate-sampled capacitance plus C_p is 512 units at tt.
+     - The termination is 6 units. Seven units made the top-plate-sampled capacitance plus C_p 512 units at tt, and one unit less (about 0.19% of gain) pre-compensates the +0.17% gain that the reference's 1.7 mV drop across its 50 ohm source gives.
      - cp_units prints the total top-plate capacitance and C_p in units at each corner (make review-cp); adc_dc at ff_hot with levels at +0.95 of full scale (make review-dc).
-     - cp_units (schematic): total top-plate capacitance 527.9, 527.5 and 528.3 units at tt, ss_cold and ff_hot against 528, with C_p of 9.9, 9.5 and 10.3 units. The gain moves by less than 0.1% over the corners.
+     - cp_units (schematic, termination 6 units): total top-plate capacitance 526.98, 526.55 and 527.29 units at tt, ss_cold and ff_hot, with C_p of 9.98, 9.55 and 10.29 units. The gain moves by less than 0.1% over the corners. adc_dc (schematic): largest error 1 LSB at tt and ss_cold and 2 LSB at ff_hot (the code 160/161 transition), met.
    * - 8
      - Trim span has no margin at the end codes when the steps are at their lower bound and the span is taken from code 32.
      - medium
@@ -64,9 +64,9 @@ The plan was read before design work, by reading and arithmetic with no circuit 
    * - 9
      - The ideal code of the sine bench taken at the clock edge while sampling happens about 0.45 ns later costs 1.4 LSB of the 2 LSB limit.
      - medium
-     - adc_sine takes the ideal at the measured sampling instant, where the boosted gate falls through VIN + 0.4 V, from the 100 ohm source's own voltage.
-     - adc_sine prints the aperture delay and the code error with the ideal taken both ways (make review-sine).
-     - adc_sine (schematic, tt): aperture delay 0.70 ns, largest error 2 LSB with the ideal at the sampling instant and 2 LSB at the clock edge, met with no margin. The errors follow the slope of the input (up to +2 LSB on the falling half, -2 LSB on the rising half), which is the tracking lag of the 100 ohm source and the switch on 2.2 pF.
+     - adc_sine takes the ideal from the 100 ohm source's own voltage at the converter's effective sampling instant, 0.3125 ns after the cycle-4 clock edge. adc_aperture measures that instant apart from the codes: it matches the held top-plate difference at decision 1 to input ramps of both signs, after the gain and offset of two DC levels.
+     - adc_aperture at tt (make review-aperture); adc_sine prints the clock-to-gate delay, the tracking lag of the top plates, and the code error with the ideal at the effective instant, at the gate and at the clock edge (make review-sine).
+     - adc_aperture (schematic, tt): effective instant 0.3135 ns on the rising ramp and 0.3115 ns on the falling one. adc_sine (schematic, tt, termination 6 units): clock-to-gate delay 0.70 ns, tracking lag 0.25 ns, largest error 1 LSB with the ideal at the effective instant, 2 LSB at the gate and 1 LSB at the clock edge, met. Before, with 7 units and the ideal at the gate, it read 2 LSB with the errors following the slope (up to +2 LSB on the falling half, -2 LSB on the rising half).
    * - 10
      - Comparator noise of 0.65 mV to 0.7 mV at ff_hot and an offset sigma of 6.5 mV to 7 mV with a 10 fF input pair.
      - medium
@@ -77,8 +77,8 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - Start-up and device stress: the boosted node reaches about 2.3 V against a 2.0 V minimum drain breakdown.
      - medium
      - Reset holds SAMPLE low while the bootstrap capacitors charge. The discharge path is cascoded, with a second device gated from the capacitor top, and the capacitor bottom is released 0.3 ns late.
-     - adc_dc counts its first conversion after power-up; bootswitch_stress prints the largest terminal voltage of each device at ff_hot (make review-bootswitch).
-     - bootswitch_stress (schematic): 1.42 V at ff_hot (M4), 1.27 V at tt and 1.15 V at ss_cold, met. adc_dc's first conversion after power-up reads 24 for -0.95 V against 25 at every corner.
+     - adc_dc counts its first conversion after power-up; bootswitch_stress prints the largest terminal voltage of each device of the switch and of the step-6 shorts and their well devices at every corner (make review-bootswitch).
+     - bootswitch_stress (schematic, loaded by both arrays and drivers): 1.42 V at ff_hot (M4), 1.27 V at tt (M4) and 1.16 V at ss_cold (the well clear device), met. The step-6 shorts, which saw 2.25 V at ff_hot with their body on VSS, now see 1.28 V, 1.20 V and 1.14 V. adc_dc's first conversion after power-up reads 25 for -0.95 V at tt and ff_hot and 26 at ss_cold, against 25 (termination 6 units).
    * - A
      - Second review, case 1: a residue below 1 mV decided after the falling edge leaves the SR latch holding the previous decision, which gives a dead band and missing codes at ss_cold.
      - medium

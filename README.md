@@ -20,7 +20,7 @@ VINN --+-- bootswitch --+-- TOP_N --+                                         | 
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/agasar.toml` on this revision (schematic netlists, nominal devices except the 20 mismatch seeds of the trim rows). Every measured figure comes from the schematic, because no block is drawn yet. The model that carries the SNDR, linearity and agreement rows is not built yet, so those rows are not measured and stand in signoff/pending with the logic rows.
+The table is spec/table.md of `signoff run signoff/agasar.toml` (schematic netlists, nominal devices except the 20 mismatch seeds of the trim rows). Every measured figure comes from the schematic, because no block is drawn yet. The model that carries the SNDR, linearity and agreement rows is not built yet, so those rows are not measured and stand in signoff/pending with the logic rows. The sine, DC-level and supply-current rows were run again with `signoff sim` after the termination went to 6 units and the step-6 shorts moved into their own p-well (adc_sine at tt, adc_dc at tt, ss_cold and ff_hot). The other rows come from the whole run on the revision before, and a whole `signoff run` has not been made on this one.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,9 +32,9 @@ The table is spec/table.md of `signoff run signoff/agasar.toml` on this revision
 | Comparator offset after the trim search, slow-ramp residual, 20 mismatch seeds, transistors | at least -1.2, at most 1.2 | -1.1033 | mV | tt sample 12 | -1.1033 | -0.029531 | met on the schematic |
 | Trim search result against the best code, 20 mismatch seeds, transistors | at most 1 | 1 | codes | tt sample 4 | 0 | 1 | met on the schematic |
 | Comparator offset before trim, sigma over 20 mismatch seeds, transistors | no limit | 4.294 | mV | tt, sigma of 20 samples | 4.294 | 4.294 | measured on the schematic (stretch) |
-| 16 conversions of a sine near 1 MHz, corrected code against ideal, transistors | at most 2 | 2 | LSB | tt | 2 | 2 | met on the schematic |
-| 12 DC levels across full scale, corrected code against ideal, nominal devices, transistors | at most 3 | 2 | LSB | tt | 1 | 2 | met on the schematic |
-| Analog supply current at 16 MS/s over 16 conversions, logic and reference excluded, transistors | at most 0.3 | 0.033707 | mA | tt | 0.033707 | 0.033707 | met on the schematic |
+| 16 conversions of a sine near 1 MHz, corrected code against ideal, transistors | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| 12 DC levels across full scale, corrected code against ideal, nominal devices, transistors | at most 3 | 2 | LSB | ff_hot | 1 | 2 | met on the schematic |
+| Analog supply current at 16 MS/s over 16 conversions, logic and reference excluded, transistors | at most 0.3 | 0.033688 | mA | tt | 0.033688 | 0.033688 | met on the schematic |
 | SNDR, input near 7.8 MHz, 4096 coherent samples, model with this corner's block parameters | at least 55 |  | dB |  |  |  | not measured |
 | SNDR goal, input near 7.8 MHz, 4096 coherent samples, model | at least 58 |  | dB |  |  |  | not measured (stretch) |
 | Model against transistors, corrected codes of the same 12 DC conversions, model noise off | at most 1 |  | LSB |  |  |  | not measured |
@@ -104,6 +104,8 @@ signoff sim signoff/agasar.toml adc_dc --corner ss_cold
 
 `make review` runs the design-review benches at the corners that doc/design_review.rst names, one target for each (for example `make review-timing`). They are outside CI because the converter benches take several CPU-minutes each. The converter has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
 
+Two records are kept outside CI as well, with their results in doc/corners.md. `make crossings` runs each block's shortest benches at the corner crossings of signoff/records/crossings.toml (slow and hot, fast at 1.08 V, fast and cold, and the MIM and resistor corners against the MOS ones), one target for each block (for example `make crossings-bootswitch`). `make mismatch` trims the whole converter on three mismatch seeds at tt by the production procedure and then converts the twelve DC levels (signoff/records/mismatch.toml, about 19 conversions a seed).
+
 ## Files
 
 | Folder | Contents |
@@ -114,5 +116,5 @@ signoff sim signoff/agasar.toml adc_dc --corner ss_cold
 | benches | ngspice testbenches |
 | python/agasar | measurements and the production trim procedure |
 | scripts | generator of the capacitor array and driver schematics (their schematics say so) |
-| signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review table and design failures |
+| signoff | sign-off configuration, the locked limits, the pending list, and in records/ the configurations of the crossing and mismatch records |
+| doc | design review table, design failures and the corner and mismatch records |

@@ -57,3 +57,19 @@ A residue of 0.1 mV referred to the comparator's trip point took 1.579 ns from C
 ## Trim step at the edge of its limit
 
 After the latch change the largest trim step read 0.691 mV against 0.7 mV, while the span was ±20.72 mV against ±20 mV. The mean step of 0.658 mV sat near the top of the window that both limits leave, since the steps spread by about ±0.03 mV. A slightly larger base load on the integration nodes brings the mean step to 0.651 mV, the largest step to 0.674 mV and the span to ±20.51 mV (trim_range at tt).
+
+## Step-6 short gate against a grounded body
+
+The step-6 shorts had their body on VSS while their gate is the boosted gate of the sampling switch, so the gate saw 2.25 V against the body at ff_hot (bootswitch_stress), over the 1.5 V device rule. The shorts now sit in an isolated p-well of their own in cdac_driver. A 0.15 um NMOS on BOOST ties the well to the top plate while tracking, and a 0.3 um NMOS on TRACKB clears it to VSS once TRACK falls, so no junction of the shorts is forward biased while the bottom plates float. The deep n-well is tied to VDDA, which is a new port of cdac_driver. The worst short now sees 1.28 V at ff_hot, 1.20 V at tt and 1.14 V at ss_cold (bootswitch_stress, schematic).
+
+## Array generator out of step with the committed array
+
+scripts/gen_cdac.py wrote 6 termination units by default while the committed cdac.sch held 7 and cp_units subtracted 7, so running the script would have changed the array without any check failing. The script's default now reproduces the committed schematics byte for byte, and tests/test_gen_cdac.py fails when they differ or when cp_units subtracts another termination.
+
+## Stand-in loads on the switch benches
+
+The bootswitch benches loaded the switch with 1 um step-6 shorts on a VSS body and one 2.2 pF capacitor, and step6_short sampled through a 20 um switch on an ideal VIN + VDD gate with an ideal 400 pF decoupling. The benches now carry both switches, both arrays with their drivers, the comparator input and vref_decap through its 50 ohm source. The figures moved: held-value gain error at ff_hot -0.006% instead of -0.052% (bootswitch_gain), and the worst step-6 bottom-plate error at ss_cold 5.2 mV instead of 6.6 mV (step6_short), both on the schematic.
+
+## Sine errors that follow the input slope
+
+adc_sine read up to +2 LSB on the falling half of its sine and -2 LSB on the rising half, with the ideal taken where the switch gate falls through VIN + 0.4 V (tt). Two systematic errors added up. The average reference current drops about 1.7 mV across the 50 ohm reference source, a +0.17% gain error, which one unit less of termination now pre-compensates (6 units, total top-plate capacitance 526.98 units at tt in cp_units). The ideal was also taken too late. adc_aperture matches the held top-plate difference at decision 1 to input ramps of both signs and puts the effective sampling instant 0.3125 ns after the cycle-4 clock edge at tt, while the gate passes VIN + 0.4 V at 0.70 ns. The 100 ohm source and the switch lag the input by 0.25 ns (rc_lag_ns of adc_sine), and the remaining 0.14 ns says the switch stops conducting before its gate reaches VIN + 0.4 V. With the ideal at 0.3125 ns the sine reads within 1 LSB, and within 2 LSB with the ideal at the gate (adc_sine at tt, schematic).
