@@ -16,9 +16,9 @@ The plan was read before design work, by reading and arithmetic with no circuit 
    * - 1
      - Reference droop at the first decision without redundancy. 50 ohm with 40 pF leaves 0.72 LSB of droop at decision 5 for an input near +0.77 V, and all 20 mismatch seeds fail DNL.
      - high
-     - vref_decap holds four PMOS capacitors of 34,000 um2 with the gate on VSS, since an NMOS bank leaked 31 uA at ff_hot. The model's reference network (50 ohm, decoupling, charge per step) is still to be built.
+     - vref_decap holds four PMOS capacitors of 36,000 um2 in all with the gate on VSS, since an NMOS bank leaked 31 uA at ff_hot. The model's reference network (50 ohm, decoupling, charge per step) is still to be built.
      - vref_decap at every corner (make review-decap); adc_timing prints VREF at each decision (make review-timing); linearity at every corner with the reference network in the model.
-     - vref_decap (schematic): 415 pF at tt, 409 pF at ss_cold and 421 pF at ff_hot, with 1.3 uA, 0.3 uA and 5.1 uA of leakage. adc_timing (schematic, termination 6 units): largest drop of VREF over decisions 5 to 11 against the sampling instant is 1.11 mV at ss_cold, 0.96 mV at tt and 0.80 mV at ff_hot, each in the first conversion after reset, and 0.35 mV to 0.46 mV at the other levels. Linearity has not been run, because the model is not built.
+     - vref_decap (schematic): 439 pF at tt, 433 pF at ss_cold and 446 pF at ff_hot, with 1.3 uA, 0.3 uA and 5.4 uA of leakage, and 421 pF at ss and 105 C, where 34,000 um2 gave 397.6 pF (doc/corners.md). adc_timing (schematic, termination 6 units, 34,000 um2 of decoupling): largest drop of VREF over decisions 5 to 11 against the sampling instant is 1.11 mV at ss_cold, 0.96 mV at tt and 0.80 mV at ff_hot, each in the first conversion after reset, and 0.35 mV to 0.46 mV at the other levels. Linearity has not been run, because the model is not built.
    * - 2
      - Sampling switch and step-6 drivers released on one edge. The input would supply the step-6 charge, the gain would become 528/528 and codes would clip above 0.969 V.
      - high
@@ -48,7 +48,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - high
      - model_agreement is taken from the 12 conversions of adc_dc. The planted fault aims at trim_step. The converter benches run their transient once.
      - The CPU time of one conversion at tt and the wall time of each check from report.json.
-     - One conversion costs about 37 CPU-s at tt. adc_sine (17 conversions and 160 ns of reset) took 654 s of one core and adc_dc (12 conversions) 463 s. The whole signoff run took 16 minutes on 8 cores, 769 s for the spec check and 194 s for the planted fault, so no bench was slimmed.
+     - One conversion costs about 37 CPU-s at tt. adc_sine (17 conversions and 160 ns of reset) took 654 s of one core and adc_dc (12 conversions) 463 s. The whole signoff run took 16 minutes on 8 cores, 769 s for the spec check and 194 s for the planted fault, so no bench was slimmed. On the revision with the 6-unit termination, on a machine shared with other simulations, adc_dc took 1052 s of one core at tt and adc_sine 1453 s, about 80 s a conversion. adc_timing at tt took 356 s on this revision and 352 s on the revision before, run side by side, so the rise comes from the shared machine and not from the circuit. A whole signoff run has not been timed again.
    * - 7
      - Gain error at the MIM corners, since C_term scales with the MIM corner and C_p does not.
      - medium

@@ -10,7 +10,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1
 l=5u
 w=100u
 ng=10
-m=17
+m=18
 model=sg13_lv_pmos
 spiceprefix=X}
 N 20 -30 20 -50 {lab=VREF}
@@ -21,12 +21,12 @@ N 20 30 20 50 {lab=VREF}
 C {lab_pin.sym} 20 50 0 0 {name=l3 sig_type=std_logic lab=VREF}
 N 20 0 40 0 {lab=VREF}
 C {lab_pin.sym} 40 0 2 0 {name=l4 sig_type=std_logic lab=VREF}
-T {8,500 um2 of gate, PMOS for low gate leakage} -60 60 0 0 0.2 0.2 {}
+T {9,000 um2 of gate, PMOS for low gate leakage} -60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=M2
 l=5u
 w=100u
 ng=10
-m=17
+m=18
 model=sg13_lv_pmos
 spiceprefix=X}
 N 240 -30 240 -50 {lab=VREF}
@@ -41,7 +41,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 440 0 0 0 {name=M3
 l=5u
 w=100u
 ng=10
-m=17
+m=18
 model=sg13_lv_pmos
 spiceprefix=X}
 N 460 -30 460 -50 {lab=VREF}
@@ -56,7 +56,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 660 0 0 0 {name=M4
 l=5u
 w=100u
 ng=10
-m=17
+m=18
 model=sg13_lv_pmos
 spiceprefix=X}
 N 680 -30 680 -50 {lab=VREF}
@@ -67,6 +67,6 @@ N 680 30 680 50 {lab=VREF}
 C {lab_pin.sym} 680 50 0 0 {name=l15 sig_type=std_logic lab=VREF}
 N 680 0 700 0 {lab=VREF}
 C {lab_pin.sym} 700 0 2 0 {name=l16 sig_type=std_logic lab=VREF}
-T {Four 8,500 um2 PMOS in inversion, 34,000 um2 in all.} -400 -520 0 0 0.3 0.3 {}
+T {Four 9,000 um2 PMOS in inversion, 36,000 um2 in all, so that 400 pF holds at ss and 105 C.} -400 -520 0 0 0.3 0.3 {}
 T {PMOS leaks about a sixth of the gate current of an NMOS of the same area at 105 C.} -400 -490 0 0 0.3 0.3 {}
 T {Fingers of 10 um x 5 um keep the channel resistance of the array below 1 ohm.} -400 -460 0 0 0.3 0.3 {}

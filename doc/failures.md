@@ -73,3 +73,7 @@ The bootswitch benches loaded the switch with 1 um step-6 shorts on a VSS body a
 ## Sine errors that follow the input slope
 
 adc_sine read up to +2 LSB on the falling half of its sine and -2 LSB on the rising half, with the ideal taken where the switch gate falls through VIN + 0.4 V (tt). Two systematic errors added up. The average reference current drops about 1.7 mV across the 50 ohm reference source, a +0.17% gain error, which one unit less of termination now pre-compensates (6 units, total top-plate capacitance 526.98 units at tt in cp_units). The ideal was also taken too late. adc_aperture matches the held top-plate difference at decision 1 to input ramps of both signs and puts the effective sampling instant 0.3125 ns after the cycle-4 clock edge at tt, while the gate passes VIN + 0.4 V at 0.70 ns. The 100 ohm source and the switch lag the input by 0.25 ns (rc_lag_ns of adc_sine), and the remaining 0.14 ns says the switch stops conducting before its gate reaches VIN + 0.4 V. With the ideal at 0.3125 ns the sine reads within 1 LSB, and within 2 LSB with the ideal at the gate (adc_sine at tt, schematic).
+
+## Reference decoupling below 400 pF at slow and hot
+
+The crossing of slow MOS with 105 C gave 397.6 pF of reference decoupling against the 400 pF that the reference droop needs (vref_decap at ss, 1.08 V, 105 C). The sign-off corners did not show it, because ss_cold is cold and ff_hot fast. Each of the four PMOS is now 18 copies of 100 um x 5 um in place of 17 (36,000 um2 in all), which gives 421.0 pF there, 432.8 pF at ss_cold, 439.4 pF at tt and 446.0 pF at ff_hot with 5.4 uA of leakage. The own rows decap (every corner) and decap_slow_hot (ss at 105 C) hold it.
