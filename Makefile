@@ -108,12 +108,10 @@ crossings-comparator: all
 	$(call cross,comp_delay comp_residue)
 
 # Converter mismatch, outside CI
-# Three seeds at tt, each trimmed in the converter and then converting the DC levels.
-MISMATCH_SEEDS := 1 2 3
-MISMATCH := $(MISMATCH_SEEDS:%=mismatch-seed%)
-.PHONY: mismatch $(MISMATCH)
+# Three mismatch samples at tt, each trimmed in the converter and then converting the
+# DC levels, one core a sample.
+MISMATCH_JOBS ?= 3
+.PHONY: mismatch
 
-mismatch: $(MISMATCH)
-
-$(MISMATCH): mismatch-seed%: all
-	signoff sim signoff/records/mismatch.toml adc_trimmed --samples 1 --seed $* -j 1 --out $(BUILD)/signoff/mismatch/seed$*
+mismatch: all
+	signoff sim signoff/records/mismatch.toml adc_trimmed --samples 3 -j $(MISMATCH_JOBS) --out $(BUILD)/signoff/mismatch
