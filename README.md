@@ -20,7 +20,7 @@ VINN --+-- bootswitch --+-- TOP_N --+                                         | 
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/agasar.toml` (schematic netlists, nominal devices except the 20 mismatch seeds of the trim rows). Every measured figure comes from the schematic, because no block is drawn yet. The model that carries the SNDR, linearity and agreement rows is not built yet, so those rows are not measured and stand in signoff/pending with the logic rows. The sine, DC-level and supply-current rows were run again with `signoff sim` after the termination went to 6 units and the step-6 shorts moved into their own p-well (adc_sine at tt, adc_dc at tt, ss_cold and ff_hot), and the two decoupling rows after the decoupling went to 36,000 um2 (vref_decap). The other rows come from the whole run on the revision before, and a whole `signoff run` has not been made on this one.
+The table is spec/table.md of `signoff run signoff/agasar.toml` (schematic netlists, nominal devices except the 20 mismatch seeds of the trim rows). Every measured figure comes from the schematic, because no block is drawn yet. The model that carries the SNDR, linearity and agreement rows is not built yet, so those rows are not measured and stand in signoff/pending with the logic rows. The sine, DC-level and supply-current rows were run again with `signoff sim` after the termination went to 6 units and the step-6 shorts moved into their own p-well (adc_sine at tt, adc_dc at tt, ss_cold and ff_hot, still with 34,000 um2 of decoupling), and the two decoupling rows after the decoupling went to 36,000 um2 (vref_decap). The other rows come from the whole run on the revision before, and a whole `signoff run` has not been made on this one.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
