@@ -9,6 +9,9 @@ from pathlib import Path
 STEPS_LSB = [192, 128, 80, 48, 32, 16, 8, 4, 2, 1]
 UNIT_W_UM = 1.6
 UNIT_L_UM = 1.6
+# One unit below the 512-unit balance of 17 less C_p (about 10 units at tt). The
+# 1.7 mV drop of VREF across its 50 ohm source adds about 0.17% of gain, and one
+# unit takes about 0.19% away.
 DEFAULT_TERM_UNITS = 6
 
 # Array geometry for the wire-load estimate. The pitch is the unit, the
@@ -130,7 +133,8 @@ def schematic(term_units):
         row += math.ceil(count / 32)
 
     # Place the termination
-    parts.append(text(f"termination: {term_units} units to VSS, 17 units less the top-plate parasitic", x0 - 200, y0 + dy * row - 10, 0.25))
+    parts.append(text(f"termination: {term_units} units to VSS, one unit below 17 less the top-plate parasitic, "
+                      "so the gain pre-compensates the reference drop across its 50 ohm source", x0 - 200, y0 + dy * row - 10, 0.25))
     for i in range(term_units):
         parts.append(unit_cap(f"CT_{i}", x0 + dx * i, y0 + dy * row, "VSS"))
     row += 1
@@ -265,7 +269,7 @@ def driver_schematic():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--term-units", type=int, default=DEFAULT_TERM_UNITS,
-                        help="termination units to VSS, 17 less the top-plate parasitic in units")
+                        help="termination units to VSS, one below 17 less the top-plate parasitic in units")
     parser.add_argument("--out", type=Path, default=Path(__file__).resolve().parent.parent / "xschem")
     args = parser.parse_args(argv)
     if not 0 <= args.term_units <= 17:
