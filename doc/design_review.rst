@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before design work, by reading and arithmetic with no circuit simulation, to find faults that a concrete failing case shows. Each fault is listed below with its failing case, severity, the fix taken and the test or run that covers it. Rows A and B come from a second reading of the plan. The result column gives what that run printed, with the bench, the corner and whether it is a schematic or a model figure. A run that misses its aim is written down as missed, and a run not made yet says so.
+The plan was read before design work, by reading and arithmetic with no circuit simulation, to find faults that a concrete failing case shows. Each fault is listed below with its failing case, severity, the fix taken and the test or run that covers it. Rows A and B come from a second reading of the plan, and rows C and D from the reading of its revision after the first converter. The result column gives what that run printed, with the bench, the corner and whether it is a schematic or a model figure. A run that misses its aim is written down as missed, and a run not made yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -91,3 +91,15 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - Not built yet. The flow script must constrain COMP_P and COMP_N and the DAC, SAMPLE and CONV outputs with the half-cycle budgets from the CLK pin, and the routed delays go back into the bridges.
      - Listed in signoff/pending (flow).
      - adc_timing (schematic, ss_cold) shows the present margins without routing: 0.32 ns from latch to falling edge and 0.87 ns from falling edge to bottom plate.
+   * - C
+     - Revision reading: the average reference current drops about 1.7 mV across the 50 ohm reference source, a +0.17% gain error, 0.83 LSB at 0.95 of full scale, which with the MIM corner takes the DC stack at ff_hot to 3.15 LSB.
+     - medium
+     - One unit less of termination (6 units, about 0.19% of gain) pre-compensates the drop.
+     - cp_units at every corner (make review-cp); adc_dc at every corner with levels at +-0.95 of full scale (make review-dc).
+     - cp_units (schematic): total top-plate capacitance 526.98, 526.55 and 527.29 units at tt, ss_cold and ff_hot. adc_dc (schematic, 34,000 um2 of decoupling): largest error 1 LSB at tt, 1 LSB at ss_cold and 2 LSB at ff_hot, met; -0.95 V reads 25, 26 and 25 and +0.95 V reads 998, 997 and 998, against 25 and 998.
+   * - D
+     - Revision reading: sampling injection, turned into common mode by the cross-coupled capacitors, and the step-6 takeover leave the top plates below the input common mode, and the comparator slows as its inputs fall.
+     - medium
+     - The comparator benches run at the lowest top-plate common mode that the converter delivers at their corner.
+     - adc_timing prints the top-plate common mode (TOP_P + TOP_N) / 2 at each decision's CLKC rising edge and its lowest value, at ss_cold, tt and ff_hot (make review-timing).
+     - adc_timing (schematic, 6 termination units, shorts in their own well): lowest 0.5824 V at ss_cold, 0.5791 V at tt and 0.5737 V at ff_hot, each at decision 11, where the single step-10 unit has switched down on one side; decisions 2 to 10 sit about 1 mV higher. The comparator benches still run at 0.6 V (signoff/pending, comparator-common-mode).
