@@ -85,3 +85,23 @@ With the 20 um input pair, a seeded trim_search stopped because its slow ramp de
 ## Timestep too small in a balanced trim decision
 
 One seeded trim_search and one nominal trim_range decision stopped with a timestep too small about 0.5 ns into the regeneration of a nearly balanced decision. The decision now runs again once on a finer grid, which passed for the nominal decision (code 35 at 2.28 mV, trim_range walk at tt). Decisions now take 10 ps steps from the start and 2 ps on the retry.
+
+## Step-6 short gate against a grounded body
+
+The step-6 shorts had their body on VSS while their gate is the boosted gate of the sampling switch, so the gate saw 2.25 V against the body at ff_hot (bootswitch_stress), over the 1.5 V device rule. The shorts now sit in an isolated p-well of their own in cdac_driver. A 0.15 um NMOS on BOOST ties the well to the top plate while tracking, and a 0.3 um NMOS on TRACKB clears it to VSS once TRACK falls, so no junction of the shorts is forward biased while the bottom plates float. The deep n-well is tied to VDDA, which is a new port of cdac_driver. The worst short now sees 1.28 V at ff_hot, 1.20 V at tt and 1.14 V at ss_cold (bootswitch_stress, schematic).
+
+## Array generator out of step with the committed array
+
+scripts/gen_cdac.py wrote 6 termination units by default while the committed cdac.sch held 7 and cp_units subtracted 7, so running the script would have changed the array without any check failing. The script's default now reproduces the committed schematics byte for byte, and tests/test_gen_cdac.py fails when they differ or when cp_units subtracts another termination.
+
+## Stand-in loads on the switch benches
+
+The bootswitch benches loaded the switch with 1 um step-6 shorts on a VSS body and one 2.2 pF capacitor, and step6_short sampled through a 20 um switch on an ideal VIN + VDD gate with an ideal 400 pF decoupling. The benches now carry both switches, both arrays with their drivers, the comparator input and vref_decap through its 50 ohm source. The figures moved: held-value gain error at ff_hot -0.006% instead of -0.052% (bootswitch_gain), and the worst step-6 bottom-plate error at ss_cold 5.2 mV instead of 6.6 mV (step6_short), both on the schematic.
+
+## Sine errors that follow the input slope
+
+adc_sine read up to +2 LSB on the falling half of its sine and -2 LSB on the rising half, with the ideal taken where the switch gate falls through VIN + 0.4 V (tt). Two systematic errors added up. The average reference current drops about 1.7 mV across the 50 ohm reference source, a +0.17% gain error, which one unit less of termination now pre-compensates (6 units, total top-plate capacitance 526.98 units at tt in cp_units). The ideal was also taken too late. adc_aperture matches the held top-plate difference at decision 1 to input ramps of both signs and puts the effective sampling instant 0.3125 ns after the cycle-4 clock edge at tt, while the gate passes VIN + 0.4 V at 0.70 ns. The 100 ohm source and the switch lag the input by 0.25 ns (rc_lag_ns of adc_sine), and the remaining 0.14 ns says the switch stops conducting before its gate reaches VIN + 0.4 V. With the ideal at 0.3125 ns the sine reads within 1 LSB, and within 2 LSB with the ideal at the gate (adc_sine at tt, schematic).
+
+## Reference decoupling below 400 pF at slow and hot
+
+The crossing of slow MOS with 105 C gave 397.6 pF of reference decoupling against the 400 pF that the reference droop needs (vref_decap at ss, 1.08 V, 105 C). The sign-off corners did not show it, because ss_cold is cold and ff_hot fast. Each of the four PMOS is now 18 copies of 100 um x 5 um in place of 17 (36,000 um2 in all), which gives 421.0 pF there, 432.8 pF at ss_cold, 439.4 pF at tt and 446.0 pF at ff_hot with 5.4 uA of leakage. The own rows decap (every corner) and decap_slow_hot (ss at 105 C) hold it.
