@@ -37,7 +37,7 @@ xbufp comp_p outp vddd 0 sg13g2_buf_2
 xbufn comp_n outn vddd 0 sg13g2_buf_2
 
 * Termination of the array, as scripts/gen_cdac.py writes it
-.csparam term_units=6
+.csparam term_units=4
 
 * Top plates held at the input common mode, P driven in AC
 vtopp top_p 0 dc 0.6 ac 1

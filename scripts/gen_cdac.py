@@ -9,10 +9,10 @@ from pathlib import Path
 STEPS_LSB = [192, 128, 80, 48, 32, 16, 8, 4, 2, 1]
 UNIT_W_UM = 1.6
 UNIT_L_UM = 1.6
-# One unit below the 512-unit balance of 17 less C_p (about 10 units at tt). The
-# 1.7 mV drop of VREF across its 50 ohm source adds about 0.17% of gain, and one
-# unit takes about 0.19% away.
-DEFAULT_TERM_UNITS = 6
+# One unit below the 512-unit balance of 17 less C_p (about 12 units at tt with the
+# 20 um comparator input pair). The 1.7 mV drop of VREF across its 50 ohm source
+# adds about 0.17% of gain, and one unit takes about 0.19% away.
+DEFAULT_TERM_UNITS = 4
 
 # Array geometry for the wire-load estimate. The pitch is the unit, the
 # Metal5 enclosure of MIM (0.6 um a side) and one 0.8 um routing channel.
