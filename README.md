@@ -15,7 +15,7 @@ VINP --+-- bootswitch --+-- TOP_P --+       CLKC gate (CONV)                  |
        |                |           |      sr_latch) --> COMP_P, COMP_N --> sar_logic
 VINN --+-- bootswitch --+-- TOP_N --+                                         |   DOUT[9:0], VALID
                   cdac N, cdac_driver N  <---------- DAC controls ------------+
-                                      TRIM[5:0] static pins --> trim_bank
+                                      trim_bank  <--- 64 trim lines --- sar_logic <--- TRIM[5:0] static pins
 ```
 
 ## Results
@@ -56,14 +56,14 @@ The table is spec/table.md of `signoff run signoff/agasar.toml` (schematic netli
 
 | Pin | Direction | Description |
 |---|---|---|
-| VINP, VINN | input | differential input, ±1.0 V full scale around 0.6 V |
+| VINP, VINN | input | differential input, ±1.0 V full scale around 0.6 V; the comparator's own input range is given below |
 | VREF | input | 1.0 V reference, decoupled on the macro by at least 400 pF |
 | VDDA | supply | comparator and sampling switches |
 | VDDD | supply | logic, clock buffer and control inverters |
 | VSS | ground | |
 | CLK | input | 256 MHz clock, 16 cycles a conversion |
 | RST_N | input | asynchronous reset, active low |
-| TRIM5 to TRIM0 | input | static comparator trim code, set at production test |
+| TRIM5 to TRIM0 | input | static comparator trim code, set at production test, decoded by the SAR logic |
 | DOUT9 to DOUT0 | output | corrected code, updated with VALID |
 | VALID | output | high for one cycle when DOUT holds a new code |
 
@@ -84,7 +84,9 @@ Note that the DAC returns to its tracking state half a cycle before SAMPLE rises
 
 The comparator offset is trimmed once on the production tester, at 1.2 V and 27 C. Hold both inputs at the 0.6 V common mode and set the trim code one bit at a time from TRIM5 down, with one conversion a step: keep a bit when the comparator still finds VINP above VINN with it set. The code found is the highest one whose trip point lies below zero, and it is then held on the TRIM pins, so the residual offset lies within one local step, the step from the code found to the next. `python/agasar/trim.py` holds the procedure, and the trim_search bench runs it on 20 mismatch seeds and prints that step for each.
 
-The bank moves unit MOS capacitors (0.15 um by 0.18 um) from one integration node of the StrongARM to the other, one unit for each code. TRIM0 switches unit 0, and TRIM5 to TRIM1 are decoded into a thermometer code over 31 segments of two units each, so that a carry switches at most three units. Each code moves the offset by about 0.67 mV over ±21.2 mV about the bank centre (trim_range at tt, schematic, with an estimated 6 fF of INT wiring on each node). `scripts/gen_trim_bank.py` writes the bank's schematic.
+The bank moves unit MOS capacitors (0.15 um by 0.18 um) from one integration node of the StrongARM to the other, one unit for each code. Every unit is its own instance, and a low line puts its units in inversion. The SAR logic decodes the pins into 32 lines a side: line 0 carries TRIM0 and one unit, and line s carries two units and moves to INTP while TRIM5 to TRIM1 read s or more, so that a carry switches at most three units. The decoder sits in the logic because the lines are static, and 450 transistors of decoder in the comparator made each of its simulations eight times slower. Each code moves the offset by about 0.67 mV over ±21 mV about the bank centre (trim_range at tt, schematic, with an estimated 6 fF of INT wiring on each node). `scripts/gen_trim_bank.py` writes the bank's schematic, and `scripts/gen_comparator.py` the comparator's schematic and the symbols that carry the lines.
+
+The comparator's inputs are the top plates, which sit a few millivolts to about 25 mV below the 0.6 V input common mode during a conversion (adc_timing). Its benches run at the lowest top-plate common mode of each corner: 0.580 V at ss_cold, 0.575 V at tt and 0.570 V at ff_hot. It resolves 1 mV from its own trip point within the 1.5 ns budget for top-plate common modes from 0.55 V (1.38 ns at ss_cold) to at least 0.65 V (0.84 ns at ss_cold), and 0.1 mV within 1.5 ns from about 0.57 V up (comp_delay's procedure at ss_cold and ff_hot, schematic with the first bank wiring estimate). Below 0.55 V at ss_cold it slows quickly (1.93 ns for 1 mV at 0.525 V).
 
 ## Setup and test
 
@@ -97,7 +99,7 @@ python3 -m pip install numpy scipy pytest
 bash .ci/run
 ```
 
-`.ci/run` builds the netlists from the xschem schematics and the SAR logic for d_cosim, runs the unit tests (`make test`), runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
+`.ci/run` builds the netlists from the xschem schematics and the SAR logic for d_cosim, runs the unit tests (pytest), runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
 
 While designing, run one bench at one corner:
 
