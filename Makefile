@@ -42,7 +42,9 @@ clean:
 # Design-review runs, one bench at the corners its fault names
 # A loop's status is that of its last run, so each run stops the target when it fails.
 SIM := signoff sim signoff/agasar.toml
+REVIEW_SIM := signoff sim signoff/records/review.toml
 at_corners = for corner in $(2); do $(SIM) $(1) --corner $$corner || exit 1; done
+review_at_corners = for corner in $(2); do $(REVIEW_SIM) $(1) --corner $$corner || exit 1; done
 REVIEW := review-comparator review-decap review-timing review-step6 review-bootswitch review-cp review-trim review-dc review-aperture review-sine
 .PHONY: review $(REVIEW)
 
@@ -52,7 +54,7 @@ review-decap: all
 	$(call at_corners,vref_decap,tt ss_cold ff_hot)
 
 review-timing: all
-	$(call at_corners,adc_timing,ss_cold tt ff_hot)
+	$(call review_at_corners,adc_timing,ss_cold tt ff_hot)
 
 review-step6: all
 	$(call at_corners,step6_short,ss_cold tt ff_hot)
@@ -72,7 +74,7 @@ review-dc: all
 	$(call at_corners,adc_dc,tt ss_cold ff_hot)
 
 review-aperture: all
-	$(SIM) adc_aperture --corner tt
+	$(REVIEW_SIM) adc_aperture --corner tt
 
 review-sine: all
 	$(SIM) adc_sine --corner tt
