@@ -5,6 +5,9 @@ module sar_logic (
     input  logic        rst_n,
     input  logic        comp_p,
     input  logic        comp_n,
+    input  logic [5:0]  trim,
+    output logic [31:0] trim_p,
+    output logic [31:0] trim_n,
     output logic        sample,
     output logic        track,
     output logic        conv,
@@ -99,6 +102,17 @@ module sar_logic (
         end
         dac_p[18] = ~(decided[9] & higher[9]);
         dac_n[18] = ~decided[9] | higher[9];
+    end
+
+    // Comparator trim lines, low for units in inversion
+    // TRIM0 moves one unit, and line s of two units moves to INTP while TRIM[5:1] >= s,
+    // so a carry switches at most three units. Each side has its own line, so the
+    // integration nodes see the same drive on both.
+    always_comb begin
+        trim_p[0] = ~trim[0];
+        for (int line = 1; line < 32; line++)
+            trim_p[line] = ~(trim[5:1] >= 5'(line));
+        trim_n = ~trim_p;
     end
 
 endmodule

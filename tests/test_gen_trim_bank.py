@@ -6,39 +6,19 @@ from pathlib import Path
 
 import pytest
 
+from agasar import trim
+
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("gen_trim_bank", ROOT / "scripts" / "gen_trim_bank.py")
 gen = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(gen)
 
-GATES = {
-    "inv_1": lambda pins: not pins["A"],
-    "buf_1": lambda pins: pins["A"],
-    "or2_1": lambda pins: pins["A"] or pins["B"],
-    "and2_1": lambda pins: pins["A"] and pins["B"],
-    "or3_1": lambda pins: pins["A"] or pins["B"] or pins["C"],
-    "and3_1": lambda pins: pins["A"] and pins["B"] and pins["C"],
-    "a21o_1": lambda pins: (pins["A1"] and pins["A2"]) or pins["B1"],
-    "a21oi_1": lambda pins: not ((pins["A1"] and pins["A2"]) or pins["B1"]),
-    "o21ai_1": lambda pins: not ((pins["A1"] or pins["A2"]) and pins["B1"]),
-}
-
-
-def gates():
-    found = gen.lsb_drivers() + gen.decoder()
-    for segment in range(1, gen.SEGMENTS + 1):
-        found += gen.segment_drivers(segment)
-    return found
-
-
 def control_levels(code):
-    """Logic level of every net for a trim code, gates taken in the generator's order."""
-    levels = {"VDDA": True, "VSS": False}
-    levels.update({f"TRIM{bit}": bool(code >> bit & 1) for bit in range(gen.BITS)})
-    for name, cell, nets in gates():
-        output = "Y" if "Y" in nets else "X"
-        inputs = {pin: levels[net] for pin, net in nets.items() if pin != output}
-        levels[nets[output]] = GATES[cell](inputs)
+    """Logic level of every trim line for a code, as the SAR logic drives them."""
+    levels = {}
+    for line, on in enumerate(trim.segments(code)):
+        levels[f"TRIMP{line}"] = not on
+        levels[f"TRIMN{line}"] = on
     return levels
 
 
@@ -86,13 +66,17 @@ def test_every_unit_is_its_own_instance():
     assert not re.search(r"\bm=(?!1\b)", schematic)
 
 
-def test_each_segment_has_its_own_gates():
-    print("counting kit cells")
+def test_bank_holds_no_gate():
+    print("looking for kit cells")
     schematic = gen.schematic()
-    assert schematic.count("sg13g2_stdcells/sg13g2_a21oi_1.sym") == gen.SEGMENTS
-    assert schematic.count("sg13g2_stdcells/sg13g2_inv_1.sym") == gen.SEGMENTS + 3
-    assert "VDD=VDDA VSS=VSS" in schematic
-    assert not re.search(r"sg13g2_\w+_[2-9]\.sym", schematic)
+    assert "sg13g2_stdcells" not in schematic
+    assert schematic.count("sg13g2_pr/sg13_lv_nmos.sym") == 2 * gen.UNITS + 2
+
+
+def test_each_side_has_its_own_lines():
+    print("checking the lines of each side")
+    for _, gate, control in gen.units():
+        assert control.startswith("TRIMP" if gate == "INTP" else "TRIMN")
 
 
 def test_ports_and_wire_load():

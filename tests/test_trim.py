@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from agasar import trim
-from agasar.comparator_bench import SimulationError, landing_step, largest_step, ramp_trip, report_range, trim_range
+from agasar.comparator_bench import (Comparator, SimulationError, landing_step, largest_step, ramp_trip, report_range,
+                                     trim_range)
 
 CASES = Path(__file__).parent / "cases"
 STEP = 0.66
@@ -273,3 +274,78 @@ def test_trim_range_walks_every_code():
     assert len(found) == 64
     assert np.allclose(found, offsets, atol=10e-6)
     assert comparator.decisions < 64 * 8
+
+
+# Trim lines
+
+def test_segments_known_codes():
+    print("decoding codes 0, 1, 32, 33 and 63")
+    assert trim.segments(0) == [False] * 32
+    assert trim.segments(63) == [True] * 32
+    assert trim.segments(32) == [False] + [True] * 16 + [False] * 15
+    assert trim.segments(33) == [True] + [True] * 16 + [False] * 15
+    assert trim.segments(1) == [True] + [False] * 31
+
+
+def test_segments_count_the_code_and_carry_by_three_units():
+    print("units on INTP at every code")
+    units = [segments[0] + 2 * sum(segments[1:]) for segments in map(trim.segments, range(64))]
+    assert units == list(range(64))
+    for code in range(1, 64):
+        before, after = trim.segments(code - 1), trim.segments(code)
+        switched = (before[0] != after[0]) + 2 * sum(a != b for a, b in zip(before[1:], after[1:]))
+        assert switched <= 3
+
+
+def test_segments_refuse_a_code_out_of_range():
+    print("codes -1 and 64")
+    for code in (-1, 64):
+        with pytest.raises(trim.TrimError):
+            trim.segments(code)
+
+# Retry after a failed transient
+
+class ScriptedSpice:
+    """Replies in turn to each batch of commands, raising where a reply is an exception."""
+
+    def __init__(self, replies):
+        self.replies = list(replies)
+        self.batches = []
+
+    def run(self, commands):
+        self.batches.append(commands)
+        reply = self.replies.pop(0)
+        if isinstance(reply, Exception):
+            raise reply
+        return reply
+
+
+def scripted_comparator(replies):
+    comparator = Comparator.__new__(Comparator)
+    comparator.vdd, comparator.period, comparator.code, comparator.decisions = 1.2, 3.906e-9, 5, 0
+    comparator.spice = ScriptedSpice(replies)
+    return comparator
+
+
+def test_decide_runs_again_after_timestep_too_small():
+    print("decision after one failed transient")
+    stop = SimulationError("ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.6e-09")
+    comparator = scripted_comparator([stop, "", "decision = -1.19\n"])
+    assert comparator.decide(5, 1e-3) is False
+    assert any(command.startswith("tran 2p") for command in comparator.spice.batches[-1])
+    assert comparator.decisions == 1
+
+
+def test_decide_stops_on_other_errors():
+    print("decision after a singular matrix")
+    comparator = scripted_comparator([SimulationError("ngspice: singular matrix")])
+    with pytest.raises(SimulationError):
+        comparator.decide(5, 1e-3)
+
+
+def test_decide_stops_when_the_retry_fails():
+    print("decision after two failed transients")
+    stop = SimulationError("ngspice: Timestep too small")
+    comparator = scripted_comparator([stop, "", stop])
+    with pytest.raises(SimulationError):
+        comparator.decide(5, 1e-3)

@@ -17,6 +17,9 @@ RESIDUE_PERIOD = 3.90625e-9
 RESIDUE_CODE = 32
 PRESET = 10e-3
 SETTLE_CYCLES = 4
+# Largest time step of a decision run. At 50 ps the trip points of adjacent codes scattered by up to
+# 60 uV about a smooth line (trim_range at tt), and 10 ps gives equal steps.
+DECISION_STEP = 10e-12
 # Lowest top-plate common mode at a decision (adc_timing), by supply
 LOWEST_COMMON_MODE = {1.08: 0.580, 1.2: 0.575, 1.32: 0.570}
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -52,15 +55,11 @@ rtopn srcn inn 500
 xtopp inp 0 cap_cmim w=38.3u l=38.3u
 xtopn inn 0 cap_cmim w=38.3u l=38.3u
 
-* trim pins
-vtrim5 trim5 0 dc 0
-vtrim4 trim4 0 dc 0
-vtrim3 trim3 0 dc 0
-vtrim2 trim2 0 dc 0
-vtrim1 trim1 0 dc 0
-vtrim0 trim0 0 dc 0
-
-xdut vdda 0 inp inn clkc trim5 trim4 trim3 trim2 trim1 trim0 outp outn comparator
+* trim lines, static levels from the SAR logic's decoder, low for units in inversion
+{trim_sources}
+xdut vdda 0 inp inn clkc
++ {trim_nodes}
++ outp outn comparator
 
 * next stage
 xloadp bufp outp vddd 0 sg13g2_buf_2
@@ -118,8 +117,11 @@ class Comparator:
     def __init__(self, folder, header, netlist, vdd, cm=0.6, name="trim_bench", period=PERIOD):
         folder = Path(folder)
         deck = folder / f"{name}.sp"
+        nodes = [f"trim{side}{line}" for side in "pn" for line in range(trim.LINES)]
         deck.write_text(DECK.format(header=header, netlist=netlist, stdcells=os.path.expandvars(STDCELLS), cm=cm,
-                                    first_edge=FIRST_EDGE, high_time=period / 2 - 50e-12, period=period))
+                                    first_edge=FIRST_EDGE, high_time=period / 2 - 50e-12, period=period,
+                                    trim_sources="".join(f"v{node} {node} 0 dc 0\n" for node in nodes),
+                                    trim_nodes=" ".join(nodes)))
         self.vdd = vdd
         self.period = period
         self.code = None
@@ -131,16 +133,28 @@ class Comparator:
         if not 0 <= code <= trim.TOP_CODE:
             raise trim.TrimError(f"trim code {code} is out of range")
         if code != self.code:
-            self.spice.run([f"alter vtrim{bit} dc = {self.vdd * (code >> bit & 1)}" for bit in range(trim.BITS)])
+            segments = trim.segments(code)
+            levels = [(f"p{line}", not on) for line, on in enumerate(segments)]
+            levels += [(f"n{line}", on) for line, on in enumerate(segments)]
+            self.spice.run([f"alter vtrim{line} dc = {self.vdd * level}" for line, level in levels])
             self.code = code
 
     def decide(self, code, level=0.0):
         """Decision of the second cycle at a constant differential input (volts): True for OUTP."""
         self.set_code(code)
         stop = FIRST_EDGE + 1.5 * self.period
-        text = self.spice.run([f"alter vlevel dc = {level:.9g}", f"tran 50p {stop:.6g}",
-                               "let last = length(time) - 1", "let decision = v(outp)[last] - v(outn)[last]",
-                               "print decision", "destroy all"])
+        read = ["let last = length(time) - 1", "let decision = v(outp)[last] - v(outn)[last]", "print decision",
+                "destroy all"]
+        try:
+            text = self.spice.run([f"alter vlevel dc = {level:.9g}", f"tran {DECISION_STEP:.3g} {stop:.6g}", *read])
+        except SimulationError as error:
+            # Retry once on a finer time grid, because PSP devices near a balanced decision
+            # sometimes stop the transient with a timestep too small
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"code {code}, {level * 1e3:.4f} mV: timestep too small, run again with 2 ps steps", flush=True)
+            self.spice.run(["destroy all"])
+            text = self.spice.run([f"tran 2p {stop:.6g} 0 2p", *read])
         value = trim.parse_values(text, ["decision"])["decision"]
         if abs(value) < 0.1 * self.vdd:
             raise SimulationError(f"the latch is unresolved at code {code}, {level * 1e3:.4f} mV ({value:.3f} V)")
@@ -163,7 +177,7 @@ class Comparator:
         points = f"0 {start - slope * origin:.9g} {end:.6g} {start + slope * (end - origin):.9g}"
         table = Path(self.spice.log.name).with_name("ramp.txt")
         table.unlink(missing_ok=True)
-        self.spice.run(["alter vlevel dc = 0", f"alter @vramp[pwl] = [ {points} ]", f"tran 50p {end:.6g}",
+        self.spice.run(["alter vlevel dc = 0", f"alter @vramp[pwl] = [ {points} ]", f"tran {DECISION_STEP:.3g} {end:.6g}",
                         f"wrdata {table.name} v(outp) v(outn)"])
         data = np.loadtxt(table, ndmin=2)
         if data.shape[0] < 2 or data.shape[1] != 4:
@@ -307,6 +321,9 @@ def comp_residue(comparator, resolution=10e-6):
         if latch_state(waveforms, schedule["edge"], comparator.vdd) == (sign > 0):
             raise SimulationError(f"the preset at {(level - sign * PRESET) * 1e3:.3f} mV did not hold the latch")
         overlaps.append(both_high_time(waveforms, comparator.vdd))
+        if overlaps[-1] > 0:
+            print(f"both outputs high for {overlaps[-1] * 1e9:.3f} ns at {level * 1e3:.4f} mV "
+                  f"after {(level - sign * PRESET) * 1e3:.3f} mV", flush=True)
         return waveforms
 
     # Bisect the trip point from each latch state, because it moves by a few microvolts with the state

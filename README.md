@@ -15,12 +15,12 @@ VINP --+-- bootswitch --+-- TOP_P --+       CLKC gate (CONV)                  |
        |                |           |      sr_latch) --> COMP_P, COMP_N --> sar_logic
 VINN --+-- bootswitch --+-- TOP_N --+                                         |   DOUT[9:0], VALID
                   cdac N, cdac_driver N  <---------- DAC controls ------------+
-                                      TRIM[5:0] static pins --> trim_bank
+                                      trim_bank  <--- 64 trim lines --- sar_logic <--- TRIM[5:0] static pins
 ```
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/agasar.toml` on this revision (schematic netlists, nominal devices except the 20 mismatch seeds of the trim rows). Every measured figure comes from the schematic, because no block is drawn yet. The model that carries the SNDR, linearity and agreement rows is not built yet, so those rows are not measured and stand in signoff/pending with the logic rows.
+The table is spec/table.md of `signoff run signoff/agasar.toml` (schematic netlists, nominal devices except the 20 mismatch seeds of the trim rows). Every measured figure comes from the schematic, because no block is drawn yet. The model that carries the SNDR, linearity and agreement rows is not built yet, so those rows are not measured and stand in signoff/pending with the logic rows. The sine, DC-level and supply-current rows were run again with `signoff sim` after the termination went to 6 units and the step-6 shorts moved into their own p-well (adc_sine at tt, adc_dc at tt, ss_cold and ff_hot, still with 34,000 um2 of decoupling), and the two decoupling rows after the decoupling went to 36,000 um2 (vref_decap). The other rows come from the whole run on the revision before, and a whole `signoff run` has not been made on this one.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,9 +32,9 @@ The table is spec/table.md of `signoff run signoff/agasar.toml` on this revision
 | Comparator offset after the trim search, slow-ramp residual, 20 mismatch seeds, transistors | at least -1.2, at most 1.2 | -1.1033 | mV | tt sample 12 | -1.1033 | -0.029531 | met on the schematic |
 | Trim search result against the best code, 20 mismatch seeds, transistors | at most 1 | 1 | codes | tt sample 4 | 0 | 1 | met on the schematic |
 | Comparator offset before trim, sigma over 20 mismatch seeds, transistors | no limit | 4.294 | mV | tt, sigma of 20 samples | 4.294 | 4.294 | measured on the schematic (stretch) |
-| 16 conversions of a sine near 1 MHz, corrected code against ideal, transistors | at most 2 | 2 | LSB | tt | 2 | 2 | met on the schematic |
-| 12 DC levels across full scale, corrected code against ideal, nominal devices, transistors | at most 3 | 2 | LSB | tt | 1 | 2 | met on the schematic |
-| Analog supply current at 16 MS/s over 16 conversions, logic and reference excluded, transistors | at most 0.3 | 0.033707 | mA | tt | 0.033707 | 0.033707 | met on the schematic |
+| 16 conversions of a sine near 1 MHz, corrected code against ideal, transistors | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| 12 DC levels across full scale, corrected code against ideal, nominal devices, transistors | at most 3 | 2 | LSB | ff_hot | 1 | 2 | met on the schematic |
+| Analog supply current at 16 MS/s over 16 conversions, logic and reference excluded, transistors | at most 0.3 | 0.033688 | mA | tt | 0.033688 | 0.033688 | met on the schematic |
 | SNDR, input near 7.8 MHz, 4096 coherent samples, model with this corner's block parameters | at least 55 |  | dB |  |  |  | not measured |
 | SNDR goal, input near 7.8 MHz, 4096 coherent samples, model | at least 58 |  | dB |  |  |  | not measured (stretch) |
 | Model against transistors, corrected codes of the same 12 DC conversions, model noise off | at most 1 |  | LSB |  |  |  | not measured |
@@ -49,19 +49,21 @@ The table is spec/table.md of `signoff run signoff/agasar.toml` on this revision
 | SAR logic after the stock OpenROAD flow, hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | SAR logic after the stock OpenROAD flow, detailed-routing violations | at most 0 |  |  |  |  |  | not measured |
 | Comparator resolves 0.1 mV referred to its own trip point, CLKC edge to SR latch output, transistors | at most 1.5 | 1.4233 | ns | ss_cold | 0.26155 | 1.4233 | met on the schematic |
+| Reference decoupling capacitance at 1 MHz, transistors | at least 400 | 432.8 | pF | ss_cold | 432.8 | 445.96 | met on the schematic |
+| Reference decoupling capacitance at 1 MHz, slow MOS at 105 C (corner crossing), transistors | at least 400 | 420.96 | pF | ss_cold temp=105 | 420.96 | 420.96 | met on the schematic |
 
 ## Ports
 
 | Pin | Direction | Description |
 |---|---|---|
-| VINP, VINN | input | differential input, ±1.0 V full scale around 0.6 V |
+| VINP, VINN | input | differential input, ±1.0 V full scale around 0.6 V; the comparator's own input range is given below |
 | VREF | input | 1.0 V reference, decoupled on the macro by at least 400 pF |
 | VDDA | supply | comparator and sampling switches |
 | VDDD | supply | logic, clock buffer and control inverters |
 | VSS | ground | |
 | CLK | input | 256 MHz clock, 16 cycles a conversion |
 | RST_N | input | asynchronous reset, active low |
-| TRIM5 to TRIM0 | input | static comparator trim code, set at production test |
+| TRIM5 to TRIM0 | input | static comparator trim code, set at production test, decoded by the SAR logic |
 | DOUT9 to DOUT0 | output | corrected code, updated with VALID |
 | VALID | output | high for one cycle when DOUT holds a new code |
 
@@ -80,7 +82,11 @@ Note that the DAC returns to its tracking state half a cycle before SAMPLE rises
 
 ## Offset trim
 
-The comparator offset is trimmed once on the production tester, at 1.2 V and 27 C. Hold both inputs at the 0.6 V common mode and set the trim code one bit at a time from TRIM5 down, with one conversion a step: keep a bit when the comparator still finds VINP above VINN with it set. The code found is the highest one whose trip point lies below zero, and it is then held on the TRIM pins. Each code moves the offset by about 0.66 mV over ±20.7 mV about the bank centre (trim_range at tt, schematic). `python/agasar/trim.py` holds the procedure, and the trim_search bench runs it on 20 mismatch seeds.
+The comparator offset is trimmed once on the production tester, at 1.2 V and 27 C. Hold both inputs at the 0.6 V common mode and set the trim code one bit at a time from TRIM5 down, with one conversion a step: keep a bit when the comparator still finds VINP above VINN with it set. The code found is the highest one whose trip point lies below zero, and it is then held on the TRIM pins, so the residual offset lies within one local step, the step from the code found to the next. `python/agasar/trim.py` holds the procedure, and the trim_search bench runs it on 20 mismatch seeds and prints that step for each.
+
+The bank moves unit MOS capacitors (0.15 um by 0.18 um) from one integration node of the StrongARM to the other, one unit for each code. Every unit is its own instance, and a low line puts its units in inversion. The SAR logic decodes the pins into 32 lines a side: line 0 carries TRIM0 and one unit, and line s carries two units and moves to INTP while TRIM5 to TRIM1 read s or more, so that a carry switches at most three units. The decoder sits in the logic because the lines are static, and 450 transistors of decoder in the comparator made each of its simulations eight times slower. Each code moves the offset by about 0.67 mV over ±21 mV about the bank centre (trim_range at tt, schematic, with an estimated 6 fF of INT wiring on each node). `scripts/gen_trim_bank.py` writes the bank's schematic, and `scripts/gen_comparator.py` the comparator's schematic and the symbols that carry the lines.
+
+The comparator's inputs are the top plates, which sit a few millivolts to about 25 mV below the 0.6 V input common mode during a conversion (adc_timing). Its benches run at the lowest top-plate common mode of each corner: 0.580 V at ss_cold, 0.575 V at tt and 0.570 V at ff_hot. It resolves 1 mV from its own trip point within the 1.5 ns budget for top-plate common modes from 0.55 V (1.38 ns at ss_cold) to at least 0.65 V (0.84 ns at ss_cold), and 0.1 mV within 1.5 ns from about 0.57 V up (comp_delay's procedure at ss_cold and ff_hot, schematic with the first bank wiring estimate). Below 0.55 V at ss_cold it slows quickly (1.93 ns for 1 mV at 0.525 V).
 
 ## Setup and test
 
@@ -93,7 +99,7 @@ python3 -m pip install numpy scipy pytest
 bash .ci/run
 ```
 
-`.ci/run` builds the netlists from the xschem schematics and the SAR logic for d_cosim, runs the unit tests (`make test`), runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
+`.ci/run` builds the netlists from the xschem schematics and the SAR logic for d_cosim, runs the unit tests (pytest), runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
 
 While designing, run one bench at one corner:
 
@@ -104,6 +110,8 @@ signoff sim signoff/agasar.toml adc_dc --corner ss_cold
 
 `make review` runs the design-review benches at the corners that doc/design_review.rst names, one target for each (for example `make review-timing`). They are outside CI because the converter benches take several CPU-minutes each. The converter has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
 
+Two records are kept outside CI as well, with their results in doc/corners.md. `make crossings` runs each block's shortest benches at the corner crossings of signoff/records/crossings.toml (slow and hot, fast at 1.08 V, fast and cold, and the MIM and resistor corners against the MOS ones), one target for each block (for example `make crossings-bootswitch`). `make mismatch` trims the whole converter on three mismatch seeds at tt by the production procedure and then converts the twelve DC levels (signoff/records/mismatch.toml, about 19 conversions a seed).
+
 ## Files
 
 | Folder | Contents |
@@ -113,6 +121,6 @@ signoff sim signoff/agasar.toml adc_dc --corner ss_cold
 | rtl | sar_logic.sv and its d_cosim wrapper sar_cosim.sv |
 | benches | ngspice testbenches |
 | python/agasar | measurements and the production trim procedure |
-| scripts | generator of the capacitor array and driver schematics (their schematics say so) |
-| signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review table and design failures |
+| scripts | generators of the capacitor array, its drivers, the trim bank and the comparator schematics (their schematics say so) |
+| signoff | sign-off configuration, the locked limits, the pending list, and in records/ the configurations of the records made outside CI |
+| doc | design review table, design failures and the corner and mismatch records |

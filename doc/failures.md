@@ -93,3 +93,39 @@ LVS found TRIM5 shorted to TRIM4, and TRIM2 to TRIM1. The A and B pins of sg13g2
 ## Extracted integration nodes heavier than the bank's wiring estimate
 
 The first drawn comparator took 1.61 ns for 1 mV at ss_cold on its extracted netlist (comp_delay), against 1.7 ns and the 1.5 ns aimed for. Magic found about 33 fF of wiring on each integration node where the bank's schematic had estimated 6 fF: the input pair rows coupled INT to TAIL by 9.6 fF, because the INT and TAIL Metal2 lines ran 0.25 um apart through each row, and each unit's joined control strips ran 0.21 um under its gate contacts. The INT lines now run at the strip ends and the control strips are joined 0.4 um below the units, which leaves 30 fF a node (13.7 fF in the StrongARM, 7.7 fF of it to TAIL, and 16.6 fF in the bank, of which 7.9 fF to the control lines and 8.6 fF to VSS) and 1.54 ns at ss_cold. The trim step, which is the moved unit capacitance over the whole node, will come out below the schematic's figure on this layout.
+
+## Trim decoder too costly to simulate
+
+The first thermometer bank decoded TRIM5 to TRIM0 inside the comparator with 31 a21oi_1 gates, one inv_1 a segment and a row and column decoder, about 450 transistors. Every comparator run then took eight times as long (a 16 ns transient at ss_cold went from 6.3 s to 51 s), which put trim_range near two and a half hours and the comparator benches out of reach of CI. A version that kept one inv_1 pair a line in the comparator still took 33 s. The lines are static, so the decoder and the line drivers now sit in the SAR logic, which drives one line a side for each of the 32 lines, and the comparator holds only the unit capacitors of the bank. The same transient takes 12 s.
+
+## Trim steps scattered by the simulation time step
+
+With the thermometer bank, trim_range at tt read a largest step of 0.750 mV and a smallest of 0.591 mV on nominal devices, with neighbouring steps in compensating pairs (0.739 mV then 0.611 mV). The decision runs took time steps of up to 50 ps, and the trip points of adjacent codes scattered by up to 60 uV about a smooth line. At 10 ps the steps from code 55 to 60 are all 0.682 mV, so the decision and ramp runs now take at most 10 ps a step.
+
+## Slow-ramp decisions toggling near the trip point
+
+With the 20 um input pair, a seeded trim_search stopped because its slow ramp decided high, then low, then high again over 40 uV. The kickback of each decision is still about 20 uV on the top plates one cycle later through the 500 ohm source, and it pushes the next decision the other way. The ramp's trip point is now the middle of the band where the decisions toggle, and the band is printed. Every seed shows a band of 40 uV.
+
+## Timestep too small in a balanced trim decision
+
+One seeded trim_search and one nominal trim_range decision stopped with a timestep too small about 0.5 ns into the regeneration of a nearly balanced decision. The decision now runs again once on a finer grid, which passed for the nominal decision (code 35 at 2.28 mV, trim_range walk at tt). Decisions now take 10 ps steps from the start and 2 ps on the retry.
+
+## Step-6 short gate against a grounded body
+
+The step-6 shorts had their body on VSS while their gate is the boosted gate of the sampling switch, so the gate saw 2.25 V against the body at ff_hot (bootswitch_stress), over the 1.5 V device rule. The shorts now sit in an isolated p-well of their own in cdac_driver. A 0.15 um NMOS on BOOST ties the well to the top plate while tracking, and a 0.3 um NMOS on TRACKB clears it to VSS once TRACK falls, so no junction of the shorts is forward biased while the bottom plates float. The deep n-well is tied to VDDA, which is a new port of cdac_driver. The worst short now sees 1.28 V at ff_hot, 1.20 V at tt and 1.14 V at ss_cold (bootswitch_stress, schematic).
+
+## Array generator out of step with the committed array
+
+scripts/gen_cdac.py wrote 6 termination units by default while the committed cdac.sch held 7 and cp_units subtracted 7, so running the script would have changed the array without any check failing. The script's default now reproduces the committed schematics byte for byte, and tests/test_gen_cdac.py fails when they differ or when cp_units subtracts another termination.
+
+## Stand-in loads on the switch benches
+
+The bootswitch benches loaded the switch with 1 um step-6 shorts on a VSS body and one 2.2 pF capacitor, and step6_short sampled through a 20 um switch on an ideal VIN + VDD gate with an ideal 400 pF decoupling. The benches now carry both switches, both arrays with their drivers, the comparator input and vref_decap through its 50 ohm source. The figures moved: held-value gain error at ff_hot -0.006% instead of -0.052% (bootswitch_gain), and the worst step-6 bottom-plate error at ss_cold 5.2 mV instead of 6.6 mV (step6_short), both on the schematic.
+
+## Sine errors that follow the input slope
+
+adc_sine read up to +2 LSB on the falling half of its sine and -2 LSB on the rising half, with the ideal taken where the switch gate falls through VIN + 0.4 V (tt). Two systematic errors added up. The average reference current drops about 1.7 mV across the 50 ohm reference source, a +0.17% gain error, which one unit less of termination now pre-compensates (6 units, total top-plate capacitance 526.98 units at tt in cp_units). The ideal was also taken too late. adc_aperture matches the held top-plate difference at decision 1 to input ramps of both signs and puts the effective sampling instant 0.3125 ns after the cycle-4 clock edge at tt, while the gate passes VIN + 0.4 V at 0.70 ns. The 100 ohm source and the switch lag the input by 0.25 ns (rc_lag_ns of adc_sine), and the remaining 0.14 ns says the switch stops conducting before its gate reaches VIN + 0.4 V. With the ideal at 0.3125 ns the sine reads within 1 LSB, and within 2 LSB with the ideal at the gate (adc_sine at tt, schematic).
+
+## Reference decoupling below 400 pF at slow and hot
+
+The crossing of slow MOS with 105 C gave 397.6 pF of reference decoupling against the 400 pF that the reference droop needs (vref_decap at ss, 1.08 V, 105 C). The sign-off corners did not show it, because ss_cold is cold and ff_hot fast. Each of the four PMOS is now 18 copies of 100 um x 5 um in place of 17 (36,000 um2 in all), which gives 421.0 pF there, 432.8 pF at ss_cold, 439.4 pF at tt and 446.0 pF at ff_hot with 5.4 uA of leakage. The own rows decap (every corner) and decap_slow_hot (ss at 105 C) hold it.
