@@ -80,12 +80,12 @@ def test_each_side_has_its_own_lines():
 
 
 def test_ports_and_wire_load():
-    print("checking ports, the wiring estimate and that the drawn bank carries no wire load")
+    print("checking ports and the wiring estimate")
     schematic = gen.schematic()
     ports = re.findall(r"C \{i(?:o)?pin\.sym\} .*\{name=p\d+ lab=(\w+)\}", schematic)
     assert ports == gen.PORTS
     assert 5.0 <= gen.wire_load_ff() <= 7.0
-    assert "cparasitic" not in schematic
+    assert schematic.count(f"C={gen.wire_load_ff()}f") == 2
 
 
 def test_schematic_says_it_is_generated(tmp_path):

@@ -118,3 +118,10 @@ C {lab_pin.sym} 980 -60 0 0 {name=l_MN10_0 lab=OUTP}
 C {lab_pin.sym} 1020 -90 0 1 {name=l_MN10_1 lab=OUTN}
 C {lab_pin.sym} 1020 -60 0 1 {name=l_MN10_2 lab=VSS}
 C {lab_pin.sym} 1020 -30 0 1 {name=l_MN10_3 lab=VSS}
+T {estimated wire loads to the logic} 1300 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 -200 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1300 -230 0 0 {name=l65 lab=OUTP}
+C {lab_pin.sym} 1300 -170 0 0 {name=l66 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1400 -200 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1400 -230 0 0 {name=l67 lab=OUTN}
+C {lab_pin.sym} 1400 -170 0 0 {name=l68 lab=VSS}

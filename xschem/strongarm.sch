@@ -11,6 +11,7 @@ T {NMOS latch, 2u ng=2: matches the PMOS pair for a symmetric trip} 520 -480 0 0
 T {reset of the integration nodes, 1u: restores INTP/INTN and the trim bank within the low phase} -80 -480 0 0 0.2 0.2 {}
 T {input pair, 20u ng=10: its current sets the integration time at ss_cold with the top plates at 0.575 V; 8u took 1.63 ns to the buffered output there} 200 -260 0 0 0.2 0.2 {}
 T {tail, 30u ng=10: scaled with the input pair, so the pair keeps its Vgs at ss_cold} 200 -60 0 0 0.2 0.2 {}
+T {estimated wire loads} 900 -260 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -600 0 0 {name=p1 lab=VDDA}
 C {ipin.sym} -200 -570 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -540 0 0 {name=p3 lab=INP}
@@ -75,3 +76,15 @@ C {lab_pin.sym} 480 -20 0 0 {name=l41 lab=CLKC}
 C {lab_pin.sym} 520 -50 0 0 {name=l42 lab=TAIL}
 C {lab_pin.sym} 520 -20 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 520 10 0 0 {name=l44 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 -200 0 0 {name=C1 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 900 -230 0 0 {name=l45 lab=INTP}
+C {lab_pin.sym} 900 -170 0 0 {name=l46 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1000 -200 0 0 {name=C2 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1000 -230 0 0 {name=l47 lab=INTN}
+C {lab_pin.sym} 1000 -170 0 0 {name=l48 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 -200 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1100 -230 0 0 {name=l49 lab=RGP}
+C {lab_pin.sym} 1100 -170 0 0 {name=l50 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 -200 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 -230 0 0 {name=l51 lab=RGN}
+C {lab_pin.sym} 1200 -170 0 0 {name=l52 lab=VSS}
