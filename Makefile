@@ -12,7 +12,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 all: netlists cosim
 
-netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
+netlists: $(CELLS:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/comparator_lvs.spice
 
 # Netlist one leaf cell and the subcells under it
 # xschem comments out the top cell's .subckt and .ends on the command line, so they are
@@ -22,6 +22,10 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	$(XSCHEM) -o $(abspath $(@D)) -N $(@F) $<
 	sed -i -e '/^\*\*\.subckt /,/^[^*]/s/^\*+/+/' -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Drop the estimated wire loads for LVS, since the layout draws the wires itself
+$(BUILD)/netlist/comparator_lvs.spice: $(BUILD)/netlist/comparator.spice
+	sed '/cparasitic/d' $< > $@
 
 cosim: $(BUILD)/cosim/sar_cosim.so
 

@@ -41,8 +41,6 @@ if {![string match *.gds $gds_file]} {set gds_file build/layout/comparator.gds}
 
 drc off
 units microns
-gds readonly true
-gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 load comparator
 box values 0 0 0 0
 
@@ -117,16 +115,6 @@ proc track {layer x1 y1 x2 y2} {
         rect $layer [expr {min($x1, $x2) - 0.1}] [expr {$y1 - 0.1}] [expr {max($x1, $x2) + 0.1}] [expr {$y1 + 0.1}]
     } else {
         rect $layer [expr {$x1 - 0.1}] [expr {min($y1, $y2) - 0.1}] [expr {$x1 + 0.1}] [expr {max($y1, $y2) + 0.1}]
-    }
-}
-
-# Place a standard cell with its lower-left corner at x y, or mirrored into that box
-proc cell {name x y {mirror 0}} {
-    global cell_width
-    if {$mirror} {
-        getcell sg13g2_$name h child $cell_width($name) 0 parent $x $y
-    } else {
-        getcell sg13g2_$name child 0 0 parent $x $y
     }
 }
 
@@ -477,46 +465,22 @@ foreach side {-1 1} {
     vline metal3 [expr {$side * $out_x}] $own_out [expr {$latch_vss_y - 0.4}]
 }
 
-# Trim bank above the VSS rail: the unit capacitors stand in four columns about
-# the axis, INTP units left of it and INTN units right of it, each pair of
-# columns facing its INT bar, with a substrate tie column on the axis. The
-# segment drivers (inverter and a21oi, one tile each) sit in rows left and right
-# of the columns, four tiles a side in each of four bands. Each band has a
-# channel under its row with eight slots: right tiles use slots 0-3, left tiles
-# slots 4-7, a tile's local line on Metal3 and its line across the axis on
-# Metal4. The band's decoder lines run on Metal5 in the slots the other side uses.
-set cell_width(inv_1) 1.44
-set cell_width(a21oi_1) 2.4
-set cell_width(fill_1) 0.48
-set tile_width 3.84
-set bands 4
-set tiles 4
-set slot_pitch 0.42
-set band_pitch 7.58
+# Trim bank above the VSS rail: INTP units left of the axis and INTN units
+# mirrored right of it, each side a near and a far column facing its INT bar,
+# with a substrate tie column on the axis between the two bars. Line k of a side
+# is the two-finger unit in row k/2, near column for even k; line 0 is a single
+# finger. Far lines leave outwards on Metal2 and near lines on Metal4 over the
+# bar, each down its own Metal3 track outside the StrongARM to its pin.
+set rows 16
+set row_pitch 1.25
 set bank_y [expr {$vss_y + 1.0}]
 set near_x 3.2
 set bar_x $int_x
 set far_x [expr {2 * $bar_x - $near_x}]
-set tile_x0 8.8
+set track_x0 8.6
+set track_pitch 0.42
+set bottom [expr {$latch_vss_y - 0.4}]
 
-# Slot y of band b, and the bottom rail of its row
-proc slot {b s} {
-    global bank_y band_pitch slot_pitch
-    expr {$bank_y + $b * $band_pitch + 0.3 + $s * $slot_pitch}
-}
-proc row_y {b} {
-    global bank_y band_pitch
-    expr {$bank_y + $b * $band_pitch + 3.5}
-}
-
-# Left edge of tile j on side -1 or 1
-proc tile_x {side j} {
-    global tile_x0 tile_width
-    expr {$side > 0 ? $tile_x0 + $j * $tile_width : -$tile_x0 - ($j + 1) * $tile_width}
-}
-
-# Unit capacitors: column at cx, control strips joined and run to stub_x,
-# gate pads joined and run to the INT bar
 proc unit {name nf cx y stub_x} {
     global bar_x unit_w unit_l
     set side [expr {$cx > 0 ? 1 : -1}]
@@ -542,8 +506,9 @@ proc unit {name nf cx y stub_x} {
     return $control_y
 }
 
+
 # Substrate ties on the axis and the INT bars
-set bank_top [expr {$bank_y + $bands * $band_pitch}]
+set bank_top [expr {$bank_y + 0.8 + $rows * $row_pitch}]
 rect psd -0.45 [expr {$vss_y + 0.25}] 0.45 $bank_top
 rect psc -0.3 [expr {$vss_y + 0.4}] 0.3 [expr {$bank_top - 0.15}]
 rect metal1 -0.4 [expr {$vss_y + 0.3}] 0.4 $bank_top
@@ -565,288 +530,41 @@ foreach side {-1 1} {
     rect metal1 [expr {$side * $bar_x - 0.15}] [expr {$bank_top - 0.6}] [expr {$side * $bar_x + 0.15}] [expr {$pad_y + 0.08}]
 }
 
-for {set b 0} {$b < $bands} {incr b} {
-    for {set j 0} {$j < $tiles} {incr j} {
-        set y [expr {$bank_y + $b * $band_pitch + 0.8 + 1.9 * $j}]
-        foreach side {-1 1} {
-            # Near column (crossing line) and far column (local line)
-            set s [expr {$side > 0 ? "n" : "p"}]
-            set near_stub [expr {$side * ($near_x - 0.7 - 0.45 - 0.42 * $j)}]
-            set far_stub [expr {$side * ($far_x + 0.7 + 0.45 + 0.42 * $j)}]
-            # Unit 0 of each side (TRIM0) is a single finger for the first left tile
-            set unit0 [expr {$b == 0 && $j == 3}]
-            set near_nf [expr {$unit0 && $side > 0 ? 1 : 2}]
-            set far_nf [expr {$unit0 && $side < 0 ? 1 : 2}]
-            set near_y [unit xunit_${s}near_${b}_$j $near_nf [expr {$side * $near_x}] $y $near_stub]
-            set far_y [unit xunit_${s}far_${b}_$j $far_nf [expr {$side * $far_x}] $y $far_stub]
-
-            # The near column feeds the tiles on the other side
-            set own [expr {$side > 0 ? $j : 4 + $j}]
-            set other [expr {$side > 0 ? 4 + $j : $j}]
-            stack $near_stub $near_y 1 2
-            stub $near_stub $near_y [slot $b $other]
-            stack $near_stub [slot $b $other] 2 4 down
-            stack $far_stub $far_y 1 2
-            stub $far_stub $far_y [slot $b $own]
-            stack $far_stub [slot $b $own] 2 3
-        }
-    }
-}
-
-# Segment tiles: an inverter (mirrored) and an a21oi, or for TRIM0 two
-# inverters. Pin offsets in a tile: inverter Y 0.47, inverter A 1.0, B1 1.9,
-# a21oi Y 2.405, A1 2.89, A2 3.38.
-set pin_offsets {inv_y 0.47 inv_a 1.0 b1 1.9 y 2.405 a1 2.89 a2 3.38}
-for {set b 0} {$b < $bands} {incr b} {
-    set ry [row_y $b]
-    foreach side {-1 1} {
-        for {set j 0} {$j < $tiles} {incr j} {
-            set tx [tile_x $side $j]
-            array set at {}
-            foreach {name offset} $pin_offsets {set at($name) [expr {$tx + $offset}]}
-            set trim0 [expr {$b == 0 && $side < 0 && $j == 3}]
-            cell inv_1 $tx $ry 1
-            if {$trim0} {
-                cell inv_1 [expr {$tx + 1.44}] $ry
-                cell fill_1 [expr {$tx + 2.88}] $ry
-                cell fill_1 [expr {$tx + 3.36}] $ry
-            } else {
-                cell a21oi_1 [expr {$tx + 1.44}] $ry
-            }
-
-            # Lines to the capacitor columns: the tile's local line on Metal3,
-            # its line across the axis on Metal4
-            set own [expr {$side > 0 ? $j : 4 + $j}]
-            set own_y [slot $b $own]
-            set near_stub [expr {-$side * ($near_x - 1.15 - 0.42 * $j)}]
-            set far_stub [expr {$side * ($far_x + 1.15 + 0.42 * $j)}]
-            set inv_y [expr {$ry + 1.0}]
-            stack $at(inv_y) $inv_y 1 2
-            stub $at(inv_y) $inv_y $own_y
-            stack $at(inv_a) [expr {$ry + 1.685}] 1 2
-            stub $at(inv_a) [expr {$ry + 1.685}] $own_y
-            stack $at(y) [expr {$ry + 1.0}] 1 2
-            stub $at(y) [expr {$ry + 1.0}] $own_y
-            if {$side > 0} {
-                # capN local on Metal3, capP across on Metal4
-                stack $at(inv_y) $own_y 2 3
-                track metal3 $far_stub $own_y $at(inv_y) $own_y
-                stack $at(inv_a) $own_y 2 4 right
-                stack $at(y) $own_y 2 4 right
-                track metal4 $near_stub $own_y $at(y) $own_y
-            } else {
-                # capP local on Metal3, capN across on Metal4
-                stack $at(inv_a) $own_y 2 3
-                stack $at(y) $own_y 2 3
-                track metal3 $far_stub $own_y $at(inv_a) $own_y
-                stack $at(inv_y) $own_y 2 4 left
-                track metal4 $near_stub $own_y $at(inv_y) $own_y
-            }
-
-            # Decoder inputs: B1 and A1 to the band's Metal5 lines, A2 up its column
-            set band_slot [expr {$side > 0 ? 4 : 0}]
-            if {$trim0} {
-                stack $at(b1) [expr {$ry + 1.685}] 1 2
-                stub $at(b1) [expr {$ry + 1.685}] [slot $b 2]
-                stack $at(b1) [slot $b 2] 2 5 right
-            } else {
-                stack $at(b1) [expr {$ry + 1.6}] 1 2
-                stub $at(b1) [expr {$ry + 1.6}] [slot $b $band_slot]
-                stack $at(b1) [slot $b $band_slot] 2 5 right
-                stack $at(a1) [expr {$ry + 1.6}] 1 2
-                stub $at(a1) [expr {$ry + 1.6}] [slot $b [expr {$band_slot + 1}]]
-                stack $at(a1) [slot $b [expr {$band_slot + 1}]] 2 5 right
-                stack $at(a2) [expr {$ry + 1.69}] 1 2
-            }
-        }
-    }
-}
-
-# The decoder row sits above the bands with eleven slots under it for its
-# outputs and five over it for TRIM5..TRIM1.
-set decoder_channel [expr {$bank_y + $bands * $band_pitch}]
-set decoder_y [expr {$decoder_channel + 5.0}]
-proc out_slot {s} {
-    global decoder_channel slot_pitch
-    expr {$decoder_channel + 0.3 + $s * $slot_pitch}
-}
-proc in_slot {s} {
-    global decoder_y slot_pitch
-    expr {$decoder_y + 3.78 + 0.6 + $s * $slot_pitch}
-}
-
-# The bands are the decoder's rows r and the tile positions its columns c:
-# left position j is column 3-j, right position j column 4+j. A2 of each
-# position runs up through the bands on Metal2 to its column line; column 0
-# takes VDDA from the top rail of the last band.
-proc column_of {side j} {expr {$side < 0 ? 3 - $j : 4 + $j}}
+# Unit rows, each line out to its track and down to its pin
 foreach side {-1 1} {
-    for {set j 0} {$j < $tiles} {incr j} {
-        set x [expr {[tile_x $side $j] + 3.38}]
-        set c [column_of $side $j]
-        if {$c == 0} {
-            set top [expr {[row_y [expr {$bands - 1}]] + 3.78}]
-            track metal2 $x [expr {[row_y 0] + 1.69}] $x $top
-            stack $x $top 1 2
-        } else {
-            track metal2 $x [expr {[row_y 0] + 1.69}] $x [out_slot [expr {$c + 2}]]
-        }
-    }
-}
-
-# Decoder cells: cell, output slot, input nets and pins {x y ?x of its stub?} in
-# the same order, output pin. Slots 0 and 1 carry ABOVE0 (rows above 0) and
-# ABOVE2 on Metal4 to both edges, slot 2 TRIM5, slots 3 to 9 the column lines
-# COL1..COL7 (TRIM3..TRIM1 at least c) on Metal3, slot 10 the o21ai output.
-# The or2 inputs lie 0.1 um apart in x, so A's stub rises 0.5 um to the right.
-set decoder {
-    or2_1 0 {T5 T4} {{1.05 1.765 1.55} {0.95 2.39}} {1.975 2.8}
-    and2_1 1 {T5 T4} {{0.3 0.68} {0.975 1.65}} {2.16 2.6}
-    or3_1 3 {T3 T2 T1} {{1.905 1.70} {1.325 1.70} {0.565 1.70}} {2.875 2.69}
-    or2_1 4 {T3 T2} {{1.05 1.765 1.55} {0.95 2.39}} {1.975 2.8}
-    a21o_1 5 {T3 T2 T1} {{1.9 1.76} {2.4 1.76} {2.935 0.685}} {0.325 2.6}
-    buf_1 6 {T3} {{0.48 2.095}} {1.45 2.6}
-    o21ai_1 10 {T2 T1 T3} {{0.42 1.72} {0.94 1.72} {1.44 1.72}} {1.98 1.5}
-    inv_1 7 {} {} {0.97 2.5}
-    and2_1 8 {T3 T2} {{0.3 0.68} {0.975 1.65}} {2.16 2.6}
-    and3_1 9 {T3 T2 T1} {{0.6 0.63} {1.325 1.69} {1.91 1.68}} {2.92 2.7}
-}
-set cell_width(or3_1) 3.36
-set cell_width(or2_1) 2.4
-set cell_width(a21o_1) 3.36
-set cell_width(buf_1) 1.92
-set cell_width(o21ai_1) 2.4
-set cell_width(and2_1) 2.4
-set cell_width(and3_1) 3.36
-set decoder_width 0
-foreach {name slot inputs pins output} $decoder {set decoder_width [expr {$decoder_width + $cell_width($name)}]}
-set decoder_half [expr {$decoder_width / 2.0}]
-
-# Rails of the tile rows, fed by straps on the outer edges from the VDDA and VSS rails
-set rail_end 25.35
-set vss_strap 24.55
-set vdd_strap 25.15
-foreach side {-1 1} {
-    set rows {}
-    for {set b 0} {$b < $bands} {incr b} {lappend rows [row_y $b] [expr {$tile_x0 + $tiles * $tile_width}]}
-    lappend rows $decoder_y $decoder_half
-    foreach {y inner} $rows {
-        foreach rail [list $y [expr {$y + 3.78}]] {
-            rect metal1 [expr {$side * $inner}] [expr {$rail - 0.22}] [expr {$side * $rail_end}] [expr {$rail + 0.22}]
-        }
-        rect via1 [expr {$side * $vss_strap - 0.1}] [expr {$y - 0.1}] [expr {$side * $vss_strap + 0.1}] [expr {$y + 0.1}]
-        rect via1 [expr {$side * $vdd_strap - 0.1}] [expr {$y + 3.68}] [expr {$side * $vdd_strap + 0.1}] [expr {$y + 3.88}]
-    }
-    rect metal1 [expr {$side * $strap_x}] [expr {$vss_y - 0.4}] [expr {$side * $rail_end}] [expr {$vss_y + 0.4}]
-    rect metal1 [expr {$side * $latch_edge}] [expr {$vdda_y - 0.4}] [expr {$side * $rail_end}] [expr {$vdda_y + 0.4}]
-    rect via1 [expr {$side * $vss_strap - 0.1}] [expr {$vss_y - 0.1}] [expr {$side * $vss_strap + 0.1}] [expr {$vss_y + 0.1}]
-    rect via1 [expr {$side * $vdd_strap - 0.1}] [expr {$vdda_y - 0.1}] [expr {$side * $vdd_strap + 0.1}] [expr {$vdda_y + 0.1}]
-    set top [expr {$decoder_y + 3.78}]
-    rect metal2 [expr {$side * $vss_strap - 0.15}] [expr {$vss_y - 0.3}] [expr {$side * $vss_strap + 0.15}] [expr {$top - 0.2}]
-    rect metal2 [expr {$side * $vdd_strap - 0.15}] [expr {$vdda_y - 0.3}] [expr {$side * $vdd_strap + 0.15}] [expr {$top + 0.2}]
-}
-
-# Row lines down the outer edges on Metal4, into each band on Metal5: ABOVE0,
-# ABOVE2 and TRIM5 (rows above 1). Band r takes the line for rows above r on
-# B1 and for rows above r-1 on A1; above 3 is VSS, above -1 is VDDA.
-proc edge_x {side i} {expr {$side * (25.8 + 0.42 * $i)}}
-set above {0 2 1 vss}
-set reached {vdda 0 2 1}
-foreach side {-1 1} {
-    for {set i 0} {$i < 3} {incr i} {
-        track metal4 [edge_x $side $i] [slot 0 0] [edge_x $side $i] [out_slot $i]
-    }
-    for {set b 0} {$b < $bands} {incr b} {
-        set first [expr {$side < 0 ? 0 : 4}]
-        set inner [expr {[tile_x $side 0] + 1.9}]
-        foreach s [list $first [expr {$first + 1}]] line [list [lindex $above $b] [lindex $reached $b]] {
-            set y [slot $b $s]
-            switch $line {
-                vdda {set x [expr {$side * $vdd_strap}]}
-                vss {set x [expr {$side * $vss_strap}]}
-                default {set x [edge_x $side $line]}
-            }
-            track metal5 $x $y [expr {$s % 2 ? $inner + 0.99 : $inner}] $y
-            if {$line eq "vdda" || $line eq "vss"} {
-                stack $x $y 2 5 [expr {$side < 0 ? "right" : "left"}]
+    set s [expr {$side < 0 ? "P" : "N"}]
+    set out [expr {$side < 0 ? "left" : "right"}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [expr {$bank_y + 0.8 + $r * $row_pitch}]
+        foreach column {0 1} {
+            set k [expr {2 * $r + $column}]
+            set nf [expr {$k == 0 ? 1 : 2}]
+            set cx [expr {$side * ($column ? $far_x : $near_x)}]
+            set stub_x [expr {$side * ($column ? $far_x + 1.15 : $near_x - 1.15)}]
+            set track [expr {$side * ($track_x0 + $k * $track_pitch)}]
+            set line_y [unit xunit_${s}$k $nf $cx $y $stub_x]
+            if {$column} {
+                stack $stub_x $line_y 1 2
+                track metal2 $stub_x $line_y $track $line_y
+                rect via2 [expr {$track - 0.1}] [expr {$line_y - 0.1}] [expr {$track + 0.1}] [expr {$line_y + 0.1}]
+                rect metal2 [expr {$track - 0.1}] [expr {$line_y - 0.15}] [expr {$track + 0.1}] [expr {$line_y + 0.15}]
+                rect metal3 [expr {$track - 0.1}] [expr {$line_y - 0.15}] [expr {$track + 0.1}] [expr {$line_y + 0.15}]
             } else {
-                stack $x $y 4 5
+                stack $stub_x $line_y 1 4 $out
+                track metal4 $stub_x $line_y $track $line_y
+                stack $track $line_y 3 4
             }
+            track metal3 $track $bottom $track $line_y
+            pin TRIM$s$k metal3 $track $bottom
         }
     }
 }
-
-# Decoder row: inputs up to TRIM5..TRIM1 over the row, outputs down to their slots
-set x [expr {-$decoder_half}]
-set reach {}
-foreach {name slot inputs pins output} $decoder {
-    cell $name $x $decoder_y
-    foreach net $inputs pin $pins {
-        lassign $pin px py jog
-        set px [expr {$x + $px}]
-        set py [expr {$decoder_y + $py}]
-        stack $px $py 1 2
-        if {$jog ne ""} {
-            set jog [expr {$x + $jog}]
-            track metal2 $px $py $jog $py
-            set px $jog
-        }
-        set k [expr {[string index $net 1] - 1}]
-        stub $px $py [in_slot $k]
-        stack $px [in_slot $k] 2 3
-        dict lappend reach $net $px
-    }
-    lassign $output px py
-    set px [expr {$x + $px}]
-    stack $px [expr {$decoder_y + $py}] 1 2
-    stub $px [expr {$decoder_y + $py}] [out_slot $slot]
-    if {$slot < 2} {
-        stack $px [out_slot $slot] 2 4
-        track metal4 [edge_x -1 $slot] [out_slot $slot] [edge_x 1 $slot] [out_slot $slot]
-    } else {
-        stack $px [out_slot $slot] 2 3
-        if {$slot < 10} {
-            set c [expr {$slot - 2}]
-            set side [expr {$c < 4 ? -1 : 1}]
-            set j [expr {$c < 4 ? 3 - $c : $c - 4}]
-            set a2 [expr {[tile_x $side $j] + 3.38}]
-            track metal3 $px [out_slot $slot] $a2 [out_slot $slot]
-            stack $a2 [out_slot $slot] 2 3
-        } else {
-            set o21ai_y $px
-        }
-    }
-    if {$name eq "inv_1"} {
-        # The inverter after the o21ai takes its input from slot 10
-        set ax [expr {$x + 0.47}]
-        stack $ax [expr {$decoder_y + 1.685}] 1 2
-        stub $ax [expr {$decoder_y + 1.685}] [out_slot 10]
-        stack $ax [out_slot 10] 2 3
-        track metal3 $o21ai_y [out_slot 10] $ax [out_slot 10]
-    }
-    set x [expr {$x + $cell_width($name)}]
-}
-
-# TRIM pins come up the left edge on Metal3, TRIM0 into band 0 on Metal5
-proc trim_x {i} {expr {-29.0 - 0.42 * $i}}
-set bottom [expr {$latch_vss_y - 0.4}]
-track metal3 [trim_x 0] $bottom [trim_x 0] [slot 0 2]
-stack [trim_x 0] [slot 0 2] 3 5 left
-track metal5 [trim_x 0] [slot 0 2] [expr {[tile_x -1 3] + 1.9}] [slot 0 2]
-for {set i 1} {$i <= 5} {incr i} {
-    set y [in_slot [expr {$i - 1}]]
-    track metal3 [trim_x $i] $bottom [trim_x $i] $y
-    track metal3 [trim_x $i] $y [tcl::mathfunc::max {*}[dict get $reach T$i]] $y
-}
-
-# TRIM5 is also the row line for rows above 1, from its pin line to both edges
-stack [trim_x 5] [out_slot 2] 3 4
-track metal4 [trim_x 5] [out_slot 2] [edge_x 1 2] [out_slot 2]
 
 # Inputs leave the pair's gate lines for the array on each side on Metal4
-foreach side {-1 1} y [list $inp_high_y $inn_high_y] edge [list [expr {[trim_x 5] - 0.6}] [expr {[edge_x 1 2] + 0.6}]] {
+set edge [expr {$track_x0 + 32 * $track_pitch + 0.6}]
+foreach side {-1 1} y [list $inp_high_y $inn_high_y] {
     stack [expr {$side * $in_x}] $y 3 4
-    track metal4 [expr {$side * $in_x}] $y $edge $y
+    track metal4 [expr {$side * $in_x}] $y [expr {$side * $edge}] $y
 }
 
 # Integration nodes onto their bars
@@ -855,14 +573,13 @@ foreach side {-1 1} {
 }
 
 # Ports
-pin VDDA metal1 -25.0 $vdda_y
-pin VSS metal1 -25.0 $vss_y
-pin INP metal4 [expr {[trim_x 5] - 0.6}] $inp_high_y
-pin INN metal4 [expr {[edge_x 1 2] + 0.6}] $inn_high_y
+pin VDDA metal1 -6.8 $vdda_y
+pin VSS metal1 -6.8 $vss_y
+pin INP metal4 [expr {-$edge}] $inp_high_y
+pin INN metal4 $edge $inn_high_y
 pin CLKC metal3 0 $bottom
 pin OUTP metal3 [expr {-$out_x}] $bottom
 pin OUTN metal3 $out_x $bottom
-for {set i 0} {$i <= 5} {incr i} {pin TRIM$i metal3 [trim_x $i] $bottom}
 
 select top cell
 gds write $gds_file
