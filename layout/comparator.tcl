@@ -147,8 +147,11 @@ proc fet {name type w nf cx cy flip pads {corner {}} {l 0.13}} {
     lassign [box values] x1 y1 x2 y2
     if {$flip} {sideways}
     if {$corner ne ""} {
-        # Put the cell's origin on cx cy, its outline's corner being known
-        move to [expr {$cx + [lindex $corner 0]}] [expr {$cy + [lindex $corner 1]}]
+        # Put the cell's origin on cx cy, its outline's corner being known for
+        # pads on top and mirrored for pads below
+        set corner_y [lindex $corner 1]
+        if {$pads eq "bottom"} {set corner_y [expr {-$corner_y - ($y2 - $y1)}]}
+        move to [expr {$cx + [lindex $corner 0]}] [expr {$cy + $corner_y}]
     } else {
         move to [expr {$cx - ($x2 - $x1) / 2.0}] [expr {$cy + $shift - ($y2 - $y1) / 2.0}]
     }
@@ -467,12 +470,14 @@ foreach side {-1 1} {
 
 # Trim bank above the VSS rail: INTP units left of the axis and INTN units
 # mirrored right of it, each side a near and a far column facing its INT bar,
-# with a substrate tie column on the axis between the two bars. Line k of a side
+# with a substrate tie column on the axis between the two bars. The rows go in
+# pairs with their gate pads facing, so that no control line runs beside INT. Line k of a side
 # is the two-finger unit in row k/2, near column for even k; line 0 is a single
 # finger. Far lines leave outwards on Metal2 and near lines on Metal4 over the
 # bar, each down its own Metal3 track outside the StrongARM to its pin.
 set rows 16
-set row_pitch 1.25
+set pair_pitch 2.65
+set pair_gap 1.0
 set bank_y [expr {$vss_y + 1.0}]
 set near_x 3.2
 set bar_x $int_x
@@ -481,24 +486,24 @@ set track_x0 8.6
 set track_pitch 0.42
 set bottom [expr {$latch_vss_y - 0.4}]
 
-proc unit {name nf cx y stub_x} {
+proc unit {name nf cx y stub_x dir} {
     global bar_x unit_w unit_l
     set side [expr {$cx > 0 ? 1 : -1}]
     set pitch [expr {$unit_l + 0.44}]
     set half [expr {$nf * $pitch / 2.0 + 0.15}]
-    fet $name sg13_lv_nmos $unit_w $nf $cx $y 0 top [list [expr {-$half}] -0.39] $unit_l
+    fet $name sg13_lv_nmos $unit_w $nf $cx $y 0 [expr {$dir > 0 ? "top" : "bottom"}] [list [expr {-$half}] -0.39] $unit_l
     set span [expr {$nf * $pitch / 2.0 + 0.13}]
 
-    # Join the control strips 0.4 um below the device, away from the INT pads
-    set strip_y [expr {$y - 0.135}]
-    set control_y [expr {$y - 0.55}]
+    # Join the control strips 0.4 um past the device, away from the INT pads
+    set strip_y [expr {$y - $dir * 0.135}]
+    set control_y [expr {$y - $dir * 0.55}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
-        rect metal1 [expr {$x - 0.13}] [expr {$control_y - 0.08}] [expr {$x + 0.13}] $strip_y
+        rect metal1 [expr {$x - 0.13}] [expr {$control_y - $dir * 0.08}] [expr {$x + 0.13}] $strip_y
     }
     rect metal1 [expr {$cx - $span}] [expr {$control_y - 0.08}] [expr {$cx + $span}] [expr {$control_y + 0.08}]
     rect metal1 $stub_x [expr {$control_y - 0.08}] [expr {$cx + ($stub_x > $cx ? $span : -$span)}] [expr {$control_y + 0.08}]
-    set pad_y [expr {$y + 0.235}]
+    set pad_y [expr {$y + $dir * 0.235}]
     set bar [expr {$side * $bar_x}]
     set reach [expr {$nf == 1 ? 0.13 : $pitch / 2.0 + 0.13}]
     rect metal1 [expr {$cx - $reach}] [expr {$pad_y - 0.08}] [expr {$cx + $reach}] [expr {$pad_y + 0.08}]
@@ -508,7 +513,7 @@ proc unit {name nf cx y stub_x} {
 
 
 # Substrate ties on the axis and the INT bars
-set bank_top [expr {$bank_y + 0.8 + $rows * $row_pitch}]
+set bank_top [expr {$bank_y + 0.8 + ($rows / 2 - 1) * $pair_pitch + $pair_gap + 1.3}]
 rect psd -0.45 [expr {$vss_y + 0.25}] 0.45 $bank_top
 rect psc -0.3 [expr {$vss_y + 0.4}] 0.3 [expr {$bank_top - 0.15}]
 rect metal1 -0.4 [expr {$vss_y + 0.3}] 0.4 $bank_top
@@ -535,14 +540,15 @@ foreach side {-1 1} {
     set s [expr {$side < 0 ? "P" : "N"}]
     set out [expr {$side < 0 ? "left" : "right"}]
     for {set r 0} {$r < $rows} {incr r} {
-        set y [expr {$bank_y + 0.8 + $r * $row_pitch}]
+        set y [expr {$bank_y + 0.8 + $r / 2 * $pair_pitch + $r % 2 * $pair_gap}]
+        set dir [expr {$r % 2 ? -1 : 1}]
         foreach column {0 1} {
             set k [expr {2 * $r + $column}]
             set nf [expr {$k == 0 ? 1 : 2}]
             set cx [expr {$side * ($column ? $far_x : $near_x)}]
             set stub_x [expr {$side * ($column ? $far_x + 1.15 : $near_x - 1.15)}]
             set track [expr {$side * ($track_x0 + $k * $track_pitch)}]
-            set line_y [unit xunit_${s}$k $nf $cx $y $stub_x]
+            set line_y [unit xunit_${s}$k $nf $cx $y $stub_x $dir]
             if {$column} {
                 stack $stub_x $line_y 1 2
                 track metal2 $stub_x $line_y $track $line_y
