@@ -129,3 +129,11 @@ adc_sine read up to +2 LSB on the falling half of its sine and -2 LSB on the ris
 ## Reference decoupling below 400 pF at slow and hot
 
 The crossing of slow MOS with 105 C gave 397.6 pF of reference decoupling against the 400 pF that the reference droop needs (vref_decap at ss, 1.08 V, 105 C). The sign-off corners did not show it, because ss_cold is cold and ff_hot fast. Each of the four PMOS is now 18 copies of 100 um x 5 um in place of 17 (36,000 um2 in all), which gives 421.0 pF there, 432.8 pF at ss_cold, 439.4 pF at tt and 446.0 pF at ff_hot with 5.4 uA of leakage. The own rows decap (every corner) and decap_slow_hot (ss at 105 C) hold it.
+
+## Notches at the trim line vias of the caps-only bank
+
+The first drawing of the caps-only bank had 62 M1.b errors, one at each via that takes a control line up from Metal1. The via pad stood 0.3 um tall on the 0.16 um control line, 0.145 um from the unit's outer drain strip, so the two formed a notch under the 0.18 um Metal1 space. The vias now sit 1.15 um from the unit's centre, as in the earlier bank.
+
+## Control lines beside the next row's gate pads
+
+With the unit rows stacked at a 1.25 um pitch, each row's joined control strips ran 0.205 um under the gate pads of the row below for their whole length, and Magic found 31.2 fF of wiring on each integration node, about 0.33 fF to each trim line. The rows now go in pairs whose gate pads face each other, so the control lines of two pairs face only each other, and the integration nodes carry 27.0 fF, about 0.22 fF to each line (signoff extract). Most of what remains is in the StrongARM (7.7 fF to TAIL) and in the units' own gate pads over their drain strips.
