@@ -471,10 +471,11 @@ foreach side {-1 1} {
 # Trim bank above the VSS rail: INTP units left of the axis and INTN units
 # mirrored right of it, each side a near and a far column facing its INT bar,
 # with a substrate tie column on the axis between the two bars. The rows go in
-# pairs with their gate pads facing, so that no control line runs beside INT. Line k of a side
-# is the two-finger unit in row k/2, near column for even k; line 0 is a single
-# finger. Far lines leave outwards on Metal2 and near lines on Metal4 over the
-# bar, each down its own Metal3 track outside the StrongARM to its pin.
+# pairs with their gate pads facing, so that no control line runs beside INT.
+# Line k of a side is the two-finger unit in row k/2, near column for even k,
+# and line 0 is a single finger. Far lines leave outwards on Metal2 and near
+# lines on Metal4 over the bar, each down its own Metal3 track outside the
+# StrongARM to its pin.
 set rows 16
 set pair_pitch 2.65
 set pair_gap 1.0
