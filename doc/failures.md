@@ -136,4 +136,4 @@ The first drawing of the caps-only bank had 62 M1.b errors, one at each via that
 
 ## Control lines beside the next row's gate pads
 
-With the unit rows stacked at a 1.25 um pitch, each row's joined control strips ran 0.205 um under the gate pads of the row below for their whole length, and Magic found 31.2 fF of wiring on each integration node, about 0.33 fF to each trim line. The rows now go in pairs whose gate pads face each other, so the control lines of two pairs face only each other, and the integration nodes carry 27.0 fF, about 0.22 fF to each line (signoff extract). Most of what remains is in the StrongARM (7.7 fF to TAIL) and in the units' own gate pads over their drain strips.
+With the unit rows stacked at a 1.25 um pitch, each row's joined control strips ran 0.205 um under the gate pads of the row below for their whole length, and Magic found 31.2 fF of wiring on each integration node, about 0.33 fF to each trim line. The rows now go in pairs whose gate pads face each other, so the control lines of two pairs face only each other, and the integration nodes carry 27.0 fF, about 0.22 fF to each line (signoff extract). The extracted comparator then resolves 1 mV in 1.488 ns to 1.506 ns at ss_cold (comp_delay), against 1.54 ns with the earlier bank. Most of what remains is in the StrongARM (7.7 fF to TAIL) and in the units' own gate pads over their drain strips.
