@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before design work, by reading and arithmetic with no circuit simulation, to find faults that a concrete failing case shows. Each fault is listed below with its failing case, severity, the fix taken and the test or run that covers it. Rows A and B come from a second reading of the plan, and rows C and D from the reading of its revision after the first converter. The result column gives what that run printed, with the bench, the corner and whether it is a schematic or a model figure. A run that misses its aim is written down as missed, and a run not made yet says so.
+The plan was read before design work, by reading and arithmetic with no circuit simulation, to find faults that a concrete failing case shows. Each fault is listed below with its failing case, severity, the fix taken and the test or run that covers it. Rows A and B come from a second reading of the plan, rows C, D and R1 to R5 from the reading of its revision after the first converter, and rows E to I from a review of the first converter's runs. The result column gives what that run printed, with the bench, the corner and whether it is a schematic or a model figure. A run that misses its aim is written down as missed, and a run not made yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - medium
      - CLKC and the logic's capture clock both come from one buffered clock net (clk_buf). The d_cosim bridges carry the clock-to-output delay of the kit's dfrbp_1 at the corner's supply. The DAC controls and the running sum come from one registered decision bit.
      - adc_timing at ss_cold (make review-timing) prints, per decision, the SR latch to falling edge margin, the falling edge to bottom plate delay and the plate error at the next rising edge. The flow script will constrain COMP_P and COMP_N with the comparator's arrival.
-     - adc_timing (schematic) at ss_cold: smallest latch margin 0.42 ns (decision 11 on a tiny residue), falling edge to bottom plate at most 0.87 ns, which misses the 0.7 ns budget, plate error at the next edge at most 0.0064 LSB against 0.1 LSB, so settling absorbs the late driver. At tt, with the SR latch before its last change: 1.24 ns, 0.56 ns and 0.0006 LSB. The input bridges add no setup time, so the register's setup must come out of the latch margin, which the flow will check. The flow is not built yet.
+     - adc_timing (schematic, 20 um input pair, SR latch that holds through reset, 4 termination units) at ss_cold: smallest latch margin 0.75 ns, regeneration margin 0.95 ns, falling edge to bottom plate at most 0.87 ns, which misses the 0.7 ns budget, plate error at the next edge at most 0.006 LSB against 0.1 LSB, so settling absorbs the late driver. Before the comparator was rebuilt the latch margin was 0.42 ns. The input bridges add no setup time, so the register's setup must come out of the latch margin, which the flow will check. The flow is not built yet.
    * - 6
      - Sign-off CPU time: a whole-converter conversion costs about a CPU-minute, and the first plan needed 75 to 140 minutes.
      - high
@@ -80,26 +80,86 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - adc_dc counts its first conversion after power-up; bootswitch_stress prints the largest terminal voltage of each device of the switch and of the step-6 shorts and their well devices at every corner (make review-bootswitch).
      - bootswitch_stress (schematic, loaded by both arrays and drivers): 1.42 V at ff_hot (M4), 1.27 V at tt (M4) and 1.16 V at ss_cold (the well clear device), met. The step-6 shorts, which saw 2.25 V at ff_hot with their body on VSS, now see 1.28 V, 1.20 V and 1.14 V. adc_dc's first conversion after power-up reads 25 for -0.95 V at tt and ff_hot and 26 at ss_cold, against 25 (termination 6 units).
    * - A
-     - Second review, case 1: a residue below 1 mV decided after the falling edge leaves the SR latch holding the previous decision, which gives a dead band and missing codes at ss_cold.
-     - medium
-     - Fixed on the schematic for the comparator. The SR latch drives each output directly instead of through a series PMOS after the other output falls. The model part is not built yet: the model must return the latch's previous decision whenever the comparator is late.
-     - comp_residue (make review-comparator) resolves 0.1 mV and 1 mV referred to the comparator's own trip point, with the latch holding the opposite decision, and the own row comp_small_residue holds 0.1 mV to 1.5 ns at every corner. The model part is listed in signoff/pending (model-late-latch).
-     - comp_residue (schematic): 0.1 mV in 1.423 ns at ss_cold (1.579 ns before the latch change), 0.49 ns at tt and 0.26 ns at ff_hot, met. comp_delay with 0.1 mV of raw input is no measure of this, because code 32 sits 0.33 mV above the bank centre.
+     - Second review, case 1: a residue below 1 mV decided after the falling edge leaves the SR latch holding the previous decision, which gives a dead band and missing codes at ss_cold. A later run showed that the latch of the first converter did not hold either: with a residue on the trip point at tt both SET lines rose, both outputs sat near 0.6 V, both buffered outputs read high for about 0.4 ns, and the previous decision was lost 0.6 ns after CLKC.
+     - high
+     - Each output is driven by a series stack that conducts only while its own SET line is high and the other is low, so with both SET lines up, or both down in reset, the keeper holds the last decision. The losing output is cleared one inverter before the winner rises. The model part is not built yet: the model must return the latch's previous decision whenever the regeneration has not finished at the capture edge.
+     - comp_delay at every corner (make review-comparator): 1 mV and 0.1 mV from the comparator's own trip point, back to back after the opposite decision, timed to the buffered output, the time both buffered outputs stand above VDD/2 (both_high_ns), and the latch read at the capture edge after a residue on the trip point. The model part is listed in signoff/pending (model-late-latch).
+     - comp_delay (schematic, lowest top-plate common mode): 0.1 mV in 1.47 ns at ss_cold, 0.51 ns at tt and 0.28 ns at ff_hot, and a residue on the trip point reads a valid level at the capture edge at every corner, met. both_high_ns is 0 at tt and ff_hot, but 0.1 ns at ss_cold (0.31 ns on the extracted layout) in a run on the trip point whose regeneration ran past CLKC's fall, after the capture edge, which is listed in signoff/pending (comparator-late-overlap).
    * - B
      - Second review, case 2: no row checks the routed logic's half-cycle paths from the comparator and to the DAC, and the bridges carry no clock-tree latency.
      - medium
      - Not built yet. The flow script must constrain COMP_P and COMP_N and the DAC, SAMPLE and CONV outputs with the half-cycle budgets from the CLK pin, and the routed delays go back into the bridges.
      - Listed in signoff/pending (flow).
-     - adc_timing (schematic, ss_cold) shows the present margins without routing: 0.32 ns from latch to falling edge and 0.87 ns from falling edge to bottom plate.
+     - adc_timing (schematic, ss_cold) shows the present margins without routing: 0.75 ns from latch to falling edge and 0.87 ns from falling edge to bottom plate (row 5).
    * - C
      - Revision reading: the average reference current drops about 1.7 mV across the 50 ohm reference source, a +0.17% gain error, 0.83 LSB at 0.95 of full scale, which with the MIM corner takes the DC stack at ff_hot to 3.15 LSB.
      - medium
-     - One unit less of termination (6 units, about 0.19% of gain) pre-compensates the drop.
+     - The termination stays one unit below the balance (about 0.19% of gain), which pre-compensates the drop. It was 6 units with the 8 um comparator input pair and is 4 units with the 20 um pair, whose input capacitance added about 2.2 units to C_p.
      - cp_units at every corner (make review-cp); adc_dc at every corner with levels at +-0.95 of full scale (make review-dc).
-     - cp_units (schematic): total top-plate capacitance 526.98, 526.55 and 527.29 units at tt, ss_cold and ff_hot. adc_dc (schematic, 34,000 um2 of decoupling): largest error 1 LSB at tt, 1 LSB at ss_cold and 2 LSB at ff_hot, met; -0.95 V reads 25, 26 and 25 and +0.95 V reads 998, 997 and 998, against 25 and 998.
+     - cp_units (schematic, 4 units): total top-plate capacitance 527.22 units at tt, C_p 12.22 units. With 6 units and the 20 um pair it read 529.22, 528.58 and 529.51 units at tt, ss_cold and ff_hot, and with the 8 um pair 526.98, 526.55 and 527.29 units. adc_dc (schematic, 4 units): largest error 1 LSB at ss_cold and 2 LSB at ff_hot, met; the run at tt is in the README results.
    * - D
-     - Revision reading: sampling injection, turned into common mode by the cross-coupled capacitors, and the step-6 takeover leave the top plates below the input common mode, and the comparator slows as its inputs fall.
+     - Revision reading: sampling injection, turned into common mode by the cross-coupled capacitors, and the step-6 takeover leave the top plates below the input common mode, and the comparator slows as its inputs fall: at 0.58 V and ss_cold the first comparator took 1.26 ns for 1 mV and 1.61 ns for 0.1 mV.
      - medium
-     - The comparator benches run at the lowest top-plate common mode that the converter delivers at their corner.
-     - adc_timing prints the top-plate common mode (TOP_P + TOP_N) / 2 at each decision's CLKC rising edge and its lowest value, at ss_cold, tt and ff_hot (make review-timing).
-     - adc_timing (schematic, 6 termination units, shorts in their own well): lowest 0.5824 V at ss_cold, 0.5791 V at tt and 0.5737 V at ff_hot, each at decision 11, where the single step-10 unit has switched down on one side; decisions 2 to 10 sit about 1 mV higher. The comparator benches still run at 0.6 V (signoff/pending, comparator-common-mode).
+     - The comparator benches run at the lowest top-plate common mode that the converter delivers at their corner (0.580 V at ss_cold, 0.575 V at tt, 0.570 V at ff_hot), with 1 mV and 0.1 mV taken from the comparator's own trip point, back to back after the opposite decision, and timed to the buffered output. The input pair went from 8 um to 20 um and the tail from 12 um to 30 um, which took 1 mV at ss_cold and 0.575 V from 1.63 ns to 1.09 ns on the first bank.
+     - adc_timing prints the top-plate common mode (TOP_P + TOP_N) / 2 at each decision's CLKC rising edge and its lowest value, at ss_cold, tt and ff_hot (make review-timing); comp_delay and comp_noise at every corner.
+     - adc_timing (schematic, 20 um pair, 4 termination units): lowest 0.582 V at ss_cold. With the 8 um pair and 6 units: 0.5824 V at ss_cold, 0.5791 V at tt and 0.5737 V at ff_hot, each at decision 11. comp_delay (schematic, rebuilt bank): 1 mV in 1.17 ns and 0.1 mV in 1.47 ns at ss_cold, met; on the extracted layout 1.51 ns and 1.83 ns, which meets comp_resolve but not the 1.5 ns of comp_small_residue, so the converter still simulates the schematic (signoff/pending, comparator-in-converter). The README gives the common-mode range.
+   * - E
+     - Trim steps under mismatch: each bit of the first bank was one device, so the 31-to-32 step spread from 0.21 mV to 1.83 mV over 20 seeds, 17 of 20 seeds exceeded 0.7 mV at a carry, and the worst residual (-1.10 mV) came from that step.
+     - high
+     - The bank holds 63 unit capacitors a side, each its own instance. Line 0 carries one unit and lines 1 to 31 two units each, switched as a thermometer code from TRIM5 to TRIM1, so a carry switches at most three units. The SAR logic decodes the pins and drives one line a side for each of the 32 lines, because a decoder inside the comparator made its simulations eight times slower (doc/failures.md). The mean step aims at the lower half of the window from 0.645 mV to 0.7 mV, since the largest nominal step sits about 0.03 mV above the mean.
+     - trim_range at tt; trim_search on 20 seeds prints the step at each landing code (own stretch row trim_landing_step); make trim-seeds measures the largest step over 20 seeds (record, outside CI).
+     - trim_range and trim_search: see the README results. make trim-seeds has not been run on this revision (signoff/pending, trim-seeds).
+   * - F
+     - Residual: the search keeps the last code whose trip lies on one side of zero, so the residual lies within one local step for offsets of both signs, and a fixed bias would not change that.
+     - medium
+     - No bias. The residual is budgeted as one local step, and trim_search prints the step at its landing code. Trip points are bisected from a decision that starts from reset, because back to back the kickback of the previous decision moved them by up to 50 uV.
+     - trim_search on 20 seeds (trim_residual, trim_search_steps, trim_landing_step); short tests of report_range, largest_step and landing_step.
+     - trim_search: see the README results.
+   * - G
+     - Corner crossings: each block's shortest bench had not been run at ss 105 C, ff 1.08 V, ff -40 C and the MIM and resistor corners against the MOS ones, and the bootswitch, step-6 and settling benches were loaded with idealised neighbours.
+     - medium
+     - make crossings runs them (signoff/records/crossings.toml). The benches now load each block with the real short, switch, array, drivers and decoupling.
+     - make crossings, table in doc/corners.md.
+     - doc/corners.md. The comparator's crossings have not been run on this revision (signoff/pending, corner-crossings).
+   * - H
+     - Converter mismatch: no run had trimmed the whole converter by the production procedure and then converted on mismatched devices.
+     - medium
+     - make mismatch trims three seeds in the converter (inputs shorted, one conversion a step) and converts the 12 DC levels (signoff/records/mismatch.toml).
+     - make mismatch, record in doc/corners.md.
+     - doc/corners.md; not run on this revision of the comparator (signoff/pending, converter-mismatch).
+   * - I
+     - Generated array: scripts/gen_cdac.py defaulted to 6 termination units while the committed cdac.sch had 7, and cp_units said it matched the script.
+     - low
+     - The generator's default is the committed termination, and a test compares its output with the committed schematics; the same holds for gen_trim_bank.py and gen_comparator.py.
+     - tests/test_gen_cdac.py, tests/test_gen_trim_bank.py, tests/test_gen_comparator.py in CI.
+     - Pass.
+   * - R1
+     - Revision review: a late decision sampled by several flops makes the DAC and the sum disagree by 32 LSB or more.
+     - high
+     - Not built yet: each decision captured in exactly one flop, controls and sum from its Q and QN, a clock gate per decision.
+     - The flow's one-D-pin check and logic_bench on the model with late decisions.
+     - Not built yet (signoff/pending, flow and logic-bench).
+   * - R2
+     - Revision review: the logic no longer fits the half-cycle frame with hold multiplexers, and the inverted capture clock's skew was not counted.
+     - medium
+     - Not built yet in the logic. The DAC returns and TRACK rises on the cycle-15 falling edge with SAMPLE low, as the logic does.
+     - Flow rows with COMP_P and COMP_N arrival from the CLK pin; adc_timing at ss_cold.
+     - adc_timing: row 5. The flow is not built yet.
+   * - R3
+     - Revision review: a half-step bias centres nothing, and three thermometer bits still leave carries of 15 units.
+     - medium
+     - Row E and F: no bias, five thermometer bits and an LSB, a carry switches at most three units.
+     - trim_search and make trim-seeds.
+     - Row E.
+   * - R4
+     - Revision review: the rebuilt bank loads the integration nodes; 60 um to 80 um of INT wire adds 5 fF to 7 fF a node and slows the comparator by half.
+     - medium
+     - The schematic carries 6 fF a node for the bank's wiring, and comp_delay at ss_cold at the lowest common mode runs with it (1.17 ns for 1 mV). The drawn bank sits in two mirrored blocks beside the integration nodes with the substrate ties between them, but the extracted INT carries 27 fF, so the layout misses the estimate.
+     - comp_delay at ss_cold on the schematic and on the extracted layout (signoff/comparator.toml).
+     - Extracted (signoff/comparator.toml): 1 mV in 1.51 ns at ss_cold, met against 1.7 ns and missing the 1.5 ns of the plan's frame; listed in signoff/pending (comparator-layout-int).
+   * - R5
+     - Revision review: the reference drop breaks the DC budget, and the climb over decisions 5 to 11 needs five times the decoupling.
+     - medium
+     - Row C for the drop. The climb target comes from the model's seeded DNL, not built yet.
+     - adc_dc at every corner; linearity on the model.
+     - Row C. The model is not built yet.

@@ -19,8 +19,8 @@ set drive_n_w 1.0
 set keep_p_w 0.3
 set keep_n_w 0.15
 set unit_w 0.15
-set unit_l 0.175
-set base_w 2.3
+set unit_l 0.17
+set base_w 1.3
 
 # Placement, um
 set pitch 0.51

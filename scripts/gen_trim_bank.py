@@ -25,11 +25,11 @@ SEGMENT_SIZES = [
 # pair, and 0.15 um long units at most 0.55 mV against the 20 um pair, short
 # of the 0.645 mV that the span needs.
 UNIT_W_UM = 0.15
-UNIT_L_UM = 0.175
+UNIT_L_UM = 0.17
 
 # Base load on each integration node. It sets the mean step, since the
 # offset step is the moved unit capacitance over the whole node.
-BASE_W_UM = 2.3
+BASE_W_UM = 1.3
 BASE_FINGERS = 1
 BASE_L_UM = 0.13
 
