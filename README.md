@@ -84,7 +84,7 @@ Note that the DAC returns to its tracking state half a cycle before SAMPLE rises
 
 The comparator offset is trimmed once on the production tester, at 1.2 V and 27 C. Hold both inputs at the 0.6 V common mode and set the trim code one bit at a time from TRIM5 down, with one conversion a step: keep a bit when the comparator still finds VINP above VINN with it set. The code found is the highest one whose trip point lies below zero, and it is then held on the TRIM pins, so the residual offset lies within one local step, the step from the code found to the next. `python/agasar/trim.py` holds the procedure, and the trim_search bench runs it on 20 mismatch seeds and prints that step for each.
 
-The bank moves unit MOS capacitors (0.15 um by 0.18 um) from one integration node of the StrongARM to the other, one unit for each code. Every unit is its own instance, and a low line puts its units in inversion. The SAR logic decodes the pins into 32 lines a side: line 0 carries TRIM0 and one unit, and line s carries two units and moves to INTP while TRIM5 to TRIM1 read s or more, so that a carry switches at most three units. The decoder sits in the logic because the lines are static, and 450 transistors of decoder in the comparator made each of its simulations eight times slower. Each code moves the offset by about 0.67 mV over ±21 mV about the bank centre (trim_range at tt, schematic, with an estimated 6 fF of INT wiring on each node). `scripts/gen_trim_bank.py` writes the bank's schematic, and `scripts/gen_comparator.py` the comparator's schematic and the symbols that carry the lines.
+The bank moves unit MOS capacitors (0.15 um by 0.17 um) from one integration node of the StrongARM to the other, one unit for each code. Every unit is its own instance, and a low line puts its units in inversion. The SAR logic decodes the pins into 32 lines a side: line 0 carries TRIM0 and one unit, and line s carries two units and moves to INTP while TRIM5 to TRIM1 read s or more, so that a carry switches at most three units. The decoder sits in the logic because the lines are static, and 450 transistors of decoder in the comparator made each of its simulations eight times slower. Each code moves the offset by about 0.65 mV over ±20.4 mV about the bank centre (codes 0 and 63 bisected with the trim benches' procedure at tt, schematic, with an estimated 6 fF of INT wiring on each node). `scripts/gen_trim_bank.py` writes the bank's schematic, and `scripts/gen_comparator.py` the comparator's schematic and the symbols that carry the lines.
 
 The comparator's inputs are the top plates, which sit a few millivolts to about 25 mV below the 0.6 V input common mode during a conversion (adc_timing). Its benches run at the lowest top-plate common mode of each corner: 0.580 V at ss_cold, 0.575 V at tt and 0.570 V at ff_hot. It resolves 1 mV from its own trip point within the 1.5 ns budget for top-plate common modes from 0.55 V (1.38 ns at ss_cold) to at least 0.65 V (0.84 ns at ss_cold), and 0.1 mV within 1.5 ns from about 0.57 V up (comp_delay's procedure at ss_cold and ff_hot, schematic with the first bank wiring estimate). Below 0.55 V at ss_cold it slows quickly (1.93 ns for 1 mV at 0.525 V).
 
@@ -118,9 +118,10 @@ Two records are kept outside CI as well, with their results in doc/corners.md. `
 |---|---|
 | xschem | leaf cells as xschem schematics (bootswitch, cdac, cdac_driver, strongarm, trim_bank, sr_latch, comparator, vref_decap) |
 | spice | agasar.spice, the hand-written top level |
+| layout | comparator.tcl, the Magic script that draws the comparator (`make layout` writes build/layout/comparator.gds) |
 | rtl | sar_logic.sv and its d_cosim wrapper sar_cosim.sv |
 | benches | ngspice testbenches |
 | python/agasar | measurements and the production trim procedure |
-| scripts | generators of the capacitor array, its drivers, the trim bank and the comparator schematics (their schematics say so) |
+| scripts | generators of the capacitor array, its drivers, the trim bank and the comparator schematics (their schematics say so), the layout picture and the comparator's offset bench |
 | signoff | sign-off configuration, the locked limits, the pending list, and in records/ the configurations of the records made outside CI |
-| doc | design review table, design failures and the corner and mismatch records |
+| doc | design review table, design failures, the corner and mismatch records and the comparator's layout picture |

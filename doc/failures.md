@@ -137,3 +137,7 @@ The first drawing of the caps-only bank had 62 M1.b errors, one at each via that
 ## Control lines beside the next row's gate pads
 
 With the unit rows stacked at a 1.25 um pitch, each row's joined control strips ran 0.205 um under the gate pads of the row below for their whole length, and Magic found 31.2 fF of wiring on each integration node, about 0.33 fF to each trim line. The rows now go in pairs whose gate pads face each other, so the control lines of two pairs face only each other, and the integration nodes carry 27.0 fF, about 0.22 fF to each line (signoff extract). The extracted comparator then resolves 1 mV in 1.488 ns to 1.506 ns at ss_cold (comp_delay), against 1.54 ns with the earlier bank. Most of what remains is in the StrongARM (7.7 fF to TAIL) and in the units' own gate pads over their drain strips.
+
+## Trim unit lengths off the PCell grid
+
+Units of 0.175 um gave the mean step wanted on the schematic, but the kit's PCell draws lengths in 10 nm steps, so the drawn units came out 0.18 um long and LVS failed. The units are now 0.17 um long with a 1.3 um base load on each node, which gives ±20.4 mV of span (codes 0 and 63 at tt, schematic) in the drawing and the schematic alike.
