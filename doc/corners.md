@@ -1,0 +1,85 @@
+# Corners and mismatch
+
+The sign-off corners pair slow MOS with a cold die and the low supply (ss_cold) and fast MOS with a hot die and the high supply (ff_hot), with the resistor and MIM corners following the MOS. The specification's ranges allow other combinations, and this record holds the runs made at them outside CI. Every figure below comes from the schematic netlists.
+
+## Corner crossings
+
+`make crossings` runs each block's shortest benches once at five crossings, one target a block (`make crossings-bootswitch`, `crossings-cdac`, `crossings-driver`, `crossings-decap` and `crossings-comparator`). `signoff sim --at` moves only the supply, the temperature and parameters, so the crossings are the corners of an own configuration, signoff/records/crossings.toml, which includes the bench files of the sign-off configuration and lies outside the folder that CI signs off.
+
+| Crossing | MOS | Supply | Temperature | Resistors and MIM |
+|---|---|---|---|---|
+| ss_hot | ss | 1.08 V | 105 C | wcs |
+| ff_low | ff | 1.08 V | 105 C | bcs |
+| ff_cold | ff | 1.32 V | -40 C | bcs |
+| ss_cold_passives_bcs | ss | 1.08 V | -40 C | bcs |
+| ff_hot_passives_wcs | ff | 1.32 V | 105 C | wcs |
+
+The runs below were made on the revision with the step-6 shorts in their own p-well and 6 termination units. The reference decoupling missed 400 pF at ss_hot with 34,000 um2 of PMOS and was mended to 36,000 um2 (doc/failures.md). Its rows and the own sign-off rows decap and decap_slow_hot come from the mended cell, and the other blocks' runs were made with the 34,000 um2 decoupling, which holds VREF steady in those benches either way. The comparator benches wait for the comparator's redesign and were not run.
+
+| Block | Crossing | Figure | Aim | Result | Status | Command |
+|---|---|---|---|---|---|---|
+| bootswitch | ss_hot | largest R_on, 0.1 V to 1.1 V | at most 100 ohm | 94.9 ohm | met | `signoff sim signoff/records/crossings.toml bootswitch_ron --corner ss_hot` |
+| bootswitch | ss_hot | held-value gain error at +-0.95 of full scale | within 0.1% | +0.074% | met | `signoff sim signoff/records/crossings.toml bootswitch_gain --corner ss_hot` |
+| bootswitch | ss_hot | largest voltage across two terminals of any device of the switch and the step-6 shorts | at most 1.5 V | 1.178 V (M10) | met | `signoff sim signoff/records/crossings.toml bootswitch_stress --corner ss_hot` |
+| bootswitch | ff_low | largest R_on, 0.1 V to 1.1 V | at most 100 ohm | 85.8 ohm | met | `signoff sim signoff/records/crossings.toml bootswitch_ron --corner ff_low` |
+| bootswitch | ff_low | held-value gain error at +-0.95 of full scale | within 0.1% | +0.011% | met | `signoff sim signoff/records/crossings.toml bootswitch_gain --corner ff_low` |
+| bootswitch | ff_low | largest voltage across two terminals of any device of the switch and the step-6 shorts | at most 1.5 V | 1.197 V (M10) | met | `signoff sim signoff/records/crossings.toml bootswitch_stress --corner ff_low` |
+| bootswitch | ff_cold | largest R_on, 0.1 V to 1.1 V | at most 100 ohm | 49.3 ohm | met | `signoff sim signoff/records/crossings.toml bootswitch_ron --corner ff_cold` |
+| bootswitch | ff_cold | held-value gain error at +-0.95 of full scale | within 0.1% | +0.063% | met | `signoff sim signoff/records/crossings.toml bootswitch_gain --corner ff_cold` |
+| bootswitch | ff_cold | largest voltage across two terminals of any device of the switch and the step-6 shorts | at most 1.5 V | 1.413 V (M4) | met | `signoff sim signoff/records/crossings.toml bootswitch_stress --corner ff_cold` |
+| bootswitch | ss_cold_passives_bcs | largest R_on, 0.1 V to 1.1 V | at most 100 ohm | 83.1 ohm | met | `signoff sim signoff/records/crossings.toml bootswitch_ron --corner ss_cold_passives_bcs` |
+| bootswitch | ss_cold_passives_bcs | held-value gain error at +-0.95 of full scale | within 0.1% | +0.011% | met | `signoff sim signoff/records/crossings.toml bootswitch_gain --corner ss_cold_passives_bcs` |
+| bootswitch | ss_cold_passives_bcs | largest voltage across two terminals of any device of the switch and the step-6 shorts | at most 1.5 V | 1.162 V (M18) | met | `signoff sim signoff/records/crossings.toml bootswitch_stress --corner ss_cold_passives_bcs` |
+| bootswitch | ff_hot_passives_wcs | largest R_on, 0.1 V to 1.1 V | at most 100 ohm | 64.1 ohm | met | `signoff sim signoff/records/crossings.toml bootswitch_ron --corner ff_hot_passives_wcs` |
+| bootswitch | ff_hot_passives_wcs | held-value gain error at +-0.95 of full scale | within 0.1% | +0.087% | met | `signoff sim signoff/records/crossings.toml bootswitch_gain --corner ff_hot_passives_wcs` |
+| bootswitch | ff_hot_passives_wcs | largest voltage across two terminals of any device of the switch and the step-6 shorts | at most 1.5 V | 1.424 V (M4) | met | `signoff sim signoff/records/crossings.toml bootswitch_stress --corner ff_hot_passives_wcs` |
+| cdac | ss_hot | largest deviation of a step from its integer ratio to the last step | below 0.1% | 0.0000% | met | `signoff sim signoff/records/crossings.toml cdac_units --corner ss_hot` |
+| cdac | ff_low | largest deviation of a step from its integer ratio to the last step | below 0.1% | 0.0003% | met | `signoff sim signoff/records/crossings.toml cdac_units --corner ff_low` |
+| cdac | ff_cold | largest deviation of a step from its integer ratio to the last step | below 0.1% | 0.0001% | met | `signoff sim signoff/records/crossings.toml cdac_units --corner ff_cold` |
+| cdac | ss_cold_passives_bcs | largest deviation of a step from its integer ratio to the last step | below 0.1% | 0.0001% | met | `signoff sim signoff/records/crossings.toml cdac_units --corner ss_cold_passives_bcs` |
+| cdac | ff_hot_passives_wcs | largest deviation of a step from its integer ratio to the last step | below 0.1% | 0.0000% | met | `signoff sim signoff/records/crossings.toml cdac_units --corner ff_hot_passives_wcs` |
+| cdac_driver | ss_hot | largest bottom-plate time constant | at most 0.2 ns | 0.162 ns | met | `signoff sim signoff/records/crossings.toml cdac_settle --corner ss_hot` |
+| cdac_driver | ss_hot | largest bottom-plate residual 1.25 ns after the edge | below 0.1 LSB | 0.0383 LSB | met | `signoff sim signoff/records/crossings.toml cdac_settle --corner ss_hot` |
+| cdac_driver | ss_hot | largest step-6 bottom-plate error in hold | at most 10 mV | 5.14 mV | met | `signoff sim signoff/records/crossings.toml step6_short --corner ss_hot` |
+| cdac_driver | ff_low | largest bottom-plate time constant | at most 0.2 ns | 0.101 ns | met | `signoff sim signoff/records/crossings.toml cdac_settle --corner ff_low` |
+| cdac_driver | ff_low | largest bottom-plate residual 1.25 ns after the edge | below 0.1 LSB | 0.0008 LSB | met | `signoff sim signoff/records/crossings.toml cdac_settle --corner ff_low` |
+| cdac_driver | ff_low | largest step-6 bottom-plate error in hold | at most 10 mV | 7.33 mV | met | `signoff sim signoff/records/crossings.toml step6_short --corner ff_low` |
+| cdac_driver | ff_cold | largest bottom-plate time constant | at most 0.2 ns | 0.080 ns | met | `signoff sim signoff/records/crossings.toml cdac_settle --corner ff_cold` |
+| cdac_driver | ff_cold | largest bottom-plate residual 1.25 ns after the edge | below 0.1 LSB | 0.0001 LSB | met | `signoff sim signoff/records/crossings.toml cdac_settle --corner ff_cold` |
+| cdac_driver | ff_cold | largest step-6 bottom-plate error in hold | at most 10 mV | 8.22 mV | met | `signoff sim signoff/records/crossings.toml step6_short --corner ff_cold` |
+| cdac_driver | ss_cold_passives_bcs | largest bottom-plate time constant | at most 0.2 ns | 0.123 ns | met | `signoff sim signoff/records/crossings.toml cdac_settle --corner ss_cold_passives_bcs` |
+| cdac_driver | ss_cold_passives_bcs | largest bottom-plate residual 1.25 ns after the edge | below 0.1 LSB | 0.0024 LSB | met | `signoff sim signoff/records/crossings.toml cdac_settle --corner ss_cold_passives_bcs` |
+| cdac_driver | ss_cold_passives_bcs | largest step-6 bottom-plate error in hold | at most 10 mV | 6.26 mV | met | `signoff sim signoff/records/crossings.toml step6_short --corner ss_cold_passives_bcs` |
+| cdac_driver | ff_hot_passives_wcs | largest bottom-plate time constant | at most 0.2 ns | 0.108 ns | met | `signoff sim signoff/records/crossings.toml cdac_settle --corner ff_hot_passives_wcs` |
+| cdac_driver | ff_hot_passives_wcs | largest bottom-plate residual 1.25 ns after the edge | below 0.1 LSB | 0.0006 LSB | met | `signoff sim signoff/records/crossings.toml cdac_settle --corner ff_hot_passives_wcs` |
+| cdac_driver | ff_hot_passives_wcs | largest step-6 bottom-plate error in hold | at most 10 mV | 6.56 mV | met | `signoff sim signoff/records/crossings.toml step6_short --corner ff_hot_passives_wcs` |
+| vref_decap | ss_hot | capacitance at 1 MHz, 34,000 um2 before the mend | at least 400 pF | 397.6 pF (0.55 uA leakage) | missed | `signoff sim signoff/records/crossings.toml vref_decap --corner ss_hot` |
+| vref_decap | ss_hot | capacitance at 1 MHz | at least 400 pF | 421.0 pF (0.58 uA leakage) | met | `signoff sim signoff/records/crossings.toml vref_decap --corner ss_hot` |
+| vref_decap | ff_low | capacitance at 1 MHz | at least 400 pF | 446.0 pF (5.39 uA leakage) | met | `signoff sim signoff/records/crossings.toml vref_decap --corner ff_low` |
+| vref_decap | ff_cold | capacitance at 1 MHz | at least 400 pF | 457.7 pF (2.53 uA leakage) | met | `signoff sim signoff/records/crossings.toml vref_decap --corner ff_cold` |
+| vref_decap | ss_cold_passives_bcs | capacitance at 1 MHz | at least 400 pF | 432.8 pF (0.33 uA leakage) | met | `signoff sim signoff/records/crossings.toml vref_decap --corner ss_cold_passives_bcs` |
+| vref_decap | ff_hot_passives_wcs | capacitance at 1 MHz | at least 400 pF | 446.0 pF (5.39 uA leakage) | met | `signoff sim signoff/records/crossings.toml vref_decap --corner ff_hot_passives_wcs` |
+| comparator | ss_hot | 1 mV resolved from the CLKC edge | at most 1.7 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_delay --corner ss_hot` |
+| comparator | ff_low | 1 mV resolved from the CLKC edge | at most 1.7 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_delay --corner ff_low` |
+| comparator | ff_cold | 1 mV resolved from the CLKC edge | at most 1.7 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_delay --corner ff_cold` |
+| comparator | ss_cold_passives_bcs | 1 mV resolved from the CLKC edge | at most 1.7 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_delay --corner ss_cold_passives_bcs` |
+| comparator | ff_hot_passives_wcs | 1 mV resolved from the CLKC edge | at most 1.7 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_delay --corner ff_hot_passives_wcs` |
+| comparator | ss_hot | 0.1 mV from its trip point resolved to the SR latch output | at most 1.5 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_residue --corner ss_hot` |
+| comparator | ff_low | 0.1 mV from its trip point resolved to the SR latch output | at most 1.5 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_residue --corner ff_low` |
+| comparator | ff_cold | 0.1 mV from its trip point resolved to the SR latch output | at most 1.5 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_residue --corner ff_cold` |
+| comparator | ss_cold_passives_bcs | 0.1 mV from its trip point resolved to the SR latch output | at most 1.5 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_residue --corner ss_cold_passives_bcs` |
+| comparator | ff_hot_passives_wcs | 0.1 mV from its trip point resolved to the SR latch output | at most 1.5 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_residue --corner ff_hot_passives_wcs` |
+
+## Converter mismatch
+
+`make mismatch` runs the whole converter at tt on three mismatch samples (signoff/records/mismatch.toml, samples 1 to 3, whose model seeds are 1, 2 and 3). Each sample is first trimmed in the converter by the production procedure of python/agasar/trim.py: both inputs at the 0.6 V common mode, the trim bits set from TRIM5 down with one conversion a step, and a bit kept when the code says VINP is above VINN (code 512 or more). One more conversion with the inputs shorted checks the code found, and the twelve DC levels of adc_dc follow. The shorted code and the mean error of the levels give the residual offset to within the converter's own resolution of one LSB (1.95 mV), which is coarser than a trim step (about 0.66 mV).
+
+The record below was made with `make mismatch` on the revision with the step-6 shorts in their own p-well, 6 termination units and 36,000 um2 of reference decoupling. The three samples took 5190 s of CPU in all, about 29 minutes of one core each. The search used six conversions, and every level then converted to its ideal code (25, 51, 161, 307, 435, 512, 640, 768, 864, 921, 972 and 998).
+
+| Sample | Seed | Search (trial code, bit) | Trim code | Shorted code | Codes of the 12 levels | Errors (LSB) | Largest error (LSB) | Mean error (LSB) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 1 | 32 dropped, 16 kept, 24 dropped, 20 dropped, 18 dropped, 17 kept | 17 | 512 | 25 51 161 307 435 512 640 768 864 921 972 998 | +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 | 0 | +0.00 |
+| 2 | 2 | 32 kept, 48 dropped, 40 kept, 44 dropped, 42 kept, 43 dropped | 42 | 512 | 25 51 161 307 435 512 640 768 864 921 972 998 | +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 | 0 | +0.00 |
+| 3 | 3 | 32 kept, 48 dropped, 40 dropped, 36 kept, 38 dropped, 37 dropped | 36 | 512 | 25 51 161 307 435 512 640 768 864 921 972 998 | +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 | 0 | +0.00 |
+
+In every sample the search tried the code just above the one it found and dropped it, so the converter's 511/512 transition lies between those two codes, within one trim step (about 0.65 mV on the comparator bench at tt) of zero input. The codes of the levels cannot resolve the residual more finely than one LSB (1.95 mV). The trim codes found, 17, 42 and 36, lie 14.5, 10.5 and 4.5 steps from the bank centre near 31.5, so these samples needed about 9.4 mV, 6.8 mV and 2.9 mV of correction.
