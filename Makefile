@@ -110,6 +110,12 @@ JOBS ?= 4
 trim-seeds: all
 	signoff sim signoff/records/trim_seeds.toml trim_range --samples 20 -j $(JOBS) --out $(BUILD)/signoff/trim_seeds
 
+# Trim bank on the extracted comparator, outside CI
+# All 64 codes at tt on the netlist extracted from the drawn comparator.
+.PHONY: extracted-trim
+extracted-trim: all layout
+	signoff sim signoff/records/extracted_trim.toml trim_range --corner tt -j 1 --out $(BUILD)/signoff/extracted_trim
+
 # Corner crossings, outside CI
 # Each block's shortest benches run once at every corner of signoff/records/crossings.toml,
 # one run folder each under build/signoff/crossings.

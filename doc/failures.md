@@ -141,3 +141,7 @@ With the unit rows stacked at a 1.25 um pitch, each row's joined control strips 
 ## Trim unit lengths off the PCell grid
 
 Units of 0.175 um gave the mean step wanted on the schematic, but the kit's PCell draws lengths in 10 nm steps, so the drawn units came out 0.18 um long and LVS failed. The units are now 0.17 um long with a 1.3 um base load on each node, which gives ±20.4 mV of span (codes 0 and 63 at tt, schematic) in the drawing and the schematic alike.
+
+## Larger input pair against the drawn wiring
+
+The drawn comparator resolves 0.1 mV in 1.81 ns at ss_cold on its extracted netlist (comp_delay, signoff/comparator.toml), against the 1.5 ns of comp_small_residue, and its trim bank spans only ±12.45 mV in steps of 0.39 mV to 0.40 mV there (all 64 codes at tt, make extracted-trim), against ±20 mV and the ±20.5 mV of the schematic. So the converter could not take it. A variant with a 30 um input pair, a 45 um tail and an output latch of twice the width (2 um stacks, 2u/0.6u and 0.6u/2u inverters), drawn and extracted (`signoff run signoff/comparator.toml`, SIGNOFF PASS), took 1.51 ns at ss_cold and still missed, and its bank spanned ±10.2 mV with 0.32 mV steps (codes 0 and 63 bisected at tt on its extracted netlist). Each integration node carries 29 fF of wiring in that variant, more than the units, the pair and the latch together, and both the step (moved unit capacitance over the node) and the integration time (node over the pair current) follow it. Units long enough to restore the step on such a node would add about as much again. Edits of the extracted netlist point the same way: with the bank's wiring and the clock's coupling taken out, the drawn comparator took 1.67 ns for 0.1 mV at ss_cold, and with a 30 um pair as well 1.48 ns. The variant was not kept. The trim bank and the input pair must be drawn with less wiring on INT first (signoff/pending, comparator-layout-int).
