@@ -211,6 +211,9 @@ set clk_tail_y 13.8
 set tail_y 15.6
 set vss_y 17.8
 
+# Top of the integration node risers, at the foot of the trim bank
+set int_top_y 19.0
+
 # Rows of the SR latch below the VDDA rail: PMOS diffusions end at one line, NMOS
 # diffusions start at another, and the gap between them holds the poly gates and
 # one Metal2 slot per net.
@@ -380,7 +383,7 @@ foreach side {-1 1} {
     # Regeneration and integration nodes down the cell
     vline metal3 $rg $rg_row $rg_slot
     via2 [expr {-$rg}] $cross_y
-    vline metal3 $int $pint_row [expr {$vss_y + 1.8}]
+    vline metal3 $int $pint_row $int_top_y
 }
 
 # CLKC along the axis, with a twin line above the cross lines for equal neighbours
@@ -468,104 +471,82 @@ foreach side {-1 1} {
     vline metal3 [expr {$side * $out_x}] $own_out [expr {$latch_vss_y - 0.4}]
 }
 
-# Trim bank above the VSS rail: INTP units left of the axis and INTN units
-# mirrored right of it, each side a near and a far column facing its INT bar,
-# with a substrate tie column on the axis between the two bars. The rows go in
-# pairs with their gate pads facing, so that no control line runs beside INT.
-# Line k of a side is the two-finger unit in row k/2, near column for even k,
-# and line 0 is a single finger. Far lines leave outwards on Metal2 and near
-# lines on Metal4 over the bar, each down its own Metal3 track outside the
-# StrongARM to its pin.
-set rows 16
-set pair_pitch 2.65
-set pair_gap 1.0
-set bank_y [expr {$vss_y + 1.0}]
-set near_x 3.2
-set bar_x $int_x
-set far_x [expr {2 * $bar_x - $near_x}]
+# Trim bank above the VSS rail: a column of units on each side, INTP left of
+# the axis and INTN mirrored right of it, with a substrate tie column on the
+# axis between the two. The units are stacked at the height of their own poly,
+# so that their gates join into two poly lines that carry INT with no metal
+# beside them. Line k is row k, and line 0 a single finger on the outer line.
+# The strips of a row join on a Metal2 bar, which crosses the two gates and
+# leaves outwards to the line's own Metal3 track.
+set rows 32
+set row_pitch 0.51
+set finger_pitch [expr {$unit_l + 0.44}]
+set bank_y [expr {$int_top_y + 0.55}]
+set base_y [expr {$bank_y + ($rows - 1) * $row_pitch + 1.01}]
+set bank_top [expr {$base_y + 1.2}]
 set track_x0 8.6
 set track_pitch 0.42
 set bottom [expr {$latch_vss_y - 0.4}]
 
-proc unit {name nf cx y stub_x dir} {
-    global bar_x unit_w unit_l
-    set side [expr {$cx > 0 ? 1 : -1}]
-    set pitch [expr {$unit_l + 0.44}]
-    set half [expr {$nf * $pitch / 2.0 + 0.15}]
-    fet $name sg13_lv_nmos $unit_w $nf $cx $y 0 [expr {$dir > 0 ? "top" : "bottom"}] [list [expr {-$half}] -0.39] $unit_l
-    set span [expr {$nf * $pitch / 2.0 + 0.13}]
-
-    # Join the control strips 0.4 um past the device, away from the INT pads
-    set strip_y [expr {$y - $dir * 0.135}]
-    set control_y [expr {$y - $dir * 0.55}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
-        rect metal1 [expr {$x - 0.13}] [expr {$control_y - $dir * 0.08}] [expr {$x + 0.13}] $strip_y
-    }
-    rect metal1 [expr {$cx - $span}] [expr {$control_y - 0.08}] [expr {$cx + $span}] [expr {$control_y + 0.08}]
-    rect metal1 $stub_x [expr {$control_y - 0.08}] [expr {$cx + ($stub_x > $cx ? $span : -$span)}] [expr {$control_y + 0.08}]
-    set pad_y [expr {$y + $dir * 0.235}]
-    set bar [expr {$side * $bar_x}]
-    set reach [expr {$nf == 1 ? 0.13 : $pitch / 2.0 + 0.13}]
-    rect metal1 [expr {$cx - $reach}] [expr {$pad_y - 0.08}] [expr {$cx + $reach}] [expr {$pad_y + 0.08}]
-    rect metal1 $bar [expr {$pad_y - 0.08}] [expr {$cx + ($bar > $cx ? $reach : -$reach)}] [expr {$pad_y + 0.08}]
-    return $control_y
-}
-
-
-# Substrate ties on the axis and the INT bars
-set bank_top [expr {$bank_y + 0.8 + ($rows / 2 - 1) * $pair_pitch + $pair_gap + 1.3}]
+# Substrate ties on the axis
 rect psd -0.45 [expr {$vss_y + 0.25}] 0.45 $bank_top
 rect psc -0.3 [expr {$vss_y + 0.4}] 0.3 [expr {$bank_top - 0.15}]
 rect metal1 -0.4 [expr {$vss_y + 0.3}] 0.4 $bank_top
-foreach side {-1 1} {
-    rect metal1 [expr {$side * $bar_x - 0.15}] [expr {$bank_y + 0.5}] [expr {$side * $bar_x + 0.15}] [expr {$bank_top - 0.5}]
-}
 
-# Base loads above the columns: gate on the INT bar, source and drain on VSS
-set base_y [expr {$bank_top + 1.5}]
-rect metal1 -0.4 $bank_top 0.4 [expr {$base_y - 0.5}]
-foreach side {-1 1} {
-    set x [expr {$side * $near_x}]
-    fet xbase_$side sg13_lv_nmos $base_w 1 $x $base_y 0 top
-    set low [expr {$base_y - $base_w / 2.0}]
-    rect metal1 [expr {$x - 0.385}] [expr {$low - 0.1}] [expr {$x + 0.385}] [expr {$low + 0.14}]
-    rect metal1 [expr {$side * 0.4}] [expr {$low - 0.1}] $x [expr {$low + 0.14}]
-    set pad_y [pad $base_y $base_w top]
-    rect metal1 [expr {$side * $bar_x}] [expr {$pad_y - 0.08}] $x [expr {$pad_y + 0.08}]
-    rect metal1 [expr {$side * $bar_x - 0.15}] [expr {$bank_top - 0.6}] [expr {$side * $bar_x + 0.15}] [expr {$pad_y + 0.08}]
-}
-
-# Unit rows, each line out to its track and down to its pin
 foreach side {-1 1} {
     set s [expr {$side < 0 ? "P" : "N"}]
-    set out [expr {$side < 0 ? "left" : "right"}]
-    for {set r 0} {$r < $rows} {incr r} {
-        set y [expr {$bank_y + 0.8 + $r / 2 * $pair_pitch + $r % 2 * $pair_gap}]
-        set dir [expr {$r % 2 ? -1 : 1}]
-        foreach column {0 1} {
-            set k [expr {2 * $r + $column}]
-            set nf [expr {$k == 0 ? 1 : 2}]
-            set cx [expr {$side * ($column ? $far_x : $near_x)}]
-            set stub_x [expr {$side * ($column ? $far_x + 1.15 : $near_x - 1.15)}]
-            set track [expr {$side * ($track_x0 + $k * $track_pitch)}]
-            set line_y [unit xunit_${s}$k $nf $cx $y $stub_x $dir]
-            if {$column} {
-                stack $stub_x $line_y 1 2
-                track metal2 $stub_x $line_y $track $line_y
-                rect via2 [expr {$track - 0.1}] [expr {$line_y - 0.1}] [expr {$track + 0.1}] [expr {$line_y + 0.1}]
-                rect metal2 [expr {$track - 0.1}] [expr {$line_y - 0.15}] [expr {$track + 0.1}] [expr {$line_y + 0.15}]
-                rect metal3 [expr {$track - 0.1}] [expr {$line_y - 0.15}] [expr {$track + 0.1}] [expr {$line_y + 0.15}]
-            } else {
-                stack $stub_x $line_y 1 4 $out
-                track metal4 $stub_x $line_y $track $line_y
-                stack $track $line_y 3 4
-            }
-            track metal3 $track $bottom $track $line_y
-            pin TRIM$s$k metal3 $track $bottom
+    set inner [expr {$side * $int_x}]
+    set outer [expr {$inner + $side * $finger_pitch}]
+    set centre [expr {($inner + $outer) / 2.0}]
+    set half [expr {$finger_pitch / 2.0}]
+    set gate [expr {$unit_l / 2.0}]
+
+    # Poly lines down to a bridge at the foot, the inner one past line 0
+    # The inner line runs 17 um up to the base load, about 0.7 kOhm of poly,
+    # which delays its far end by a few ps against the integration.
+    set foot [expr {$bank_y - $row_pitch / 2.0}]
+    rect poly [expr {$outer - $gate}] $int_top_y [expr {$outer + $gate}] $foot
+    rect poly [expr {$inner - $gate}] $int_top_y [expr {$inner + $gate}] [expr {$foot + $row_pitch}]
+    rect poly [expr {$inner - $side * 0.15}] [expr {$int_top_y - $gate}] [expr {$outer + $side * $gate}] [expr {$int_top_y + $gate}]
+
+    # Contact at the foot of the inner line, over the riser
+    # This pad and the strip pads are 0.28 um by 0.33 um, the Metal1 minimum
+    # area that fits the row pitch.
+    rect poly [expr {$inner - 0.15}] [expr {$int_top_y - 0.15}] [expr {$inner + 0.15}] [expr {$int_top_y + 0.15}]
+    rect pc [expr {$inner - 0.08}] [expr {$int_top_y - 0.08}] [expr {$inner + 0.08}] [expr {$int_top_y + 0.08}]
+    rect metal1 [expr {$inner - 0.14}] [expr {$int_top_y - 0.165}] [expr {$inner + 0.14}] [expr {$int_top_y + 0.165}]
+
+    # Unit rows, each line out to its track and down to its pin
+    for {set k 0} {$k < $rows} {incr k} {
+        set y [expr {$bank_y + $k * $row_pitch}]
+        if {$k == 0} {
+            fet xunit_${s}0 sg13_lv_nmos $unit_w 1 $outer $y 0 none {} $unit_l
+            set strips [list $centre [expr {$outer + $side * $half}]]
+        } else {
+            fet xunit_$s$k sg13_lv_nmos $unit_w 2 $centre $y 0 none {} $unit_l
+            set strips [list [expr {$inner - $side * $half}] $centre [expr {$outer + $side * $half}]]
         }
+        foreach x $strips {
+            rect metal1 [expr {$x - 0.14}] [expr {$y - 0.165}] [expr {$x + 0.14}] [expr {$y + 0.165}]
+            rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        }
+        set track [expr {$side * ($track_x0 + $k * $track_pitch)}]
+        track metal2 [expr {[lindex $strips 0] - $side * 0.05}] $y $track $y
+        rect via2 [expr {$track - 0.1}] [expr {$y - 0.1}] [expr {$track + 0.1}] [expr {$y + 0.1}]
+        rect metal2 [expr {$track - 0.1}] [expr {$y - 0.15}] [expr {$track + 0.1}] [expr {$y + 0.15}]
+        rect metal3 [expr {$track - 0.1}] [expr {$y - 0.15}] [expr {$track + 0.1}] [expr {$y + 0.15}]
+        track metal3 $track $bottom $track $y
+        pin TRIM$s$k metal3 $track $bottom
     }
+
+    # Base load on the inner line, source and drain across to the tie column
+    fet xbase_$s sg13_lv_nmos $base_w 1 $inner $base_y 0 none
+    foreach x [list [expr {$inner - $side * 0.255}] [expr {$inner + $side * 0.255}]] {
+        rect via1 [expr {$x - 0.1}] [expr {$base_y - 0.1}] [expr {$x + 0.1}] [expr {$base_y + 0.1}]
+    }
+    track metal2 [expr {$inner + $side * 0.305}] $base_y 0 $base_y
 }
+via1 0 $base_y 0.4 0.15
 
 # Inputs leave the pair's gate lines for the array on each side on Metal4
 set edge [expr {$track_x0 + 32 * $track_pitch + 0.6}]
@@ -574,9 +555,9 @@ foreach side {-1 1} y [list $inp_high_y $inn_high_y] {
     track metal4 [expr {$side * $in_x}] $y [expr {$side * $edge}] $y
 }
 
-# Integration nodes onto their bars
+# Integration nodes onto their bank columns
 foreach side {-1 1} {
-    stack [expr {$side * $int_x}] [expr {$vss_y + 1.8}] 1 3
+    stack [expr {$side * $int_x}] $int_top_y 1 3 down
 }
 
 # Ports
