@@ -102,7 +102,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - medium
      - The comparator benches run at the lowest top-plate common mode that the converter delivers at their corner (0.580 V at ss_cold, 0.575 V at tt, 0.570 V at ff_hot), with 1 mV and 0.1 mV taken from the comparator's own trip point, back to back after the opposite decision, and timed to the buffered output. The input pair went from 8 um to 20 um and the tail from 12 um to 30 um, which took 1 mV at ss_cold and 0.575 V from 1.63 ns to 1.09 ns on the first bank.
      - adc_timing prints the top-plate common mode (TOP_P + TOP_N) / 2 at each decision's CLKC rising edge and its lowest value, at ss_cold, tt and ff_hot (make review-timing); comp_delay and comp_noise at every corner.
-     - adc_timing (schematic, 20 um pair, 4 termination units): lowest 0.582 V at ss_cold. With the 8 um pair and 6 units: 0.5824 V at ss_cold, 0.5791 V at tt and 0.5737 V at ff_hot, each at decision 11. comp_delay (schematic, rebuilt bank): 1 mV in 1.17 ns and 0.1 mV in 1.47 ns at ss_cold, met; on the extracted layout 1.51 ns and 1.83 ns, which meets comp_resolve but not the 1.5 ns of comp_small_residue, so the converter still simulates the schematic (signoff/pending, comparator-in-converter). The README gives the common-mode range.
+     - adc_timing (schematic, 20 um pair, 4 termination units): lowest 0.582 V at ss_cold. With the 8 um pair and 6 units: 0.5824 V at ss_cold, 0.5791 V at tt and 0.5737 V at ff_hot, each at decision 11. comp_delay (schematic, rebuilt bank): 1 mV in 1.17 ns and 0.1 mV in 1.47 ns at ss_cold, met; on the extracted layout 1.49 ns and 1.81 ns, which meets comp_resolve but not the 1.5 ns of comp_small_residue, so the converter still simulates the schematic (signoff/pending, comparator-in-converter). The README gives the common-mode range.
    * - E
      - Trim steps under mismatch: each bit of the first bank was one device, so the 31-to-32 step spread from 0.21 mV to 1.83 mV over 20 seeds, 17 of 20 seeds exceeded 0.7 mV at a carry, and the worst residual (-1.10 mV) came from that step.
      - high
@@ -120,13 +120,13 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - medium
      - make crossings runs them (signoff/records/crossings.toml). The benches now load each block with the real short, switch, array, drivers and decoupling.
      - make crossings, table in doc/corners.md.
-     - doc/corners.md. The comparator's crossings have not been run on this revision (signoff/pending, corner-crossings).
+     - doc/corners.md, all met. comp_delay at the five crossings (schematic, rebuilt bank, 20 um pair): 1 mV in 0.28 ns to 1.13 ns and 0.1 mV in 0.31 ns to 1.43 ns (ss with the bcs passives at -40 C), no overlap of the buffered outputs.
    * - H
      - Converter mismatch: no run had trimmed the whole converter by the production procedure and then converted on mismatched devices.
      - medium
      - make mismatch trims three seeds in the converter (inputs shorted, one conversion a step) and converts the 12 DC levels (signoff/records/mismatch.toml).
      - make mismatch, record in doc/corners.md.
-     - doc/corners.md; not run on this revision of the comparator (signoff/pending, converter-mismatch).
+     - make mismatch (schematic, tt, rebuilt bank, 4 termination units): trim codes 29, 23 and 41, the shorted inputs read 512 in each sample, and the largest error of the 12 levels is 1, 1 and 2 LSB against 3 LSB, met (doc/corners.md).
    * - I
      - Generated array: scripts/gen_cdac.py defaulted to 6 termination units while the committed cdac.sch had 7, and cp_units said it matched the script.
      - low
@@ -156,7 +156,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - medium
      - The schematic carries 6 fF a node for the bank's wiring, and comp_delay at ss_cold at the lowest common mode runs with it (1.17 ns for 1 mV). The drawn bank sits in two mirrored blocks beside the integration nodes with the substrate ties between them, but the extracted INT carries 27 fF, so the layout misses the estimate.
      - comp_delay at ss_cold on the schematic and on the extracted layout (signoff/comparator.toml).
-     - Extracted (signoff/comparator.toml): 1 mV in 1.51 ns at ss_cold, met against 1.7 ns and missing the 1.5 ns of the plan's frame; listed in signoff/pending (comparator-layout-int).
+     - Extracted (signoff/comparator.toml): 1 mV in 1.49 ns and 0.1 mV in 1.81 ns at ss_cold, met against 1.7 ns and missing the 1.5 ns of the plan's frame. The extracted bank spans ±12.45 mV in steps of 0.39 mV to 0.40 mV at tt (make extracted-trim), against ±20 mV. A 30 um input pair took 0.1 mV to 1.51 ns and the span to ±10.2 mV (doc/failures.md). Listed in signoff/pending (comparator-in-converter, comparator-layout-int).
    * - R5
      - Revision review: the reference drop breaks the DC budget, and the climb over decisions 5 to 11 needs five times the decoupling.
      - medium

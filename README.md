@@ -88,6 +88,23 @@ The bank moves unit MOS capacitors (0.15 um by 0.17 um) from one integration nod
 
 The comparator's inputs are the top plates, which sit a few millivolts to about 25 mV below the 0.6 V input common mode during a conversion (adc_timing). Its benches run at the lowest top-plate common mode of each corner: 0.580 V at ss_cold, 0.575 V at tt and 0.570 V at ff_hot. It resolves 1 mV from its own trip point within the 1.5 ns budget for top-plate common modes from 0.55 V (1.38 ns at ss_cold) to at least 0.65 V (0.84 ns at ss_cold), and 0.1 mV within 1.5 ns from about 0.57 V up (comp_delay's procedure at ss_cold and ff_hot, schematic with the first bank wiring estimate). Below 0.55 V at ss_cold it slows quickly (1.93 ns for 1 mV at 0.525 V).
 
+## Comparator layout
+
+The comparator (StrongARM, trim bank and SR latch) is drawn by layout/comparator.tcl with the kit's devices, and `make layout` writes build/layout/comparator.gds. The input pair is split into 2 um fingers in two rows, ABBA over BAAB with a dummy at each end, so both inputs share one centroid. The latch and reset pairs are mirrored about the cell's axis, INTP and INTN run as mirror images with the same neighbours, and the bank sits above the StrongARM as two mirrored blocks with a substrate tie column between the INTP and INTN bars. The 64 trim lines leave on Metal3 tracks down both sides to pins at the bottom edge. `make layout-png` draws doc/comparator_layout.png from the GDS.
+
+![Comparator layout](doc/comparator_layout.png)
+
+`signoff run signoff/comparator.toml` checks the drawn cell: the kit's DRC deck, LVS against the schematic, extraction, comp_delay on the extracted netlist at every corner, the nominal offset, and a planted layout fault (a missing via on the INTN bar) that LVS must catch.
+
+| Figure, extracted layout | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 mV from the trip point, CLKC edge to the buffered output | 0.644 ns | 1.488 ns | 0.368 ns |
+| 0.1 mV from the trip point | 0.721 ns | 1.814 ns | 0.406 ns |
+| trip point at trim code 32, lowest top-plate common mode | +0.268 mV | +0.182 mV | +0.341 mV |
+| time both buffered outputs stand above VDD/2 | 0 ns | 0 ns | 0 ns |
+
+The cell measures 45.5 um by 51.1 um. Magic finds about 27 fF of wiring on each integration node, where the schematic estimates 6.5 fF: 7.7 fF to TAIL in the input pair, 8.2 fF to VSS and 6.5 fF to the trim lines. The nominal offset at trim code 32 is +0.24 mV at tt and 0.6 V common mode (comp_offset). Walked over all 64 codes at tt (`make extracted-trim`), the extracted bank spans ±12.45 mV in steps of 0.39 mV to 0.40 mV, short of the ±20 mV that the trim needs. The converter's sign-off therefore still simulates the comparator's schematic, and the drawn comparator goes into it once the integration nodes carry less wiring (signoff/pending, comparator-in-converter).
+
 ## Setup and test
 
 The project needs the EDA tools of this machine image on PATH: ngspice 45 with d_cosim, xschem, Verilator and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. The IHP SG13G2 PDK must be under `$PDK_ROOT`.
@@ -110,7 +127,7 @@ signoff sim signoff/agasar.toml adc_dc --corner ss_cold
 
 `make review` runs the design-review benches at the corners that doc/design_review.rst names, one target for each (for example `make review-timing`). They are outside CI because the converter benches take several CPU-minutes each. The converter has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
 
-Two records are kept outside CI as well, with their results in doc/corners.md. `make crossings` runs each block's shortest benches at the corner crossings of signoff/records/crossings.toml (slow and hot, fast at 1.08 V, fast and cold, and the MIM and resistor corners against the MOS ones), one target for each block (for example `make crossings-bootswitch`). `make mismatch` trims the whole converter on three mismatch seeds at tt by the production procedure and then converts the twelve DC levels (signoff/records/mismatch.toml, about 19 conversions a seed).
+Records are kept outside CI as well, the corner and mismatch ones with their results in doc/corners.md. `make crossings` runs each block's shortest benches at the corner crossings of signoff/records/crossings.toml (slow and hot, fast at 1.08 V, fast and cold, and the MIM and resistor corners against the MOS ones), one target for each block (for example `make crossings-bootswitch`). `make mismatch` trims the whole converter on three mismatch seeds at tt by the production procedure and then converts the twelve DC levels (signoff/records/mismatch.toml, about 19 conversions a seed). `make extracted-trim` walks the trim codes on the extracted comparator (signoff/records/extracted_trim.toml), and `make trim-seeds` walks them on 20 mismatch seeds of the schematic (signoff/records/trim_seeds.toml).
 
 ## Files
 

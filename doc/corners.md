@@ -14,7 +14,7 @@ The sign-off corners pair slow MOS with a cold die and the low supply (ss_cold) 
 | ss_cold_passives_bcs | ss | 1.08 V | -40 C | bcs |
 | ff_hot_passives_wcs | ff | 1.32 V | 105 C | wcs |
 
-The runs below were made on the revision with the step-6 shorts in their own p-well and 6 termination units. The reference decoupling missed 400 pF at ss_hot with 34,000 um2 of PMOS and was mended to 36,000 um2 (doc/failures.md). Its rows and the own sign-off rows decap and decap_slow_hot come from the mended cell, and the other blocks' runs were made with the 34,000 um2 decoupling, which holds VREF steady in those benches either way. The comparator benches wait for the comparator's redesign and were not run.
+The runs below were made on the revision with the step-6 shorts in their own p-well and 6 termination units. The reference decoupling missed 400 pF at ss_hot with 34,000 um2 of PMOS and was mended to 36,000 um2 (doc/failures.md). Its rows and the own sign-off rows decap and decap_slow_hot come from the mended cell, and the other blocks' runs were made with the 34,000 um2 decoupling, which holds VREF steady in those benches either way. The comparator's rows were run later, on the revision with the rebuilt trim bank, the 20 um input pair and 4 termination units, on the comparator's schematic with its estimated wire loads. comp_delay runs at the lowest top-plate common mode that the converter shows at the sign-off corner of the same supply (0.580 V at 1.08 V, 0.570 V at 1.32 V), back to back after the opposite decision, and times both decisions to the buffered output.
 
 | Block | Crossing | Figure | Aim | Result | Status | Command |
 |---|---|---|---|---|---|---|
@@ -59,27 +59,32 @@ The runs below were made on the revision with the step-6 shorts in their own p-w
 | vref_decap | ff_cold | capacitance at 1 MHz | at least 400 pF | 457.7 pF (2.53 uA leakage) | met | `signoff sim signoff/records/crossings.toml vref_decap --corner ff_cold` |
 | vref_decap | ss_cold_passives_bcs | capacitance at 1 MHz | at least 400 pF | 432.8 pF (0.33 uA leakage) | met | `signoff sim signoff/records/crossings.toml vref_decap --corner ss_cold_passives_bcs` |
 | vref_decap | ff_hot_passives_wcs | capacitance at 1 MHz | at least 400 pF | 446.0 pF (5.39 uA leakage) | met | `signoff sim signoff/records/crossings.toml vref_decap --corner ff_hot_passives_wcs` |
-| comparator | ss_hot | 1 mV resolved from the CLKC edge | at most 1.7 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_delay --corner ss_hot` |
-| comparator | ff_low | 1 mV resolved from the CLKC edge | at most 1.7 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_delay --corner ff_low` |
-| comparator | ff_cold | 1 mV resolved from the CLKC edge | at most 1.7 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_delay --corner ff_cold` |
-| comparator | ss_cold_passives_bcs | 1 mV resolved from the CLKC edge | at most 1.7 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_delay --corner ss_cold_passives_bcs` |
-| comparator | ff_hot_passives_wcs | 1 mV resolved from the CLKC edge | at most 1.7 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_delay --corner ff_hot_passives_wcs` |
-| comparator | ss_hot | 0.1 mV from its trip point resolved to the SR latch output | at most 1.5 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_residue --corner ss_hot` |
-| comparator | ff_low | 0.1 mV from its trip point resolved to the SR latch output | at most 1.5 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_residue --corner ff_low` |
-| comparator | ff_cold | 0.1 mV from its trip point resolved to the SR latch output | at most 1.5 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_residue --corner ff_cold` |
-| comparator | ss_cold_passives_bcs | 0.1 mV from its trip point resolved to the SR latch output | at most 1.5 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_residue --corner ss_cold_passives_bcs` |
-| comparator | ff_hot_passives_wcs | 0.1 mV from its trip point resolved to the SR latch output | at most 1.5 ns | | not run yet | `signoff sim signoff/records/crossings.toml comp_residue --corner ff_hot_passives_wcs` |
+| comparator | ss_hot | 1 mV from its own trip point (+0.248 mV), CLKC edge to the buffered output, slower of the two signs | at most 1.7 ns | 0.724 ns | met | `signoff sim signoff/records/crossings.toml comp_delay --corner ss_hot` |
+| comparator | ff_low | 1 mV from its own trip point (+0.421 mV), CLKC edge to the buffered output, slower of the two signs | at most 1.7 ns | 0.368 ns | met | `signoff sim signoff/records/crossings.toml comp_delay --corner ff_low` |
+| comparator | ff_cold | 1 mV from its own trip point (+0.365 mV), CLKC edge to the buffered output, slower of the two signs | at most 1.7 ns | 0.338 ns | met | `signoff sim signoff/records/crossings.toml comp_delay --corner ff_cold` |
+| comparator | ss_cold_passives_bcs | 1 mV from its own trip point (+0.154 mV), CLKC edge to the buffered output, slower of the two signs | at most 1.7 ns | 1.132 ns | met | `signoff sim signoff/records/crossings.toml comp_delay --corner ss_cold_passives_bcs` |
+| comparator | ff_hot_passives_wcs | 1 mV from its own trip point (+0.471 mV), CLKC edge to the buffered output, slower of the two signs | at most 1.7 ns | 0.275 ns | met | `signoff sim signoff/records/crossings.toml comp_delay --corner ff_hot_passives_wcs` |
+| comparator | ss_hot | 0.1 mV from its own trip point, CLKC edge to the buffered output, slower of the two signs | at most 1.5 ns | 0.854 ns | met | `signoff sim signoff/records/crossings.toml comp_delay --corner ss_hot` |
+| comparator | ff_low | 0.1 mV from its own trip point, CLKC edge to the buffered output, slower of the two signs | at most 1.5 ns | 0.421 ns | met | `signoff sim signoff/records/crossings.toml comp_delay --corner ff_low` |
+| comparator | ff_cold | 0.1 mV from its own trip point, CLKC edge to the buffered output, slower of the two signs | at most 1.5 ns | 0.375 ns | met | `signoff sim signoff/records/crossings.toml comp_delay --corner ff_cold` |
+| comparator | ss_cold_passives_bcs | 0.1 mV from its own trip point, CLKC edge to the buffered output, slower of the two signs | at most 1.5 ns | 1.432 ns | met | `signoff sim signoff/records/crossings.toml comp_delay --corner ss_cold_passives_bcs` |
+| comparator | ff_hot_passives_wcs | 0.1 mV from its own trip point, CLKC edge to the buffered output, slower of the two signs | at most 1.5 ns | 0.307 ns | met | `signoff sim signoff/records/crossings.toml comp_delay --corner ff_hot_passives_wcs` |
+| comparator | ss_hot | time both buffered outputs stand above VDD/2 | 0 ns | 0 ns | met | `signoff sim signoff/records/crossings.toml comp_delay --corner ss_hot` |
+| comparator | ff_low | time both buffered outputs stand above VDD/2 | 0 ns | 0 ns | met | `signoff sim signoff/records/crossings.toml comp_delay --corner ff_low` |
+| comparator | ff_cold | time both buffered outputs stand above VDD/2 | 0 ns | 0 ns | met | `signoff sim signoff/records/crossings.toml comp_delay --corner ff_cold` |
+| comparator | ss_cold_passives_bcs | time both buffered outputs stand above VDD/2 | 0 ns | 0 ns | met | `signoff sim signoff/records/crossings.toml comp_delay --corner ss_cold_passives_bcs` |
+| comparator | ff_hot_passives_wcs | time both buffered outputs stand above VDD/2 | 0 ns | 0 ns | met | `signoff sim signoff/records/crossings.toml comp_delay --corner ff_hot_passives_wcs` |
 
 ## Converter mismatch
 
 `make mismatch` runs the whole converter at tt on three mismatch samples (signoff/records/mismatch.toml, samples 1 to 3, whose model seeds are 1, 2 and 3). Each sample is first trimmed in the converter by the production procedure of python/agasar/trim.py: both inputs at the 0.6 V common mode, the trim bits set from TRIM5 down with one conversion a step, and a bit kept when the code says VINP is above VINN (code 512 or more). One more conversion with the inputs shorted checks the code found, and the twelve DC levels of adc_dc follow. The shorted code and the mean error of the levels give the residual offset to within the converter's own resolution of one LSB (1.95 mV), which is coarser than a trim step (about 0.66 mV).
 
-The record below was made with `make mismatch` on the revision with the step-6 shorts in their own p-well, 6 termination units and 36,000 um2 of reference decoupling. The three samples took 5190 s of CPU in all, about 29 minutes of one core each. The search used six conversions, and every level then converted to its ideal code (25, 51, 161, 307, 435, 512, 640, 768, 864, 921, 972 and 998).
+The record below was made with `make mismatch` on the revision with the rebuilt trim bank (63 unit capacitors a side), the 20 um input pair, 4 termination units and 36,000 um2 of reference decoupling, all on schematic netlists. The three samples ran side by side in about 16 minutes of wall time each, on a machine shared with other simulations. Each search used six conversions.
 
 | Sample | Seed | Search (trial code, bit) | Trim code | Shorted code | Codes of the 12 levels | Errors (LSB) | Largest error (LSB) | Mean error (LSB) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 1 | 32 dropped, 16 kept, 24 dropped, 20 dropped, 18 dropped, 17 kept | 17 | 512 | 25 51 161 307 435 512 640 768 864 921 972 998 | +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 | 0 | +0.00 |
-| 2 | 2 | 32 kept, 48 dropped, 40 kept, 44 dropped, 42 kept, 43 dropped | 42 | 512 | 25 51 161 307 435 512 640 768 864 921 972 998 | +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 | 0 | +0.00 |
-| 3 | 3 | 32 kept, 48 dropped, 40 dropped, 36 kept, 38 dropped, 37 dropped | 36 | 512 | 25 51 161 307 435 512 640 768 864 921 972 998 | +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 +0 | 0 | +0.00 |
+| 1 | 1 | 32 dropped, 16 kept, 24 kept, 28 kept, 30 dropped, 29 kept | 29 | 512 | 25 50 160 307 435 512 640 769 865 922 973 999 | +0 -1 -1 +0 +0 +0 +0 +1 +1 +1 +1 +1 | 1 | +0.25 |
+| 2 | 2 | 32 dropped, 16 kept, 24 dropped, 20 kept, 22 kept, 23 kept | 23 | 512 | 25 51 161 307 435 512 640 769 865 922 973 999 | +0 +0 +0 +0 +0 +0 +0 +1 +1 +1 +1 +1 | 1 | +0.42 |
+| 3 | 3 | 32 kept, 48 dropped, 40 kept, 44 dropped, 42 dropped, 41 kept | 41 | 512 | 25 50 159 306 435 512 640 768 865 922 973 998 | +0 -1 -2 -1 +0 +0 +0 +0 +1 +1 +1 +0 | 2 | -0.08 |
 
-In every sample the search tried the code just above the one it found and dropped it, so the converter's 511/512 transition lies between those two codes, within one trim step (about 0.65 mV on the comparator bench at tt) of zero input. The codes of the levels cannot resolve the residual more finely than one LSB (1.95 mV). The trim codes found, 17, 42 and 36, lie 14.5, 10.5 and 4.5 steps from the bank centre near 31.5, so these samples needed about 9.4 mV, 6.8 mV and 2.9 mV of correction.
+The ideal codes are 25, 51, 161, 307, 435, 512, 640, 768, 864, 921, 972 and 998. Every level lies within the 3 LSB of dc_levels (row mismatch_dc_levels of the record, met at every sample). The errors follow the level's sign, about +1 LSB above mid-scale and up to -2 LSB at the code 160/161 transition of sample 3, which reads as gain and array error rather than offset. In every sample the search had dropped the code just above the one it found (30, 24 and 42), so the 511/512 transition lies between those two codes, within one trim step (about 0.65 mV on the comparator bench at tt) of zero input. The codes of the levels cannot resolve the residual more finely than one LSB (1.95 mV). The trim codes found, 29, 23 and 41, lie 2.5, 8.5 and 9.5 steps from the bank centre near 31.5, so these samples needed about 1.6 mV, 5.5 mV and 6.2 mV of correction.
