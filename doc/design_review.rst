@@ -24,7 +24,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - high
      - sar_logic.sv drops SAMPLE on the cycle-4 rising edge and TRACK on the cycle-4 falling edge.
      - adc_dc levels at -0.9 V and +0.9 V, codes 51 and 972 (make review-dc); adc_timing prints the time from the switch gate crossing VIN + 0.4 V to the step-6 drivers moving.
-     - adc_timing (schematic, termination 6 units): the step-6 halves start to move apart 1.62 ns after the sampling instant at ss_cold, 1.72 ns at tt and 1.65 ns at ff_hot. Both halves first follow the top plate by about 10 mV together through their shorts when the switch turns off, 0.2 ns before the sampling instant, so the figure times the difference of the halves. adc_dc (schematic, termination 6 units): -0.9 V reads 51 at tt and ss_cold and 50 at ff_hot, and +0.9 V reads 972 at every corner, against 51 and 972.
+     - adc_timing (schematic, termination 6 units): the step-6 halves start to move apart 1.62 ns after the sampling instant at ss_cold, 1.72 ns at tt and 1.65 ns at ff_hot. Both halves first follow the top plate by about 10 mV together through their shorts when the switch turns off, 0.2 ns before the sampling instant, so the figure times the difference of the halves. adc_dc (schematic, termination 4 units, CI run of this revision): -0.9 V reads 50 at tt and ff_hot and 51 at ss_cold, and +0.9 V reads 973 at tt and ff_hot and 972 at ss_cold, against 51 and 972.
    * - 3
      - Step-6 short as a transmission gate has a dead zone near 0.6 V at ss_cold, with a time constant of about 10 ns against the tracking time.
      - high
@@ -36,7 +36,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - high
      - R_on is about 80 ohm at ss_cold with a 12 um switch in an isolated p-well whose body follows the input while tracking. A 2.4 um x 2.4 um cap_cmim (9 fF) from each boosted gate to the opposite top plate cancels the overlap injection.
      - bootswitch_gain loaded by both arrays with their drivers and step-6 shorts, the comparator inputs and vref_decap through 50 ohm, at +-0.95 of full scale, ss_cold, tt and ff_hot, aim within 0.1% (make review-bootswitch); adc_dc levels at +-0.95 of full scale (make review-dc).
-     - bootswitch_gain (schematic): +0.083% at ss_cold, -0.006% at ff_hot and +0.057% at tt, met, against +0.047%, -0.052% and +0.022% with the earlier 1 um shorts and one 2.2 pF load. adc_dc (schematic, termination 6 units): -0.95 V reads 25 at tt and ff_hot and 26 at ss_cold, and +0.95 V reads 998 at tt and ff_hot and 997 at ss_cold, against 25 and 998, met.
+     - bootswitch_gain (schematic): +0.083% at ss_cold, -0.006% at ff_hot and +0.057% at tt, met, against +0.047%, -0.052% and +0.022% with the earlier 1 um shorts and one 2.2 pF load. adc_dc (schematic, termination 4 units, CI run of this revision): -0.95 V reads 25 at tt and ss_cold and 24 at ff_hot, and +0.95 V reads 998 at every corner, against 25 and 998, met.
    * - 5
      - The cycle frame did not close at the slow corner: 3.90 ns of 3.906 ns were spent, and clock skew was not counted.
      - medium
@@ -48,19 +48,19 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - high
      - model_agreement is taken from the 12 conversions of adc_dc. The planted fault aims at trim_step. The converter benches run their transient once.
      - The CPU time of one conversion at tt and the wall time of each check from report.json.
-     - One conversion costs about 37 CPU-s at tt. adc_sine (17 conversions and 160 ns of reset) took 654 s of one core and adc_dc (12 conversions) 463 s. The whole signoff run took 16 minutes on 8 cores, 769 s for the spec check and 194 s for the planted fault, so no bench was slimmed. On the revision with the 6-unit termination, on a machine shared with other simulations, adc_dc took 1052 s of one core at tt and adc_sine 1453 s, about 80 s a conversion. adc_timing at tt took 356 s on this revision and 352 s on the revision before, run side by side, so the rise comes from the shared machine and not from the circuit. A whole signoff run has not been timed again.
+     - CI run of this revision (.ci/run on a clean clone, 8 cores shared with other simulations): 35.5 minutes of wall time and 124 CPU-minutes. signoff/agasar.toml took 1396 s for the spec check and 456 s for the planted trim fault; signoff/comparator.toml took 5 s for DRC, under 1 s each for LVS and extraction, 252 s for the spec check on the extracted netlist and 3 s for the planted layout fault. adc_dc (12 conversions and the reset) took 747 s and adc_sine (17 conversions) 1021 s of wall time at tt, about 60 s a conversion with the comparator's schematic. The converter has not run with the extracted comparator yet (signoff/pending, comparator-in-converter). An earlier revision took 37 CPU-s a conversion with the 8 um pair and the first bank.
    * - 7
      - Gain error at the MIM corners, since C_term scales with the MIM corner and C_p does not.
      - medium
-     - The termination is 6 units. Seven units made the top-plate-sampled capacitance plus C_p 512 units at tt, and one unit less (about 0.19% of gain) pre-compensates the +0.17% gain that the reference's 1.7 mV drop across its 50 ohm source gives.
+     - The termination is 4 units, one unit below the balance of the top-plate-sampled capacitance plus C_p at tt (row C), which pre-compensates the +0.17% gain that the reference's 1.7 mV drop across its 50 ohm source gives.
      - cp_units prints the total top-plate capacitance and C_p in units at each corner (make review-cp); adc_dc at ff_hot with levels at +0.95 of full scale (make review-dc).
-     - cp_units (schematic, termination 6 units): total top-plate capacitance 526.98, 526.55 and 527.29 units at tt, ss_cold and ff_hot, with C_p of 9.98, 9.55 and 10.29 units. The gain moves by less than 0.1% over the corners. adc_dc (schematic): largest error 1 LSB at tt and ss_cold and 2 LSB at ff_hot (the code 160/161 transition), met.
+     - cp_units (schematic, termination 6 units, 8 um pair): total top-plate capacitance 526.98, 526.55 and 527.29 units at tt, ss_cold and ff_hot, with C_p of 9.98, 9.55 and 10.29 units, so the gain moves by less than 0.1% over the corners. adc_dc (schematic, 4 units, CI run of this revision): largest error 1 LSB at tt and ss_cold and 2 LSB at ff_hot (the code 160/161 transition), met.
    * - 8
      - Trim span has no margin at the end codes when the steps are at their lower bound and the span is taken from code 32.
      - medium
      - The bank centre is the mean of the shifts at codes 0 and 63, and the step aims at 0.66 mV.
      - trim_range prints the shifts at codes 0, 31, 32 and 63 and the centre it used (make review-trim).
-     - trim_range walk (schematic, tt, bank rebuilt from unit capacitors): -21.16 mV, -0.36 mV, +0.34 mV and +21.16 mV, centre -0.06 mV, mean step 0.672 mV. The steps spread from 0.59 mV to 0.74 mV, so the largest step is not met against 0.7 mV.
+     - trim_range (schematic, tt, CI run of this revision, 0.17 um units and a 1.3 um base load): -20.43 mV, -0.34 mV, +0.32 mV and +20.43 mV from a centre of -0.003 mV, mean step 0.649 mV, steps from 0.624 mV to 0.673 mV, met. On the extracted layout (make extracted-trim) the same bank spans only ±14.75 mV (row R4).
    * - 9
      - The ideal code of the sine bench taken at the clock edge while sampling happens about 0.45 ns later costs 1.4 LSB of the 2 LSB limit.
      - medium
@@ -70,9 +70,9 @@ The plan was read before design work, by reading and arithmetic with no circuit 
    * - 10
      - Comparator noise of 0.65 mV to 0.7 mV at ff_hot and an offset sigma of 6.5 mV to 7 mV with a 10 fF input pair.
      - medium
-     - The input pair is 8 um (ng=4) with about 10 fF of input a side, and noise is estimated at every corner.
+     - The input pair is 20 um (ng=10), chosen for speed at the lowest common mode (row D), and noise is estimated at every corner. Its input is about 24 fF a side in evaluation, and it adds about 10 units to C_p in reset.
      - comp_noise at every corner (stretch row); offset_untrimmed and trim_residual over 20 seeds.
-     - comp_noise (schematic, .noise estimate): 0.183 mV rms at ss_cold to 0.326 mV rms at ff_hot, met. trim_search (schematic, rebuilt bank, seeds 1 to 11 at tt, seed 9 stopped): offset sigma before trim 3.60 mV, residual -0.70 mV to +0.03 mV against +-1.2 mV, each within about the local step at its landing code (0.60 mV to 0.72 mV), and every search within one code of the best. The residual is nearly one-sided, because the search keeps the highest code whose trip point lies below zero.
+     - CI run of this revision (schematic): comp_noise 0.125 mV rms to 0.248 mV rms (ff_hot), met. trim_search on 20 seeds at tt: offset sigma before trim 3.51 mV, residual -0.668 mV to -0.012 mV against +-1.2 mV, every search within one code of the best, and the step at the landing code 0.586 mV to 0.703 mV, three seeds above 0.7 mV on the stretch row trim_landing_step. The residual is nearly one-sided, because the search keeps the highest code whose trip point lies below zero.
    * - 11
      - Start-up and device stress: the boosted node reaches about 2.3 V against a 2.0 V minimum drain breakdown.
      - medium
@@ -84,7 +84,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - high
      - Each output is driven by a series stack that conducts only while its own SET line is high and the other is low, so with both SET lines up, or both down in reset, the keeper holds the last decision. The losing output is cleared one inverter before the winner rises. The model part is not built yet: the model must return the latch's previous decision whenever the regeneration has not finished at the capture edge.
      - comp_delay at every corner (make review-comparator): 1 mV and 0.1 mV from the comparator's own trip point, back to back after the opposite decision, timed to the buffered output, the time both buffered outputs stand above VDD/2 (both_high_ns), and the latch read at the capture edge after a residue on the trip point. The model part is listed in signoff/pending (model-late-latch).
-     - comp_delay (schematic, lowest top-plate common mode): 0.1 mV in 1.47 ns at ss_cold, 0.51 ns at tt and 0.28 ns at ff_hot, and a residue on the trip point reads a valid level at the capture edge at every corner, met. both_high_ns is 0 at tt and ff_hot, but 0.1 ns at ss_cold (0.31 ns on the extracted layout) in a run on the trip point whose regeneration ran past CLKC's fall, after the capture edge, which is listed in signoff/pending (comparator-late-overlap).
+     - comp_delay (schematic, lowest top-plate common mode, CI run of this revision): 0.1 mV in 1.45 ns at ss_cold, 0.54 ns at tt and 0.30 ns at ff_hot, and a residue on the trip point reads a valid level at the capture edge at every corner, met. both_high_ns is 0 at every corner, on the schematic, on the extracted layout (signoff/comparator.toml) and at the five corner crossings; an earlier revision showed 0.1 ns at ss_cold.
    * - B
      - Second review, case 2: no row checks the routed logic's half-cycle paths from the comparator and to the DAC, and the bridges carry no clock-tree latency.
      - medium
@@ -102,7 +102,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - medium
      - The comparator benches run at the lowest top-plate common mode that the converter delivers at their corner (0.580 V at ss_cold, 0.575 V at tt, 0.570 V at ff_hot), with 1 mV and 0.1 mV taken from the comparator's own trip point, back to back after the opposite decision, and timed to the buffered output. The input pair went from 8 um to 20 um and the tail from 12 um to 30 um, which took 1 mV at ss_cold and 0.575 V from 1.63 ns to 1.09 ns on the first bank.
      - adc_timing prints the top-plate common mode (TOP_P + TOP_N) / 2 at each decision's CLKC rising edge and its lowest value, at ss_cold, tt and ff_hot (make review-timing); comp_delay and comp_noise at every corner.
-     - adc_timing (schematic, 20 um pair, 4 termination units): lowest 0.582 V at ss_cold. With the 8 um pair and 6 units: 0.5824 V at ss_cold, 0.5791 V at tt and 0.5737 V at ff_hot, each at decision 11. comp_delay (schematic, rebuilt bank): 1 mV in 1.17 ns and 0.1 mV in 1.47 ns at ss_cold, met; on the extracted layout 1.49 ns and 1.81 ns, which meets comp_resolve but not the 1.5 ns of comp_small_residue, so the converter still simulates the schematic (signoff/pending, comparator-in-converter). The README gives the common-mode range.
+     - adc_timing (schematic, 20 um pair, 4 termination units): lowest 0.582 V at ss_cold. With the 8 um pair and 6 units: 0.5824 V at ss_cold, 0.5791 V at tt and 0.5737 V at ff_hot, each at decision 11. comp_delay (schematic, rebuilt bank, CI run of this revision): 1 mV in 1.15 ns and 0.1 mV in 1.45 ns at ss_cold, met; on the extracted layout 1.39 ns and 1.73 ns, which meets comp_resolve but not the 1.5 ns of comp_small_residue, so the converter still simulates the schematic (signoff/pending, comparator-in-converter). The README gives the common-mode range.
    * - E
      - Trim steps under mismatch: each bit of the first bank was one device, so the 31-to-32 step spread from 0.21 mV to 1.83 mV over 20 seeds, 17 of 20 seeds exceeded 0.7 mV at a carry, and the worst residual (-1.10 mV) came from that step.
      - high
@@ -154,9 +154,9 @@ The plan was read before design work, by reading and arithmetic with no circuit 
    * - R4
      - Revision review: the rebuilt bank loads the integration nodes; 60 um to 80 um of INT wire adds 5 fF to 7 fF a node and slows the comparator by half.
      - medium
-     - The schematic carries 6 fF a node for the bank's wiring, and comp_delay at ss_cold at the lowest common mode runs with it (1.17 ns for 1 mV). The drawn bank sits in two mirrored blocks beside the integration nodes with the substrate ties between them, but the extracted INT carries 27 fF, so the layout misses the estimate.
+     - The schematic carries 6 fF a node for the bank's wiring, and comp_delay at ss_cold at the lowest common mode runs with it (1.17 ns for 1 mV). The drawn bank stacks its units in one column a side, mirrored about the substrate ties, so that their gates join into poly lines, and adds 2.7 fF a node, within the estimate. The extracted INT carries 16.5 fF in all, 7.7 fF of it to TAIL in the input pair.
      - comp_delay at ss_cold on the schematic and on the extracted layout (signoff/comparator.toml).
-     - Extracted (signoff/comparator.toml): 1 mV in 1.49 ns and 0.1 mV in 1.81 ns at ss_cold, met against 1.7 ns and missing the 1.5 ns of the plan's frame. The extracted bank spans ±12.45 mV in steps of 0.39 mV to 0.40 mV at tt (make extracted-trim), against ±20 mV. A 30 um input pair took 0.1 mV to 1.51 ns and the span to ±10.2 mV (doc/failures.md). Listed in signoff/pending (comparator-in-converter, comparator-layout-int).
+     - Extracted (signoff/comparator.toml): 1 mV in 1.39 ns at ss_cold, met against 1.7 ns and within the 1.5 ns of the plan's frame, and 0.1 mV in 1.73 ns, which misses comp_small_residue. The extracted bank spans ±14.75 mV in steps of 0.46 mV to 0.48 mV at tt (make extracted-trim), against ±20 mV. A 30 um input pair would close the delay but adds 4.8 units to C_p, more than the termination can absorb (doc/failures.md). Listed in signoff/pending (comparator-in-converter, comparator-layout-int).
    * - R5
      - Revision review: the reference drop breaks the DC budget, and the climb over decisions 5 to 11 needs five times the decoupling.
      - medium

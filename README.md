@@ -20,21 +20,21 @@ VINN --+-- bootswitch --+-- TOP_N --+                                         | 
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/agasar.toml` (schematic netlists, nominal devices except the 20 mismatch seeds of the trim rows). Every measured figure comes from the schematic, because no block is drawn yet. The model that carries the SNDR, linearity and agreement rows is not built yet, so those rows are not measured and stand in signoff/pending with the logic rows. The sine, DC-level and supply-current rows were run again with `signoff sim` after the termination went to 6 units and the step-6 shorts moved into their own p-well (adc_sine at tt, adc_dc at tt, ss_cold and ff_hot, still with 34,000 um2 of decoupling), and the two decoupling rows after the decoupling went to 36,000 um2 (vref_decap). The other rows come from the whole run on the revision before, and a whole `signoff run` has not been made on this one.
+The table is spec/table.md of `signoff run signoff/agasar.toml` in the CI run of this revision, on schematic netlists with nominal devices except the 20 mismatch seeds of the trim rows. The converter still simulates the comparator's schematic, because the drawn comparator misses comp_small_residue and the trim span on its extracted netlist (see Comparator layout), so every figure here is a schematic figure. The decoupling row reads from `signoff sim signoff/agasar.toml vref_decap` on the same revision, because that CI run stopped the row on a missing reason in its configuration, since added. The model that carries the SNDR, linearity and agreement rows is not built yet, so those rows are not measured and stand in signoff/pending with the logic rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Comparator resolves 1 mV differential, from its clock edge, transistors (extracted once drawn) | at most 1.7 | 1.1012 | ns | ss_cold | 0.22534 | 1.1012 | met on the schematic |
-| Comparator input-referred noise, estimated from .noise | at most 0.6 | 0.32587 | mV rms | ff_hot | 0.18248 | 0.32587 | met on the schematic (stretch) |
-| Trim bank, most negative offset shift from the bank centre, transistors | at most -20 | -20.508 | mV | tt | -20.508 | -20.508 | met on the schematic |
-| Trim bank, most positive offset shift from the bank centre, transistors | at least 20 | 20.508 | mV | tt | 20.508 | 20.508 | met on the schematic |
-| Trim bank, largest offset step between adjacent codes, transistors | at most 0.7 | 0.67393 | mV | tt | 0.67393 | 0.67393 | met on the schematic |
-| Comparator offset after the trim search, slow-ramp residual, 20 mismatch seeds, transistors | at least -1.2, at most 1.2 | -1.1033 | mV | tt sample 12 | -1.1033 | -0.029531 | met on the schematic |
-| Trim search result against the best code, 20 mismatch seeds, transistors | at most 1 | 1 | codes | tt sample 4 | 0 | 1 | met on the schematic |
-| Comparator offset before trim, sigma over 20 mismatch seeds, transistors | no limit | 4.294 | mV | tt, sigma of 20 samples | 4.294 | 4.294 | measured on the schematic (stretch) |
+| Comparator resolves 1 mV differential, from its clock edge, transistors (extracted once drawn) | at most 1.7 | 1.1482 | ns | ss_cold | 0.26998 | 1.1482 | met on the schematic |
+| Comparator input-referred noise, estimated from .noise | at most 0.6 | 0.24849 | mV rms | ff_hot | 0.12461 | 0.24849 | met on the schematic (stretch) |
+| Trim bank, most negative offset shift from the bank centre, transistors | at most -20 | -20.432 | mV | tt | -20.432 | -20.432 | met on the schematic |
+| Trim bank, most positive offset shift from the bank centre, transistors | at least 20 | 20.432 | mV | tt | 20.432 | 20.432 | met on the schematic |
+| Trim bank, largest offset step between adjacent codes, transistors | at most 0.7 | 0.67346 | mV | tt | 0.67346 | 0.67346 | met on the schematic |
+| Comparator offset after the trim search, slow-ramp residual, 20 mismatch seeds, transistors | at least -1.2, at most 1.2 | -0.66797 | mV | tt sample 13 | -0.66797 | -0.011719 | met on the schematic |
+| Trim search result against the best code, 20 mismatch seeds, transistors | at most 1 | 1 | codes | tt sample 2 | 0 | 1 | met on the schematic |
+| Comparator offset before trim, sigma over 20 mismatch seeds, transistors | no limit | 3.5146 | mV | tt, sigma of 20 samples | 3.5146 | 3.5146 | measured on the schematic (stretch) |
 | 16 conversions of a sine near 1 MHz, corrected code against ideal, transistors | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | 12 DC levels across full scale, corrected code against ideal, nominal devices, transistors | at most 3 | 2 | LSB | ff_hot | 1 | 2 | met on the schematic |
-| Analog supply current at 16 MS/s over 16 conversions, logic and reference excluded, transistors | at most 0.3 | 0.033688 | mA | tt | 0.033688 | 0.033688 | met on the schematic |
+| Analog supply current at 16 MS/s over 16 conversions, logic and reference excluded, transistors | at most 0.3 | 0.042529 | mA | tt | 0.042529 | 0.042529 | met on the schematic |
 | SNDR, input near 7.8 MHz, 4096 coherent samples, model with this corner's block parameters | at least 55 |  | dB |  |  |  | not measured |
 | SNDR goal, input near 7.8 MHz, 4096 coherent samples, model | at least 58 |  | dB |  |  |  | not measured (stretch) |
 | Model against transistors, corrected codes of the same 12 DC conversions, model noise off | at most 1 |  | LSB |  |  |  | not measured |
@@ -48,7 +48,8 @@ The table is spec/table.md of `signoff run signoff/agasar.toml` (schematic netli
 | SAR logic after the stock OpenROAD flow, setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | SAR logic after the stock OpenROAD flow, hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | SAR logic after the stock OpenROAD flow, detailed-routing violations | at most 0 |  |  |  |  |  | not measured |
-| Comparator resolves 0.1 mV referred to its own trip point, CLKC edge to SR latch output, transistors | at most 1.5 | 1.4233 | ns | ss_cold | 0.26155 | 1.4233 | met on the schematic |
+| Comparator resolves 0.1 mV referred to its own trip point, at the lowest top-plate common mode, CLKC edge to the buffered output, transistors | at most 1.5 | 1.4463 | ns | ss_cold | 0.30127 | 1.4463 | met on the schematic |
+| Trim bank, step from each seed's landing code to the next, 20 mismatch seeds, transistors | at most 0.7 | 0.70312 | mV | tt sample 3 | 0.58594 | 0.70312 | missed on the schematic (stretch) |
 | Reference decoupling capacitance at 1 MHz, transistors | at least 400 | 432.8 | pF | ss_cold | 432.8 | 445.96 | met on the schematic |
 | Reference decoupling capacitance at 1 MHz, slow MOS at 105 C (corner crossing), transistors | at least 400 | 420.96 | pF | ss_cold temp=105 | 420.96 | 420.96 | met on the schematic |
 
@@ -90,20 +91,20 @@ The comparator's inputs are the top plates, which sit a few millivolts to about 
 
 ## Comparator layout
 
-The comparator (StrongARM, trim bank and SR latch) is drawn by layout/comparator.tcl with the kit's devices, and `make layout` writes build/layout/comparator.gds. The input pair is split into 2 um fingers in two rows, ABBA over BAAB with a dummy at each end, so both inputs share one centroid. The latch and reset pairs are mirrored about the cell's axis, INTP and INTN run as mirror images with the same neighbours, and the bank sits above the StrongARM as two mirrored blocks with a substrate tie column between the INTP and INTN bars. The 64 trim lines leave on Metal3 tracks down both sides to pins at the bottom edge. `make layout-png` draws doc/comparator_layout.png from the GDS.
+The comparator (StrongARM, trim bank and SR latch) is drawn by layout/comparator.tcl with the kit's devices, and `make layout` writes build/layout/comparator.gds. The input pair is split into 2 um fingers in two rows, ABBA over BAAB with a dummy at each end, so both inputs share one centroid. The latch and reset pairs are mirrored about the cell's axis, and INTP and INTN run as mirror images with the same neighbours. The trim units stand in one column a side above the StrongARM, stacked at the height of their own poly so that their gates join into two poly lines that carry the integration node, with a substrate tie column on the axis between the INTP and INTN columns. The 64 trim lines leave on Metal3 tracks down both sides to pins at the bottom edge. `make layout-png` draws doc/comparator_layout.png from the GDS.
 
 ![Comparator layout](doc/comparator_layout.png)
 
-`signoff run signoff/comparator.toml` checks the drawn cell: the kit's DRC deck, LVS against the schematic, extraction, comp_delay on the extracted netlist at every corner, the nominal offset, and a planted layout fault (a missing via on the INTN bar) that LVS must catch.
+`signoff run signoff/comparator.toml` checks the drawn cell: the kit's DRC deck, LVS against the schematic, extraction (capacitance), comp_delay on the extracted netlist at every corner, the nominal offset, and a planted layout fault (a missing via between the INTN riser and its bank column) that LVS must catch. The figures below come from that run on the extracted layout.
 
 | Figure, extracted layout | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1 mV from the trip point, CLKC edge to the buffered output | 0.644 ns | 1.488 ns | 0.368 ns |
-| 0.1 mV from the trip point | 0.721 ns | 1.814 ns | 0.406 ns |
-| trip point at trim code 32, lowest top-plate common mode | +0.268 mV | +0.182 mV | +0.341 mV |
+| 1 mV from the trip point, CLKC edge to the buffered output | 0.608 ns | 1.387 ns | 0.351 ns |
+| 0.1 mV from the trip point | 0.687 ns | 1.731 ns | 0.388 ns |
+| trip point at trim code 32, lowest top-plate common mode | +0.307 mV | +0.205 mV | +0.401 mV |
 | time both buffered outputs stand above VDD/2 | 0 ns | 0 ns | 0 ns |
 
-The cell measures 45.5 um by 51.1 um. Magic finds about 27 fF of wiring on each integration node, where the schematic estimates 6.5 fF: 7.7 fF to TAIL in the input pair, 8.2 fF to VSS and 6.5 fF to the trim lines. The nominal offset at trim code 32 is +0.24 mV at tt and 0.6 V common mode (comp_offset). Walked over all 64 codes at tt (`make extracted-trim`), the extracted bank spans ±12.45 mV in steps of 0.39 mV to 0.40 mV, short of the ±20 mV that the trim needs. The converter's sign-off therefore still simulates the comparator's schematic, and the drawn comparator goes into it once the integration nodes carry less wiring (signoff/pending, comparator-in-converter).
+The cell measures 45.5 um by 45.2 um (2056 um2). Magic finds 16.5 fF of wiring on each integration node, where the schematic estimates 6.5 fF: 7.7 fF to TAIL in the input pair's interleaved strips, 3.5 fF to VSS and 0.8 fF to the trim lines. The nominal offset at trim code 32 is +0.28 mV at tt and 0.6 V common mode (comp_offset). Each poly line is about 0.7 kOhm, and an extraction with resistance as well took the 0.1 mV decision at ss_cold 0.03 ns later on an otherwise equal netlist. Walked over all 64 codes at tt (`make extracted-trim`), the extracted bank spans ±14.75 mV in steps of 0.46 mV to 0.48 mV, short of the ±20 mV that the trim needs, and the 0.1 mV decision misses the 1.5 ns of comp_small_residue. The converter's sign-off therefore still simulates the comparator's schematic, and the drawn comparator goes into it once its integration nodes carry less (signoff/pending, comparator-in-converter).
 
 ## Setup and test
 

@@ -145,3 +145,12 @@ Units of 0.175 um gave the mean step wanted on the schematic, but the kit's PCel
 ## Larger input pair against the drawn wiring
 
 The drawn comparator resolves 0.1 mV in 1.81 ns at ss_cold on its extracted netlist (comp_delay, signoff/comparator.toml), against the 1.5 ns of comp_small_residue, and its trim bank spans only ±12.45 mV in steps of 0.39 mV to 0.40 mV there (all 64 codes at tt, make extracted-trim), against ±20 mV and the ±20.5 mV of the schematic. So the converter could not take it. A variant with a 30 um input pair, a 45 um tail and an output latch of twice the width (2 um stacks, 2u/0.6u and 0.6u/2u inverters), drawn and extracted (`signoff run signoff/comparator.toml`, SIGNOFF PASS), took 1.51 ns at ss_cold and still missed, and its bank spanned ±10.2 mV with 0.32 mV steps (codes 0 and 63 bisected at tt on its extracted netlist). Each integration node carries 29 fF of wiring in that variant, more than the units, the pair and the latch together, and both the step (moved unit capacitance over the node) and the integration time (node over the pair current) follow it. Units long enough to restore the step on such a node would add about as much again. Edits of the extracted netlist point the same way: with the bank's wiring and the clock's coupling taken out, the drawn comparator took 1.67 ns for 0.1 mV at ss_cold, and with a 30 um pair as well 1.48 ns. The variant was not kept. The trim bank and the input pair must be drawn with less wiring on INT first (signoff/pending, comparator-layout-int).
+
+## Gate pads of the trim units on the integration nodes
+
+With the rows in facing pairs, the bank still put 13.1 fF of wiring on each integration node, 6.5 fF of it to the trim lines and 6.6 fF to VSS (the extracted comparator with and without the bank). Each unit's Metal1 gate pad and its run to the INT bar lay beside the unit's own strips and control strip, and the bar and the pads lay over the substrate. The units now stand in one column a side, stacked at the height of their own poly so that their gates join into two poly lines, and INT reaches the lines through one contact at the foot of the column. The strips of a row join on a Metal2 bar that crosses the two lines. The bank now adds 2.7 fF to each node (0.8 fF to the trim lines and 2.0 fF to VSS, mostly from the poly lines over the substrate), the nodes carry 16.5 fF in all, and the extracted comparator resolves 1 mV in 1.387 ns and 0.1 mV in 1.731 ns at ss_cold (comp_delay), against 1.488 ns and 1.814 ns. The bank spans ±14.75 mV in steps of 0.46 mV to 0.48 mV at tt (make extracted-trim). The cell is 45.5 um by 45.2 um in place of 45.5 um by 50.6 um. Extracted with wire resistance as well (parasitics = "rc"), the 0.1 mV decision took 1.759 ns, 0.03 ns more, since each poly line is about 0.7 kOhm, but every comparator simulation ran several times slower, so the sign-off extracts capacitance only.
+
+## Input pair bounded by the array's gain
+
+On the stacked bank, the 30 um pair with the wider output latch, 0.23 um units and no base load gave a mean trim step of 0.637 mV on the extracted layout at tt, and edits of its netlist put the 0.1 mV decision near 1.45 ns at ss_cold before the pair's own extra wiring. But the pair's gates load the top plates: in reset the pair conducts from the floating TAIL, and cp_units (schematic, tt) read C_p at 16.99 units with the 30 um pair against 12.22 units with 20 um. The termination of 4 units can absorb only about 4 units before the gain runs past the one-unit pre-compensation of the reference drop, so the pair cannot grow to 30 um without a change to the array or to what the pair shows the top plates in reset, and the variant was not kept. A 40 um pair would reach about 1.37 ns on the same netlist edits, before the longer units that its heavier node needs, and a wider tail or a wider output latch than twice gave nothing more.
+
