@@ -152,5 +152,5 @@ With the rows in facing pairs, the bank still put 13.1 fF of wiring on each inte
 
 ## Input pair bounded by the array's gain
 
-On the stacked bank, the 30 um pair with the wider output latch, 0.23 um units and no base load gave a mean trim step of 0.637 mV on the extracted layout at tt, and edits of its netlist put the 0.1 mV decision near 1.45 ns at ss_cold before the pair's own extra wiring. But the pair's gates load the top plates: in reset the pair conducts from the floating TAIL, and cp_units (schematic, tt) read C_p at 16.99 units with the 30 um pair against 12.22 units with 20 um. The termination of 4 units can absorb only about 4 units before the gain runs past the one-unit pre-compensation of the reference drop, so the pair cannot grow to 30 um without a change to the array or to what the pair shows the top plates in reset, and the variant was not kept. A 40 um pair would reach about 1.37 ns on the same netlist edits, before the longer units that its heavier node needs, and a wider tail or a wider output latch than twice gave nothing more.
+On the stacked bank, the 30 um pair with the wider output latch, 0.23 um units and no base load gave a mean trim step of 0.637 mV on the extracted layout at tt, and edits of its netlist put the 0.1 mV decision near 1.45 ns at ss_cold before the pair's own extra wiring. But the pair's gates load the top plates: cp_units (schematic, tt) read C_p at 16.99 units with the 30 um pair against 12.22 units with 20 um, about 2 fF for each um of pair width. Most of it is the gates' capacitance to the substrate and their overlaps, not a channel, since a PMOS that held TAIL at VDDA through reset left C_p at 12.43 units. The termination of 4 units can absorb only about 4 units before the gain runs past the one-unit pre-compensation of the reference drop, so the pair cannot grow to 30 um unless the array's unit grows with it, and the variant was not kept. A 40 um pair would reach about 1.37 ns on the same netlist edits, before the longer units that its heavier node needs, and a wider tail or a wider output latch than twice gave nothing more.
 
