@@ -3,8 +3,13 @@
 # Device sizes from the schematics, um (width per finger)
 set tail_w 3.0
 set tail_nf 10
-set input_w 2.0
-set input_fingers 10
+# Input pair in four two-finger units a side, 8 x 2.5 um = 20 um
+set input_w 2.5
+set input_units 4
+# Contacts on the middle half of each input strip only, which halves the
+# drain's Metal1 beside the source strips for a little series resistance in the
+# silicided diffusion at the finger ends
+set input_coverage 50
 set nlatch_w 1.0
 set nlatch_nf 2
 set platch_w 1.0
@@ -24,7 +29,10 @@ set base_w 1.3
 
 # Placement, um
 set pitch 0.51
-set input_pitch 1.1
+set unit_pitch 1.62
+# INTP and INTN cross each pair row a fifth of the finger width either side of
+# its centre, on the drain contacts
+set int_offset [expr {$input_w / 5.0}]
 set latch_x 1.2
 set reset_rg_x 2.6
 set reset_int_x 3.7
@@ -129,7 +137,7 @@ proc pin {name layer x y} {
 # Gate contacts sit on one side (pads top or bottom), so the cell's outline
 # reaches 0.37 um past the diffusion there and 0.18 um (poly) or 0.31 um
 # (n-well) on the other side.
-proc fet {name type w nf cx cy flip pads {corner {}} {l 0.13}} {
+proc fet {name type w nf cx cy flip pads {corner {}} {l 0.13} {coverage 100}} {
     set shift [expr {(0.37 - ([string match *pmos $type] ? 0.31 : 0.18)) / 2.0}]
     if {$pads eq "top"} {
         set contacts {topc 1 botc 0}
@@ -142,7 +150,7 @@ proc fet {name type w nf cx cy flip pads {corner {}} {l 0.13}} {
     }
     box values 0 0 0 0
     magic::gencell sg13g2::$type $name w $w l $l nf $nf m 1 guard 0 \
-        viasrc 0 viadrn 0 viagate 0 {*}$contacts
+        diffcov $coverage viasrc 0 viadrn 0 viagate 0 {*}$contacts
     select cell $name
     lassign [box values] x1 y1 x2 y2
     if {$flip} {sideways}
@@ -203,16 +211,16 @@ set clk_high_y 4.35
 set nlatch_y 5.15
 set inp_low_y 6.0
 set inn_low_y 6.55
-set lower_pair_y 8.32
-set upper_pair_y 10.92
-set inp_high_y 12.69
-set inn_high_y 13.24
-set clk_tail_y 13.8
-set tail_y 15.6
-set vss_y 17.8
+set lower_pair_y [expr {$inn_low_y + 0.77 + $input_w / 2.0}]
+set upper_pair_y [expr {$lower_pair_y + $input_w + 0.6}]
+set inp_high_y [expr {$upper_pair_y + $input_w / 2.0 + 0.77}]
+set inn_high_y [expr {$inp_high_y + 0.55}]
+set clk_tail_y [expr {$inn_high_y + 0.56}]
+set tail_y [expr {$clk_tail_y + 0.3 + $tail_w / 2.0}]
+set vss_y [expr {$tail_y + 0.7 + $tail_w / 2.0}]
 
 # Top of the integration node risers, at the foot of the trim bank
-set int_top_y 19.0
+set int_top_y [expr {$vss_y + 1.2}]
 
 # Rows of the SR latch below the VDDA rail: PMOS diffusions end at one line, NMOS
 # diffusions start at another, and the gap between them holds the poly gates and
@@ -253,76 +261,96 @@ via1 0 $clk_tail_y 0.15 0.11
 rect metal2 -0.22 [expr {$clk_tail_y - 0.18}] 0.22 [expr {$clk_tail_y + 0.18}]
 via2 0 $clk_tail_y
 
-# Input pair: ABBA over BAAB with a dummy at each end, A = M1 on INP, B = M2 on INN
-# INTP runs above each row and INTN below it, so that each faces the gate line
-# of its own input once, both at the strip ends, away from TAIL in the middle.
+# Input pair: two-finger units ABBA over BAAB with a dummy at each end, A = M1
+# on INP, B = M2 on INN
+# Each unit shares one drain strip between its two gates, and INTP crosses each
+# row above its centre and INTN below it. The sources reach into the gap between
+# the rows, where one Metal1 bar takes them to TAIL, so no TAIL metal runs beside
+# the INT lines.
 set upper_row {dummy}
 set lower_row {dummy}
-for {set i 0} {$i < $input_fingers} {incr i} {
+for {set i 0} {$i < $input_units} {incr i} {
     set a_first [expr {($i % 4) == 0 || ($i % 4) == 3}]
     lappend upper_row [expr {$a_first ? "a" : "b"}]
     lappend lower_row [expr {$a_first ? "b" : "a"}]
 }
 lappend upper_row dummy
 lappend lower_row dummy
-set half_row [expr {$input_pitch * ($input_fingers + 1) / 2.0}]
-set row_end [expr {$half_row - $input_pitch}]
+set unit_width [expr {2 * $pitch + 0.3}]
+set dummy_width [expr {$pitch + 0.3}]
+set units_end [expr {$unit_pitch * ($input_units - 1) / 2.0}]
+set dummy_x [expr {$units_end + $unit_pitch - ($unit_width - $dummy_width) / 2.0}]
+set gap_y [expr {($lower_pair_y + $upper_pair_y) / 2.0}]
 foreach {row y pads} [list $upper_row $upper_pair_y top $lower_row $lower_pair_y bottom] {
+    set pad_y [pad $y $input_w $pads]
+    set drains {a {} b {}}
     set i 0
     foreach kind $row {
-        set x [expr {$i * $input_pitch - $half_row}]
+        if {$kind eq "dummy"} {
+            set x [expr {$i == 0 ? -$dummy_x : $dummy_x}]
+        } else {
+            set x [expr {($i - ($input_units + 1) / 2.0) * $unit_pitch}]
+        }
         set flip [expr {$x > 0}]
-        fet xpair_${pads}_$i sg13_lv_nmos $input_w 1 $x $y $flip $pads
-        set drain [strip $x 1 0 $flip]
-        set source [strip $x 1 1 $flip]
-        set pad_y [pad $y $input_w $pads]
         if {$kind eq "dummy"} {
             # Tie gate, source and drain of the dummy to VSS
+            fet xpair_${pads}_$i sg13_lv_nmos $input_w 1 $x $y $flip $pads
+            set drain [strip $x 1 0 $flip]
+            set source [strip $x 1 1 $flip]
             set strip_end [expr {$pads eq "top" ? $y + $input_w / 2.0 - 0.2 : $y - $input_w / 2.0 + 0.2}]
             rect metal1 [expr {min($drain, $source) - 0.13}] $strip_end [expr {max($drain, $source) + 0.13}] [expr {$pad_y + ($pads eq "top" ? 0.08 : -0.08)}]
             set outer [expr {$x > 0 ? max($drain, $source) : min($drain, $source)}]
             rect metal1 [expr {$outer - 0.13}] $y [expr {$outer + 0.13}] [expr {$vss_y - 0.3}]
         } else {
-            # Drains to INTP/INTN, sources to TAIL, gates to INP/INN
-            set int_y [expr {$kind eq "a" ? $y + 0.75 : $y - 0.75}]
-            via1 $drain $int_y
-            via1 $source $y
+            # Drain to INTP/INTN, sources to the TAIL bar, gates to INP/INN
+            fet xpair_${pads}_$i sg13_lv_nmos $input_w 2 $x $y $flip $pads {} 0.13 $input_coverage
+            via1 $x [expr {$kind eq "a" ? $y + $int_offset : $y - $int_offset}]
+            dict lappend drains $kind $x
+            foreach k {0 2} {
+                set source [strip $x 2 $k $flip]
+                rect metal1 [expr {$source - 0.13}] $y [expr {$source + 0.13}] $gap_y
+            }
             if {$pads eq "top"} {
                 set gate_y [expr {$kind eq "a" ? $inp_high_y : $inn_high_y}]
             } else {
                 set gate_y [expr {$kind eq "a" ? $inp_low_y : $inn_low_y}]
             }
+            rect metal1 [expr {$x - $pitch / 2.0 - 0.13}] [expr {$pad_y - 0.08}] [expr {$x + $pitch / 2.0 + 0.13}] [expr {$pad_y + 0.08}]
             rect metal1 [expr {$x - 0.13}] $pad_y [expr {$x + 0.13}] $gate_y
             via1 $x $gate_y
         }
         incr i
     }
-    set intp_y [expr {$y + 0.75}]
-    set intn_y [expr {$y - 0.75}]
-    hline metal2 $intp_y [expr {-$row_end - 0.26}] [expr {$row_end + 0.26}]
-    hline metal2 $y [expr {-$row_end - 0.26}] [expr {$row_end + 0.26}]
-    hline metal2 $intn_y [expr {-$row_end - 0.26}] [expr {$row_end + 0.26}]
+
+    # INT lines from their drains out to the risers
+    set intp_y [expr {$y + $int_offset}]
+    set intn_y [expr {$y - $int_offset}]
+    hline metal2 $intp_y [expr {-$int_x}] [tcl::mathfunc::max {*}[dict get $drains a]]
+    hline metal2 $intn_y [tcl::mathfunc::min {*}[dict get $drains b]] $int_x
     via2 [expr {-$int_x}] $intp_y
     via2 $int_x $intn_y
 }
 
 # Gate lines of the pair, INP from the left, INN from the right
 foreach y [list $inp_high_y $inp_low_y] {
-    hline metal2 $y [expr {-$in_x}] $row_end
+    hline metal2 $y [expr {-$in_x}] $units_end
     via2 [expr {-$in_x}] $y
 }
 foreach y [list $inn_high_y $inn_low_y] {
-    hline metal2 $y [expr {-$row_end}] $in_x
+    hline metal2 $y [expr {-$units_end}] $in_x
     via2 $in_x $y
 }
 vline metal3 [expr {-$in_x}] $inp_low_y $inp_high_y
 vline metal3 $in_x $inn_low_y $inn_high_y
 
-# Tail and integration nodes down the sides
+# TAIL bar between the rows and up the sides to the tail
+# The bar stops short of the lower dummies' VSS strips, which cross the gap.
+rect metal1 [expr {-$tail_x - 0.105}] [expr {$gap_y - 0.15}] [expr {$tail_x + 0.105}] [expr {$gap_y + 0.15}]
 foreach side {-1 1} {
     set x [expr {$side * $tail_x}]
-    vline metal3 $x $lower_pair_y $tail_y
-    foreach y [list $lower_pair_y $upper_pair_y $tail_y] {via2 $x $y}
+    stack $x $gap_y 1 3 [expr {$side < 0 ? "right" : "left"}]
+    vline metal3 $x $gap_y $tail_y
+    via2 $x $tail_y
 }
 
 # Latch and reset devices, left half on INTP/RGP, right half mirrored
