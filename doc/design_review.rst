@@ -60,7 +60,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - medium
      - The bank centre is the mean of the shifts at codes 0 and 63, and the step aims at 0.66 mV.
      - trim_range prints the shifts at codes 0, 31, 32 and 63 and the centre it used (make review-trim).
-     - trim_range (schematic, tt, CI run of this revision, 0.17 um units and a 1.3 um base load): -20.43 mV, -0.34 mV, +0.32 mV and +20.43 mV from a centre of -0.003 mV, mean step 0.649 mV, steps from 0.624 mV to 0.673 mV, met. On the extracted layout (make extracted-trim) the same bank spans only ±14.75 mV (row R4).
+     - trim_range (schematic, tt, CI run of this revision, 0.17 um units and a 1.3 um base load): -20.43 mV, -0.34 mV, +0.32 mV and +20.43 mV from a centre of -0.003 mV, mean step 0.649 mV, steps from 0.624 mV to 0.673 mV, met. On the extracted layout (make extracted-trim) the same bank spans only ±16.48 mV (row R4).
    * - 9
      - The ideal code of the sine bench taken at the clock edge while sampling happens about 0.45 ns later costs 1.4 LSB of the 2 LSB limit.
      - medium
@@ -84,7 +84,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - high
      - Each output is driven by a series stack that conducts only while its own SET line is high and the other is low, so with both SET lines up, or both down in reset, the keeper holds the last decision. The losing output is cleared one inverter before the winner rises. The model part is not built yet: the model must return the latch's previous decision whenever the regeneration has not finished at the capture edge.
      - comp_delay at every corner (make review-comparator): 1 mV and 0.1 mV from the comparator's own trip point, back to back after the opposite decision, timed to the buffered output, the time both buffered outputs stand above VDD/2 (both_high_ns), and the latch read at the capture edge after a residue on the trip point. The model part is listed in signoff/pending (model-late-latch).
-     - comp_delay (schematic, lowest top-plate common mode, CI run of this revision): 0.1 mV in 1.45 ns at ss_cold, 0.54 ns at tt and 0.30 ns at ff_hot, and a residue on the trip point reads a valid level at the capture edge at every corner, met. both_high_ns is 0 at every corner, on the schematic, on the extracted layout (signoff/comparator.toml) and at the five corner crossings; an earlier revision showed 0.1 ns at ss_cold.
+     - comp_delay (schematic, lowest top-plate common mode, CI run of this revision): 0.1 mV in 1.45 ns at ss_cold, 0.54 ns at tt and 0.30 ns at ff_hot, and a residue on the trip point reads a valid level at the capture edge at every corner, met. both_high_ns is 0 at every corner on the schematic and at the five corner crossings, but on the extracted layout with the shared-drain pair a residue on the trip point whose regeneration ran past CLKC's fall left both outputs high for 0.22 ns at ss_cold (signoff/comparator.toml), which is listed in signoff/pending (comparator-late-overlap).
    * - B
      - Second review, case 2: no row checks the routed logic's half-cycle paths from the comparator and to the DAC, and the bridges carry no clock-tree latency.
      - medium
@@ -102,13 +102,13 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - medium
      - The comparator benches run at the lowest top-plate common mode that the converter delivers at their corner (0.580 V at ss_cold, 0.575 V at tt, 0.570 V at ff_hot), with 1 mV and 0.1 mV taken from the comparator's own trip point, back to back after the opposite decision, and timed to the buffered output. The input pair went from 8 um to 20 um and the tail from 12 um to 30 um, which took 1 mV at ss_cold and 0.575 V from 1.63 ns to 1.09 ns on the first bank.
      - adc_timing prints the top-plate common mode (TOP_P + TOP_N) / 2 at each decision's CLKC rising edge and its lowest value, at ss_cold, tt and ff_hot (make review-timing); comp_delay and comp_noise at every corner.
-     - adc_timing (schematic, 20 um pair, 4 termination units): lowest 0.582 V at ss_cold. With the 8 um pair and 6 units: 0.5824 V at ss_cold, 0.5791 V at tt and 0.5737 V at ff_hot, each at decision 11. comp_delay (schematic, rebuilt bank, CI run of this revision): 1 mV in 1.15 ns and 0.1 mV in 1.45 ns at ss_cold, met; on the extracted layout 1.39 ns and 1.73 ns, which meets comp_resolve but not the 1.5 ns of comp_small_residue, so the converter still simulates the schematic (signoff/pending, comparator-in-converter). The README gives the common-mode range.
+     - adc_timing (schematic, 20 um pair, 4 termination units): lowest 0.582 V at ss_cold. With the 8 um pair and 6 units: 0.5824 V at ss_cold, 0.5791 V at tt and 0.5737 V at ff_hot, each at decision 11. comp_delay (schematic, rebuilt bank, CI run of this revision): 1 mV in 1.15 ns and 0.1 mV in 1.45 ns at ss_cold, met; on the extracted layout 1.27 ns and 1.63 ns, which meets comp_resolve but not the 1.5 ns of comp_small_residue, so the converter still simulates the schematic (signoff/pending, comparator-in-converter). The README gives the common-mode range.
    * - E
      - Trim steps under mismatch: each bit of the first bank was one device, so the 31-to-32 step spread from 0.21 mV to 1.83 mV over 20 seeds, 17 of 20 seeds exceeded 0.7 mV at a carry, and the worst residual (-1.10 mV) came from that step.
      - high
      - The bank holds 63 unit capacitors a side, each its own instance. Line 0 carries one unit and lines 1 to 31 two units each, switched as a thermometer code from TRIM5 to TRIM1, so a carry switches at most three units. The SAR logic decodes the pins and drives one line a side for each of the 32 lines, because a decoder inside the comparator made its simulations eight times slower (doc/failures.md). The mean step aims at the lower half of the window from 0.645 mV to 0.7 mV, since the largest nominal step sits about 0.03 mV above the mean.
      - trim_range at tt; trim_search on 20 seeds prints the step at each landing code (own stretch row trim_landing_step); make trim-seeds measures the largest step over 20 seeds (record, outside CI).
-     - trim_range and trim_search: see the README results. make trim-seeds has not been run on this revision (signoff/pending, trim-seeds).
+     - trim_range and trim_search: see the README results. make trim-seeds (schematic, tt, doc/corners.md): the largest step over 20 seeds is 0.750 mV, and 12 seeds have a step above 0.7 mV, so the stretch row trim_step_seeds is missed (signoff/pending, trim-seeds); every seed spans at least ±20.09 mV.
    * - F
      - Residual: the search keeps the last code whose trip lies on one side of zero, so the residual lies within one local step for offsets of both signs, and a fixed bias would not change that.
      - medium
@@ -154,9 +154,9 @@ The plan was read before design work, by reading and arithmetic with no circuit 
    * - R4
      - Revision review: the rebuilt bank loads the integration nodes; 60 um to 80 um of INT wire adds 5 fF to 7 fF a node and slows the comparator by half.
      - medium
-     - The schematic carries 6 fF a node for the bank's wiring, and comp_delay at ss_cold at the lowest common mode runs with it (1.17 ns for 1 mV). The drawn bank stacks its units in one column a side, mirrored about the substrate ties, so that their gates join into poly lines, and adds 2.7 fF a node, within the estimate. The extracted INT carries 16.5 fF in all, 7.7 fF of it to TAIL in the input pair.
+     - The schematic carries 6 fF a node for the bank's wiring, and comp_delay at ss_cold at the lowest common mode runs with it (1.17 ns for 1 mV). The drawn bank stacks its units in one column a side, mirrored about the substrate ties, so that their gates join into poly lines, and adds 2.7 fF a node, within the estimate. The input pair's units share their drains and take their sources to TAIL between the rows, and the extracted INT carries 9.8 fF in all, 2.4 fF of it to TAIL.
      - comp_delay at ss_cold on the schematic and on the extracted layout (signoff/comparator.toml).
-     - Extracted (signoff/comparator.toml): 1 mV in 1.39 ns at ss_cold, met against 1.7 ns and within the 1.5 ns of the plan's frame, and 0.1 mV in 1.73 ns, which misses comp_small_residue. The extracted bank spans ±14.75 mV in steps of 0.46 mV to 0.48 mV at tt (make extracted-trim), against ±20 mV. A 30 um input pair would close the delay but adds 4.8 units to C_p, more than the termination can absorb (doc/failures.md). Listed in signoff/pending (comparator-in-converter, comparator-layout-int).
+     - Extracted (signoff/comparator.toml): 1 mV in 1.27 ns at ss_cold, met against 1.7 ns and within the 1.5 ns of the plan's frame, and 0.1 mV in 1.63 ns, which misses comp_small_residue. The extracted bank spans ±16.48 mV in steps of 0.52 mV to 0.53 mV at tt (make extracted-trim), against ±20 mV. A 30 um input pair would close the delay but adds 4.8 units to C_p, more than the termination can absorb (doc/failures.md). Listed in signoff/pending (comparator-in-converter, comparator-layout-int).
    * - R5
      - Revision review: the reference drop breaks the DC budget, and the climb over decisions 5 to 11 needs five times the decoupling.
      - medium

@@ -91,7 +91,7 @@ The comparator's inputs are the top plates, which sit a few millivolts to about 
 
 ## Comparator layout
 
-The comparator (StrongARM, trim bank and SR latch) is drawn by layout/comparator.tcl with the kit's devices, and `make layout` writes build/layout/comparator.gds. The input pair is split into 2 um fingers in two rows, ABBA over BAAB with a dummy at each end, so both inputs share one centroid. The latch and reset pairs are mirrored about the cell's axis, and INTP and INTN run as mirror images with the same neighbours. The trim units stand in one column a side above the StrongARM, stacked at the height of their own poly so that their gates join into two poly lines that carry the integration node, with a substrate tie column on the axis between the INTP and INTN columns. The 64 trim lines leave on Metal3 tracks down both sides to pins at the bottom edge. `make layout-png` draws doc/comparator_layout.png from the GDS.
+The comparator (StrongARM, trim bank and SR latch) is drawn by layout/comparator.tcl with the kit's devices, and `make layout` writes build/layout/comparator.gds. The input pair is split into two-finger units of 2.5 um fingers that share their drain, in two rows, ABBA over BAAB with a dummy at each end, so both inputs share one centroid. The sources reach into the gap between the rows, where one Metal1 bar takes them to TAIL, and only the middle half of each strip is contacted, so little metal of TAIL runs beside the integration nodes. The latch and reset pairs are mirrored about the cell's axis, and INTP and INTN run as mirror images with the same neighbours. The trim units stand in one column a side above the StrongARM, stacked at the height of their own poly so that their gates join into two poly lines that carry the integration node, with a substrate tie column on the axis between the INTP and INTN columns. The 64 trim lines leave on Metal3 tracks down both sides to pins at the bottom edge. `make layout-png` draws doc/comparator_layout.png from the GDS.
 
 ![Comparator layout](doc/comparator_layout.png)
 
@@ -99,12 +99,12 @@ The comparator (StrongARM, trim bank and SR latch) is drawn by layout/comparator
 
 | Figure, extracted layout | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1 mV from the trip point, CLKC edge to the buffered output | 0.608 ns | 1.387 ns | 0.351 ns |
-| 0.1 mV from the trip point | 0.687 ns | 1.731 ns | 0.388 ns |
-| trip point at trim code 32, lowest top-plate common mode | +0.307 mV | +0.205 mV | +0.401 mV |
-| time both buffered outputs stand above VDD/2 | 0 ns | 0 ns | 0 ns |
+| 1 mV from the trip point, CLKC edge to the buffered output | 0.576 ns | 1.273 ns | 0.337 ns |
+| 0.1 mV from the trip point | 0.655 ns | 1.631 ns | 0.375 ns |
+| trip point at trim code 32, lowest top-plate common mode | +0.393 mV | +0.237 mV | +0.552 mV |
+| time both buffered outputs stand above VDD/2 | 0 ns | 0.22 ns | 0 ns |
 
-The cell measures 45.5 um by 45.2 um (2056 um2). Magic finds 16.5 fF of wiring on each integration node, where the schematic estimates 6.5 fF: 7.7 fF to TAIL in the input pair's interleaved strips, 3.5 fF to VSS and 0.8 fF to the trim lines. The nominal offset at trim code 32 is +0.28 mV at tt and 0.6 V common mode (comp_offset). Each poly line is about 0.7 kOhm, and an extraction with resistance as well took the 0.1 mV decision at ss_cold 0.03 ns later on an otherwise equal netlist. Walked over all 64 codes at tt (`make extracted-trim`), the extracted bank spans ±14.75 mV in steps of 0.46 mV to 0.48 mV, short of the ±20 mV that the trim needs, and the 0.1 mV decision misses the 1.5 ns of comp_small_residue. The converter's sign-off therefore still simulates the comparator's schematic, and the drawn comparator goes into it once its integration nodes carry less (signoff/pending, comparator-in-converter).
+The cell measures 45.5 um by 46.2 um (2102 um2). Magic finds 9.8 fF of wiring on each integration node, where the schematic estimates 6.5 fF: 3.2 fF to VSS, 2.4 fF to TAIL, 1.2 fF to the node's own input and 0.8 fF to the trim lines. The nominal offset at trim code 32 is +0.40 mV at tt and 0.6 V common mode (comp_offset). Each poly line of the bank is about 0.7 kOhm, and an extraction with resistance as well took the 0.1 mV decision at ss_cold 0.03 ns later on the previous input pair. The 0.1 mV decision still misses the 1.5 ns of comp_small_residue at ss_cold, and the bank's span on the extracted netlist is given by `make extracted-trim` (doc/corners.md). A residue on the trip point whose regeneration runs past CLKC's fall leaves both outputs high for 0.22 ns at ss_cold (signoff/pending, comparator-late-overlap). The converter's sign-off therefore still simulates the comparator's schematic (signoff/pending, comparator-in-converter).
 
 ## Setup and test
 
@@ -128,7 +128,7 @@ signoff sim signoff/agasar.toml adc_dc --corner ss_cold
 
 `make review` runs the design-review benches at the corners that doc/design_review.rst names, one target for each (for example `make review-timing`). They are outside CI because the converter benches take several CPU-minutes each. The converter has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
 
-Records are kept outside CI as well, the corner and mismatch ones with their results in doc/corners.md. `make crossings` runs each block's shortest benches at the corner crossings of signoff/records/crossings.toml (slow and hot, fast at 1.08 V, fast and cold, and the MIM and resistor corners against the MOS ones), one target for each block (for example `make crossings-bootswitch`). `make mismatch` trims the whole converter on three mismatch seeds at tt by the production procedure and then converts the twelve DC levels (signoff/records/mismatch.toml, about 19 conversions a seed). `make extracted-trim` walks the trim codes on the extracted comparator (signoff/records/extracted_trim.toml), and `make trim-seeds` walks them on 20 mismatch seeds of the schematic (signoff/records/trim_seeds.toml).
+Records are kept outside CI as well, with their results in doc/corners.md. `make crossings` runs each block's shortest benches at the corner crossings of signoff/records/crossings.toml (slow and hot, fast at 1.08 V, fast and cold, and the MIM and resistor corners against the MOS ones), one target for each block (for example `make crossings-bootswitch`). `make mismatch` trims the whole converter on three mismatch seeds at tt by the production procedure and then converts the twelve DC levels (signoff/records/mismatch.toml, about 19 conversions a seed). `make extracted-trim` walks the trim codes on the extracted comparator (signoff/records/extracted_trim.toml), and `make trim-seeds` walks them on 20 mismatch seeds of the schematic (signoff/records/trim_seeds.toml).
 
 ## Files
 

@@ -1,6 +1,6 @@
 # Corners and mismatch
 
-The sign-off corners pair slow MOS with a cold die and the low supply (ss_cold) and fast MOS with a hot die and the high supply (ff_hot), with the resistor and MIM corners following the MOS. The specification's ranges allow other combinations, and this record holds the runs made at them outside CI. Every figure below comes from the schematic netlists.
+The sign-off corners pair slow MOS with a cold die and the low supply (ss_cold) and fast MOS with a hot die and the high supply (ff_hot), with the resistor and MIM corners following the MOS. The specification's ranges allow other combinations, and this record holds the runs made at them outside CI. Every figure below comes from the schematic netlists, except in the last section, which runs on the extracted comparator.
 
 ## Corner crossings
 
@@ -88,3 +88,37 @@ The record below was made with `make mismatch` on the revision with the rebuilt 
 | 3 | 3 | 32 kept, 48 dropped, 40 kept, 44 dropped, 42 dropped, 41 kept | 41 | 512 | 25 50 159 306 435 512 640 768 865 922 973 998 | +0 -1 -2 -1 +0 +0 +0 +0 +1 +1 +1 +0 | 2 | -0.08 |
 
 The ideal codes are 25, 51, 161, 307, 435, 512, 640, 768, 864, 921, 972 and 998. Every level lies within the 3 LSB of dc_levels (row mismatch_dc_levels of the record, met at every sample). The errors follow the level's sign, about +1 LSB above mid-scale and up to -2 LSB at the code 160/161 transition of sample 3, which reads as gain and array error rather than offset. In every sample the search had dropped the code just above the one it found (30, 24 and 42), so the 511/512 transition lies between those two codes, within one trim step (about 0.65 mV on the comparator bench at tt) of zero input. The codes of the levels cannot resolve the residual more finely than one LSB (1.95 mV). The trim codes found, 29, 23 and 41, lie 2.5, 8.5 and 9.5 steps from the bank centre near 31.5, so these samples needed about 1.6 mV, 5.5 mV and 6.2 mV of correction.
+
+
+## Trim steps over mismatch
+
+`make trim-seeds` walks all 64 trim codes on 20 mismatch samples of the comparator's schematic at tt (signoff/records/trim_seeds.toml, samples 1 to 20, five at a time). Each sample's span and steps are taken about its own centre, the mean of its offsets at codes 0 and 63. The record below was made on the revision with 0.17 um units and a 1.3 um base load; the 20 samples took about 33 minutes of wall time at five cores, on a machine shared with other simulations.
+
+| Sample | Centre (mV) | Span (mV) | Mean step (mV) | Smallest step (mV) | Largest step (mV) | At code | Status |
+|---|---|---|---|---|---|---|---|
+| 1 | +1.28 | -20.40 / +20.40 | 0.648 | 0.604 | 0.706 | 45 to 46 | missed |
+| 2 | -3.28 | -20.44 / +20.44 | 0.649 | 0.561 | 0.680 | 2 to 3 | met |
+| 3 | +4.95 | -20.35 / +20.35 | 0.646 | 0.592 | 0.750 | 9 to 10 | missed |
+| 4 | +6.21 | -20.46 / +20.46 | 0.650 | 0.606 | 0.709 | 11 to 12 | missed |
+| 5 | +6.07 | -20.50 / +20.50 | 0.651 | 0.588 | 0.713 | 19 to 20 | missed |
+| 6 | -0.91 | -20.23 / +20.23 | 0.642 | 0.557 | 0.680 | 2 to 3 | met |
+| 7 | +6.96 | -20.43 / +20.43 | 0.649 | 0.601 | 0.716 | 45 to 46 | missed |
+| 8 | +3.38 | -20.51 / +20.51 | 0.651 | 0.536 | 0.715 | 0 to 1 | missed |
+| 9 | +2.97 | -20.49 / +20.49 | 0.650 | 0.587 | 0.724 | 41 to 42 | missed |
+| 10 | +7.95 | -20.39 / +20.39 | 0.647 | 0.548 | 0.701 | 55 to 56 | missed |
+| 11 | +2.38 | -20.49 / +20.49 | 0.651 | 0.566 | 0.691 | 8 to 9 | met |
+| 12 | -0.16 | -20.44 / +20.44 | 0.649 | 0.585 | 0.696 | 57 to 58 | met |
+| 13 | -0.39 | -20.09 / +20.09 | 0.638 | 0.602 | 0.710 | 11 to 12 | missed |
+| 14 | +0.04 | -20.69 / +20.69 | 0.657 | 0.569 | 0.711 | 31 to 32 | missed |
+| 15 | +1.95 | -20.56 / +20.56 | 0.653 | 0.608 | 0.715 | 1 to 2 | missed |
+| 16 | -2.07 | -20.69 / +20.69 | 0.657 | 0.613 | 0.750 | 55 to 56 | missed |
+| 17 | -1.84 | -20.50 / +20.50 | 0.651 | 0.584 | 0.694 | 47 to 48 | met |
+| 18 | +7.79 | -20.61 / +20.61 | 0.654 | 0.578 | 0.691 | 0 to 1 | met |
+| 19 | +1.03 | -20.41 / +20.41 | 0.648 | 0.566 | 0.679 | 35 to 36 | met |
+| 20 | +6.16 | -20.50 / +20.50 | 0.651 | 0.566 | 0.682 | 14 to 15 | met |
+
+The largest step over the 20 samples is 0.750 mV (sample 3, codes 9 to 10), and 12 samples have a step above 0.7 mV, so the stretch row trim_step_seeds is missed (signoff/pending, trim-seeds). Every sample spans at least ±20.09 mV. The mean steps lie between 0.638 mV and 0.657 mV and the steps of a sample spread about ±0.1 mV around them, because each step is the difference of up to three units, each with its own mismatch. A mean of at least 0.645 mV, which the ±20 mV span needs, then leaves the largest of 63 steps near 0.7 mV.
+
+## Trim bank on the extracted comparator
+
+`make extracted-trim` walks the 64 codes at tt on the netlist that Magic extracts from the drawn comparator (signoff/records/extracted_trim.toml). With the stacked bank and the shared-drain input pair, the bank spans ±16.48 mV about a centre of +0.13 mV in steps of 0.517 mV to 0.532 mV, against ±20.43 mV and 0.624 mV to 0.673 mV on the schematic, because each integration node carries 9.8 fF of wiring where the schematic estimates 6.5 fF. Before, with the units in facing rows and single-finger pair devices, it spanned ±12.45 mV in steps of 0.390 mV to 0.402 mV, and with the stacked bank alone ±14.75 mV in steps of 0.462 mV to 0.476 mV.

@@ -150,6 +150,10 @@ The drawn comparator resolves 0.1 mV in 1.81 ns at ss_cold on its extracted netl
 
 With the rows in facing pairs, the bank still put 13.1 fF of wiring on each integration node, 6.5 fF of it to the trim lines and 6.6 fF to VSS (the extracted comparator with and without the bank). Each unit's Metal1 gate pad and its run to the INT bar lay beside the unit's own strips and control strip, and the bar and the pads lay over the substrate. The units now stand in one column a side, stacked at the height of their own poly so that their gates join into two poly lines, and INT reaches the lines through one contact at the foot of the column. The strips of a row join on a Metal2 bar that crosses the two lines. The bank now adds 2.7 fF to each node (0.8 fF to the trim lines and 2.0 fF to VSS, mostly from the poly lines over the substrate), the nodes carry 16.5 fF in all, and the extracted comparator resolves 1 mV in 1.387 ns and 0.1 mV in 1.731 ns at ss_cold (comp_delay), against 1.488 ns and 1.814 ns. The bank spans ±14.75 mV in steps of 0.46 mV to 0.48 mV at tt (make extracted-trim). The cell is 45.5 um by 45.2 um in place of 45.5 um by 50.6 um. Extracted with wire resistance as well (parasitics = "rc"), the 0.1 mV decision took 1.759 ns, 0.03 ns more, since each poly line is about 0.7 kOhm, but every comparator simulation ran several times slower, so the sign-off extracts capacitance only.
 
+## Input pair strips beside TAIL
+
+With each of the 20 single-finger pair devices on its own drain strip, the Metal1 drain strips ran between the source strips the whole width of the rows, and 7.7 fF of each integration node's 16.5 fF of wiring went to TAIL. The pair is now drawn as two-finger units of 2.5 um fingers that share their drain, ABBA over BAAB, with the sources joined on a Metal1 bar in the gap between the rows and contacts on the middle half of each strip only. Each node now carries 9.8 fF of wiring, 2.4 fF of it to TAIL, and the extracted comparator resolves 1 mV in 1.273 ns and 0.1 mV in 1.631 ns at ss_cold (signoff/comparator.toml), against 1.387 ns and 1.731 ns.
+
 ## Input pair bounded by the array's gain
 
 On the stacked bank, the 30 um pair with the wider output latch, 0.23 um units and no base load gave a mean trim step of 0.637 mV on the extracted layout at tt, and edits of its netlist put the 0.1 mV decision near 1.45 ns at ss_cold before the pair's own extra wiring. But the pair's gates load the top plates: cp_units (schematic, tt) read C_p at 16.99 units with the 30 um pair against 12.22 units with 20 um, about 2 fF for each um of pair width. Most of it is the gates' capacitance to the substrate and their overlaps, not a channel, since a PMOS that held TAIL at VDDA through reset left C_p at 12.43 units. The termination of 4 units can absorb only about 4 units before the gain runs past the one-unit pre-compensation of the reference drop, so the pair cannot grow to 30 um unless the array's unit grows with it, and the variant was not kept. A 40 um pair would reach about 1.37 ns on the same netlist edits, before the longer units that its heavier node needs, and a wider tail or a wider output latch than twice gave nothing more.
