@@ -20,7 +20,7 @@ VINN --+-- bootswitch --+-- TOP_N --+                                         | 
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/agasar.toml` in the CI run of this revision, on schematic netlists with nominal devices except the 20 mismatch seeds of the trim rows. The converter still simulates the comparator's schematic, because the drawn comparator misses comp_small_residue and the trim span on its extracted netlist (see Comparator layout), so every figure here is a schematic figure. The decoupling row reads from `signoff sim signoff/agasar.toml vref_decap` on the same revision, because that CI run stopped the row on a missing reason in its configuration, since added. The model that carries the SNDR, linearity and agreement rows is not built yet, so those rows are not measured and stand in signoff/pending with the logic rows.
+The table is spec/table.md of `signoff run signoff/agasar.toml` in the CI run of this revision, on schematic netlists with nominal devices except the 20 mismatch seeds of the trim rows. The converter still simulates the comparator's schematic, because the drawn comparator misses comp_small_residue and the trim span on its extracted netlist (see Comparator layout), so every figure here is a schematic figure. The model that carries the SNDR, linearity and agreement rows is not built yet, so those rows are not measured and stand in signoff/pending with the logic rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
