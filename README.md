@@ -87,7 +87,7 @@ The comparator offset is trimmed once on the production tester, at 1.2 V and 27 
 
 The bank moves unit MOS capacitors (0.15 um by 0.17 um) from one integration node of the StrongARM to the other, one unit for each code. Every unit is its own instance, and a low line puts its units in inversion. The SAR logic decodes the pins into 32 lines a side: line 0 carries TRIM0 and one unit, and line s carries two units and moves to INTP while TRIM5 to TRIM1 read s or more, so that a carry switches at most three units. The decoder sits in the logic because the lines are static, and 450 transistors of decoder in the comparator made each of its simulations eight times slower. Each code moves the offset by about 0.65 mV over ±20.4 mV about the bank centre (codes 0 and 63 bisected with the trim benches' procedure at tt, schematic, with an estimated 6 fF of INT wiring on each node). `scripts/gen_trim_bank.py` writes the bank's schematic, and `scripts/gen_comparator.py` the comparator's schematic and the symbols that carry the lines.
 
-The comparator's inputs are the top plates, which sit a few millivolts to about 25 mV below the 0.6 V input common mode during a conversion (adc_timing). Its benches run at the lowest top-plate common mode of each corner: 0.580 V at ss_cold, 0.575 V at tt and 0.570 V at ff_hot. It resolves 1 mV from its own trip point within the 1.5 ns budget for top-plate common modes from 0.55 V (1.38 ns at ss_cold) to at least 0.65 V (0.84 ns at ss_cold), and 0.1 mV within 1.5 ns from about 0.57 V up (comp_delay's procedure at ss_cold and ff_hot, schematic with the first bank wiring estimate). Below 0.55 V at ss_cold it slows quickly (1.93 ns for 1 mV at 0.525 V).
+The comparator's inputs are the top plates, which sit a few millivolts to about 25 mV below the 0.6 V input common mode during a conversion (adc_timing, schematic). Its benches run at the lowest top-plate common mode of each corner: 0.580 V at ss_cold, 0.575 V at tt and 0.570 V at ff_hot. It resolves 1 mV from its own trip point within the 1.5 ns budget for top-plate common modes from 0.55 V (1.38 ns at ss_cold) to at least 0.65 V (0.84 ns at ss_cold), and 0.1 mV within 1.5 ns from about 0.57 V up (comp_delay's procedure at ss_cold and ff_hot, schematic with the first bank wiring estimate). Below 0.55 V at ss_cold it slows quickly (1.93 ns for 1 mV at 0.525 V).
 
 ## Comparator layout
 
