@@ -116,6 +116,12 @@ trim-seeds: all
 extracted-trim: all layout
 	signoff sim signoff/records/extracted_trim.toml trim_range --corner tt -j 1 --out $(BUILD)/signoff/extracted_trim
 
+# Converter with the extracted comparator, outside CI
+# adc_timing at ss_cold on the netlist extracted from the drawn comparator.
+.PHONY: extracted-converter
+extracted-converter: all layout
+	/usr/bin/time -v signoff sim signoff/records/extracted_converter.toml adc_timing --corner ss_cold -j 1 --out $(BUILD)/signoff/extracted_converter
+
 # Corner crossings, outside CI
 # Each block's shortest benches run once at every corner of signoff/records/crossings.toml,
 # one run folder each under build/signoff/crossings.

@@ -201,6 +201,7 @@ def test_figures_of_a_known_run(capsys):
     timing_review.report(result)
     out = capsys.readouterr().out
     assert f"latch_margin_min_ns = {(PERIOD / 2 - GATE - 1.5e-9) * 1e9:.4f}" in out
+    assert "comp_delay_max_ns = 1.5000" in out
     assert "driver_delay_max_ns = 0.8000" in out
     assert "plate_error_max_lsb = 0.0960" in out
     assert "plate_error_late_max_lsb = 0.0480" in out
@@ -222,6 +223,7 @@ def test_worst_is_found_in_either_order():
         figures.append(timing_review.summary(timing_review.measure(table, VDD, VREF, PERIOD, 0.4)))
     assert figures[0] == pytest.approx(figures[1], abs=1e-6)
     assert figures[0]["latch_margin_min_ns"] == pytest.approx((PERIOD / 2 - GATE - 1.7e-9) * 1e9, abs=1e-3)
+    assert figures[0]["comp_delay_max_ns"] == pytest.approx(1.7, abs=1e-3)
     assert figures[0]["driver_delay_max_ns"] == pytest.approx(0.9, abs=1e-3)
     assert figures[0]["plate_error_max_lsb"] == pytest.approx(4e-3 * 64, abs=1e-6)
     assert figures[0]["vref_droop_max_mv"] == pytest.approx(2.5, abs=1e-6)

@@ -197,6 +197,7 @@ def measure(table, vdd, vref, period, threshold):
         released, coupled = shorted_step_release(table, frame, conversion)
         result.append({
             "latch": latch_timing(table, vdd, frame, conversion),
+            "half_cycle": frame["fall"] - frame["compare"],
             "steps": step_timing(table, vref, frame, conversion),
             "vref_sampled": sampled,
             "vref": levels,
@@ -215,8 +216,10 @@ def summary(result):
         raise ValueError("the SR latch never toggled, so no latch margin was measured")
     steps = [step for entry in result for step in entry["steps"]]
     late = [step for entry in result for step in entry["steps"][LATE_DECISION - 2:]]
+    delays = [entry["half_cycle"][k] - margin for entry in result for k, (margin, _, _) in enumerate(entry["latch"]) if margin is not None]
     return {
         "latch_margin_min_ns": min(toggled) * 1e9,
+        "comp_delay_max_ns": max(delays) * 1e9,
         "regeneration_margin_min_ns": min(regeneration for entry in result for _, _, regeneration in entry["latch"]) * 1e9,
         "driver_delay_max_ns": max(step[0] for step in steps) * 1e9,
         "plate_error_max_lsb": max(abs(step[3]) for step in steps),
