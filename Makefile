@@ -157,3 +157,9 @@ MISMATCH_JOBS ?= 3
 
 mismatch: all
 	signoff sim signoff/records/mismatch.toml adc_trimmed --samples 3 -j $(MISMATCH_JOBS) --out $(BUILD)/signoff/mismatch
+
+# SAR logic through the stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	rm -rf $(BUILD)/flow
+	PYTHONPATH=python $(PYTHON) -m agasar.flow --work $(BUILD)/flow
