@@ -122,3 +122,17 @@ The largest step over the 20 samples is 0.750 mV (sample 3, codes 9 to 10), and 
 ## Trim bank on the extracted comparator
 
 `make extracted-trim` walks the 64 codes at tt on the netlist that Magic extracts from the drawn comparator (signoff/records/extracted_trim.toml). With the stacked bank and the shared-drain input pair, the bank spans ±16.48 mV about a centre of +0.13 mV in steps of 0.517 mV to 0.532 mV, against ±20.43 mV and 0.624 mV to 0.673 mV on the schematic, because each integration node carries 9.8 fF of wiring where the schematic estimates 6.5 fF. Before, with the units in facing rows and single-finger pair devices, it spanned ±12.45 mV in steps of 0.390 mV to 0.402 mV, and with the stacked bank alone ±14.75 mV in steps of 0.462 mV to 0.476 mV.
+
+## Converter with the extracted comparator
+
+`make extracted-converter` runs adc_timing at ss_cold with the netlist that Magic extracts from the drawn comparator (signoff/records/extracted_converter.toml), and the same bench on the schematic comparator (signoff/records/review.toml) gives the comparison. Both convert the bench's three inputs with the trim code at 32.
+
+| Figure at ss_cold | Schematic comparator | Extracted comparator |
+|---|---|---|
+| Comparator delay in the converter, CLKC rising to the SR latch output, largest over the decisions that toggled the latch | 0.966 ns | 1.190 ns |
+| SR latch margin to the capture edge, smallest | 0.772 ns | 0.526 ns |
+| Lowest top-plate common mode | 0.5820 V | 0.5818 V |
+| Largest code error, ideal at the effective sampling instant | 1 LSB | 3 LSB |
+| CPU time of the run, three conversions and the first tracking phase | 246 s | 264 s |
+
+The delay stays inside the plan's 1.5 ns for the decisions this bench makes, but these three inputs leave no residue near 0.1 mV, so it does not replace comp_small_residue, which the extracted comparator misses at 1.63 ns (signoff/comparator.toml). The 3 LSB code error comes with the extracted comparator's offset at code 32, which the bench does not trim. A conversion costs about 88 CPU-seconds with the extracted comparator and 82 CPU-seconds with the schematic, each run on one thread.
