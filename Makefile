@@ -117,10 +117,11 @@ extracted-trim: all layout
 	signoff sim signoff/records/extracted_trim.toml trim_range --corner tt -j 1 --out $(BUILD)/signoff/extracted_trim
 
 # Converter with the extracted comparator, outside CI
-# adc_timing at ss_cold on the netlist extracted from the drawn comparator.
+# adc_timing at ss_cold and cp_units at tt on the netlist extracted from the drawn comparator.
 .PHONY: extracted-converter
 extracted-converter: all layout
 	/usr/bin/time -v signoff sim signoff/records/extracted_converter.toml adc_timing --corner ss_cold -j 1 --out $(BUILD)/signoff/extracted_converter
+	signoff sim signoff/records/extracted_converter.toml cp_units --corner tt -j 1 --out $(BUILD)/signoff/extracted_cp
 
 # Corner crossings, outside CI
 # Each block's shortest benches run once at every corner of signoff/records/crossings.toml,

@@ -135,4 +135,4 @@ The largest step over the 20 samples is 0.750 mV (sample 3, codes 9 to 10), and 
 | Largest code error, ideal at the effective sampling instant | 1 LSB | 3 LSB |
 | CPU time of the run, three conversions and the first tracking phase | 246 s | 264 s |
 
-The delay stays inside the plan's 1.5 ns for the decisions this bench makes, but these three inputs leave no residue near 0.1 mV, so it does not replace comp_small_residue, which the extracted comparator misses at 1.63 ns (signoff/comparator.toml). With the extracted comparator the errors follow the input (-3 LSB at -0.900 V, -2 LSB at -0.686 V, +2 LSB at +0.688 V, against 0, -1 and 0 LSB on the schematic), which is a gain of about +0.6%, the size that about 3 units less of top-plate capacitance would give. cp_units has not been run on the extracted comparator, so the termination is still set for the schematic's C_p. A conversion costs about 88 CPU-seconds with the extracted comparator and 82 CPU-seconds with the schematic, each run on one thread.
+The delay stays inside the plan's 1.5 ns for the decisions this bench makes, but these three inputs leave no residue near 0.1 mV, so it does not replace comp_small_residue, which the extracted comparator misses at 1.63 ns (signoff/comparator.toml). With the extracted comparator the errors follow the input (-3 LSB at -0.900 V, -2 LSB at -0.686 V, +2 LSB at +0.688 V, against 0, -1 and 0 LSB on the schematic), which is a gain of about +0.5%. cp_units at tt reads C_p as 14.67 units with the extracted comparator against 12.22 units with the schematic (the same record, and signoff/agasar.toml). C_p samples the input with the top plates, so 2.45 units more raise the gain by about 2.45/512, or 0.48%, and the termination, set for the schematic's C_p, would need about two units less. A conversion costs about 88 CPU-seconds with the extracted comparator and 82 CPU-seconds with the schematic, each run on one thread.
