@@ -27,5 +27,8 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(AGASAR_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(AGASAR_ROOT)/flow/fastroute.tcl
 
-# Decap cells placed as fill break the routed checks, so fill only
+# Filler cells only, with no decap cells among them
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Timing repair keeps the step-enable delay cells
+export PRE_FLOORPLAN_TCL = $(AGASAR_ROOT)/flow/keep_delays.tcl

@@ -35,3 +35,66 @@ foreach port [get_ports {dac_p[*] dac_n[*] track conv}] {
 }
 puts [format "control_delay_max_%s_ns = %.4f" $corner [expr {$latest - $half}]]
 puts [format "control_delay_min_%s_ns = %.4f" $corner [expr {$earliest - $half}]]
+
+# The one flip-flop whose name starts with prefix
+proc cell_named {prefix} {
+    set found {}
+    foreach cell [get_cells *] {
+        if {[string first $prefix [get_full_name $cell]] == 0
+            && [string match "sg13g2_df*" [get_property $cell ref_name]]} {
+            lappend found $cell
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] flip-flops named $prefix*"
+    }
+    return [lindex $found 0]
+}
+
+# Arrival at a port on the worst path from one flop, rising at rise_pins if given
+proc arrival_from {cell port delay {rise_pins {}}} {
+    if {[llength $rise_pins]} {
+        set ends [find_timing_paths -from $cell -rise_through $rise_pins -to $port -path_delay $delay]
+    } else {
+        set ends [find_timing_paths -from $cell -to $port -path_delay $delay]
+    }
+    if {[llength $ends] == 0} {
+        error "no $delay path from [get_full_name $cell] to [get_full_name $port]"
+    }
+    return [get_property [lindex [get_property [lindex $ends 0] points] end] arrival]
+}
+
+# Flops whose D pin the comparator's outputs reach, one per decision
+foreach name {comp_p comp_n} {
+    set ends [find_timing_paths -from [get_ports $name] -group_path_count 1000 -endpoint_path_count 1 -unique_paths_to_endpoint]
+    set pins {}
+    foreach end $ends {
+        lappend pins [get_full_name [get_property [lindex [get_property $end points] end] pin]]
+    }
+    puts [format "decision_d_pins_%s_%s = %d" $name $corner [llength [lsort -unique $pins]]]
+}
+
+# Each step enable against its decision flop's Q, at the step's control ports
+# The controls are glitch-free only if the enable's earliest rising edge comes after
+# the decision's latest edge. Both flops hang on one gated clock, so its clock paths
+# are timed without the derate, which would otherwise set the early and the late
+# edge of one shared buffer against each other.
+set_timing_derate -clock -early 1.0
+set_timing_derate -clock -late 1.0
+set margin 1e9
+for {set step 0} {$step < 10} {incr step} {
+    set enable [cell_named "decisions\[$step\].enable.set\$"]
+    set decision [cell_named "decisions\[$step\].captured\$"]
+    if {$step < 9} {
+        set ports [get_ports [list "dac_p[[expr {2 * $step}]]" "dac_p[[expr {2 * $step + 1}]]" \
+                                   "dac_n[[expr {2 * $step}]]" "dac_n[[expr {2 * $step + 1}]]"]]
+    } else {
+        set ports [get_ports {dac_p[18] dac_n[18]}]
+    }
+    foreach port $ports {
+        set early [arrival_from $enable $port min [get_pins -of_objects $enable -filter "direction == output"]]
+        set late [arrival_from $decision $port max]
+        set margin [expr {min($margin, $early - $late)}]
+    }
+}
+puts [format "enable_after_decision_%s_ns = %.4f" $corner $margin]

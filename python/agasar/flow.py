@@ -19,7 +19,9 @@ LIBERTY = {
     "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
 
-TIMING = ("setup_slack_{}_ns", "hold_slack_{}_ns", "control_delay_max_{}_ns", "control_delay_min_{}_ns")
+TIMING = ("setup_slack_{}_ns", "hold_slack_{}_ns", "control_delay_max_{}_ns", "control_delay_min_{}_ns",
+          "decision_d_pins_comp_p_{}", "decision_d_pins_comp_n_{}", "enable_after_decision_{}_ns")
+COUNTS = ("decision_d_pins",)
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 ROUTE_ERRORS = "detailedroute__route__drc_errors"
 
@@ -122,7 +124,8 @@ def main(argv=None):
         return 1
 
     for name, value in figures.items():
-        print(f"{name} = {value:g}" if isinstance(value, int) else f"{name} = {value:.4f}")
+        whole = isinstance(value, int) or name.startswith(COUNTS)
+        print(f"{name} = {value:.0f}" if whole else f"{name} = {value:.4f}")
     return 0
 
 
