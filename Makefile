@@ -8,7 +8,7 @@ CELLS := bootswitch cdac cdac_driver comparator vref_decap
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim layout layout-png test clean
+.PHONY: all netlists cosim layout layout-png reset-test test clean
 
 all: netlists cosim
 
@@ -53,6 +53,10 @@ layout-png: doc/comparator_layout.png
 
 doc/comparator_layout.png: $(BUILD)/layout/comparator.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@ 900
+
+# Reset test of the SAR logic in Icarus
+reset-test:
+	PYTHONPATH=python $(PYTHON) -m agasar.reset_test --folder $(BUILD)/reset_test
 
 test:
 	$(PYTHON) -m pytest -q tests

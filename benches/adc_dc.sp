@@ -6,8 +6,10 @@ agasar DC levels from power-up
 .param vdd=1.2 vref=1.0
 .param period=3.90625n edge=50p
 * Reset stays low until the reference decoupling has charged through 50 ohm
-.param release=160.2n
-.param frame0={release + 0.95625n}
+* The logic's reset synchronizer holds SAMPLE low for two more cycles, so RST_N rises
+* two cycles earlier and the first frame still starts at 161.16 ns.
+.param release={160.2n - 2*period}
+.param frame0={release + 2*period + 0.95625n}
 .param tstop={frame0 + 12*16*period + 6n}
 
 * Supplies, reference and clock through 50 ohm

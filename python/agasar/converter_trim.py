@@ -13,8 +13,10 @@ from .comparator_bench import STDCELLS, SimulationError, Spice
 
 PERIOD = 3.90625e-9
 FRAME = 16 * PERIOD
-RELEASE = 160.2e-9
-FRAME0 = RELEASE + 0.95625e-9
+# The logic's reset synchronizer holds SAMPLE low for two more cycles, so reset is
+# released two cycles earlier and the first frame keeps its place
+RELEASE = 160.2e-9 - 2 * PERIOD
+FRAME0 = RELEASE + 2 * PERIOD + 0.95625e-9
 # DOUT is read this long after the frame in which it was updated starts
 READ = 1.5e-9
 # The levels of adc_dc as differential inputs in volts: -0.95, -0.9, the code 160/161

@@ -63,7 +63,7 @@ The table is spec/table.md of `signoff run signoff/agasar.toml` in the CI run of
 | VDDD | supply | logic, clock buffer and control inverters |
 | VSS | ground | |
 | CLK | input | 256 MHz clock, 16 cycles a conversion |
-| RST_N | input | asynchronous reset, active low |
+| RST_N | input | reset, active low, asserted at once and released through a two-flop synchronizer on CLK |
 | TRIM5 to TRIM0 | input | static comparator trim code, set at production test, decoded by the SAR logic |
 | DOUT9 to DOUT0 | output | corrected code, updated with VALID |
 | VALID | output | high for one cycle when DOUT holds a new code |
@@ -80,6 +80,14 @@ The table is spec/table.md of `signoff run signoff/agasar.toml` in the CI run of
 | 15, falling edge | decision 11 is registered, the code is summed and the DAC returns to its tracking state |
 
 Note that the DAC returns to its tracking state half a cycle before SAMPLE rises. The top plates float during that half cycle and return to the sampled input level.
+
+## SAR logic
+
+rtl/sar_logic.sv captures each decision in exactly one flop. The flop is clocked by the inverted CLK through its own latch-based clock gate, which opens only in that decision's cycle, so the comparator output reaches it through one gate and the flop's setup, with no hold multiplexer. A step enable, registered on the same edge, switches the step's four DAC controls from their tracking state to the flop's output and its inverse. In the netlist a delay cell follows the enable, so it arrives after the decision and each control changes once, with no glitch. The code is summed from the same flops, so the DAC and the code always read a late decision the same way.
+
+RST_N clears the logic at once, and its release passes through two flops on CLK. SAMPLE therefore stays low until the third rising edge of CLK after RST_N rises, which starts cycle 0 of the first conversion, and the converter benches release RST_N two cycles ahead of their first frame.
+
+`make reset-test` runs the reset test in Icarus (benches/reset_test.sv). It asserts reset at power-up and again in the middle of conversions, releases it from 300 ps before to 300 ps after each rising and each falling clock edge, and checks every output bit shortly after and shortly before each clock edge over three conversions. It prints unknown_outputs, the number of output bits that were ever X or Z, and signoff/benches/logic.toml holds it as a command bench.
 
 ## Offset trim
 
@@ -108,7 +116,7 @@ The cell measures 45.5 um by 46.2 um (2102 um2). Magic finds 9.8 fF of wiring on
 
 ## Setup and test
 
-The project needs the EDA tools of this machine image on PATH: ngspice 45 with d_cosim, xschem, Verilator and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. The IHP SG13G2 PDK must be under `$PDK_ROOT`.
+The project needs the EDA tools of this machine image on PATH: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog 13 and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. The IHP SG13G2 PDK must be under `$PDK_ROOT`.
 
 Set up a fresh machine and run the tests with:
 
@@ -138,7 +146,7 @@ Records are kept outside CI as well, with their results in doc/corners.md. `make
 | spice | agasar.spice, the hand-written top level |
 | layout | comparator.tcl, the Magic script that draws the comparator (`make layout` writes build/layout/comparator.gds) |
 | rtl | sar_logic.sv and its d_cosim wrapper sar_cosim.sv |
-| benches | ngspice testbenches |
+| benches | ngspice testbenches and the logic's Icarus reset test |
 | python/agasar | measurements and the production trim procedure |
 | scripts | generators of the capacitor array, its drivers, the trim bank and the comparator schematics (their schematics say so), the layout picture and the comparator's offset bench |
 | signoff | sign-off configuration, the locked limits, the pending list, and in records/ the configurations of the records made outside CI |

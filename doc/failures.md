@@ -12,7 +12,7 @@ The first whole-converter run stopped with 'Transient op failed, timestep too sm
 
 ## First conversion after power-up off by 18 LSB
 
-With reset released 10 ns after power-up, the first conversion read 7 for an ideal 25 (adc_dc at tt). The 400 pF reference decoupling charges through the 50 ohm source with a 20 ns time constant, so VREF stood at 40% of its value. The benches now hold RST_N low for 160 ns (eight time constants), and the first conversion then reads within the error of the others.
+With reset released 10 ns after power-up, the first conversion read 7 for an ideal 25 (adc_dc at tt). The 400 pF reference decoupling charges through the 50 ohm source with a 20 ns time constant, so VREF stood at 40% of its value. The benches now hold SAMPLE low for the first 160 ns (eight time constants), releasing RST_N two cycles earlier for the logic's reset synchronizer, and the first conversion then reads within the error of the others.
 
 ## Gain error from the top-plate parasitic
 
