@@ -136,15 +136,15 @@ The plan was read before design work, by reading and arithmetic with no circuit 
    * - R1
      - Revision review: a late decision sampled by several flops makes the DAC and the sum disagree by 32 LSB or more.
      - high
-     - Not built yet: each decision captured in exactly one flop, controls and sum from its Q and QN, a clock gate per decision.
+     - sar_logic.sv captures each decision in exactly one flop on the inverted CLK, through a latch clock gate of its own. The step's four controls take the flop's Q and QN behind a step enable registered on the same edge, which a delay cell follows in the netlist, and the code is summed from the same flops.
      - The flow's one-D-pin check and logic_bench on the model with late decisions.
-     - Not built yet (signoff/pending, flow and logic-bench).
+     - The flow and logic_bench are not built yet (signoff/pending, flow and logic-bench). adc_dc at tt with this logic (schematic) gives the same 12 codes as the previous logic, largest error 1 LSB, and adc_sine at tt reads within 1 LSB with the ideal at the effective instant.
    * - R2
      - Revision review: the logic no longer fits the half-cycle frame with hold multiplexers, and the inverted capture clock's skew was not counted.
      - medium
-     - Not built yet in the logic. The DAC returns and TRACK rises on the cycle-15 falling edge with SAMPLE low, as the logic does.
+     - One D pin and one clock gate per decision, with no hold multiplexer. The DAC returns and TRACK rises on the cycle-15 falling edge with SAMPLE low.
      - Flow rows with COMP_P and COMP_N arrival from the CLK pin; adc_timing at ss_cold.
-     - adc_timing: row 5. The flow is not built yet.
+     - adc_timing: row 5. At tt with the one-flop capture (schematic) the smallest latch margin is 1.39 ns and the falling edge to bottom plate at most 0.56 ns; ss_cold has not been run with it. The flow is not built yet.
    * - R3
      - Revision review: a half-step bias centres nothing, and three thermometer bits still leave carries of 15 units.
      - medium
