@@ -40,6 +40,7 @@ module sar_logic (
     logic [DECISIONS-1:0] capture;
     logic [DECISIONS-1:0] higher;
     logic [STEPS-1:0]     step;
+    logic                 step_clear_n;
 
     // Synchronize the reset release
     // RST_N clears the logic at once, and its release reaches the logic two rising edges
@@ -79,28 +80,22 @@ module sar_logic (
     // The kit has no falling-edge flop. CLKC and this clock come from one net.
     assign clk_inv = ~clk;
 
-    // Tracking, conversion and step enables, half a cycle after CLKC rose
-    // Each step enable is registered on the edge that captures its decision. The
-    // netlist follows it with a delay cell, so the enable arrives after the decision
-    // flop's Q and a control never sees both change; the flow checks that minimum delay.
+    // Tracking and conversion, half a cycle after CLKC rose
     always_ff @(posedge clk_inv or negedge reset_n) begin
         if (!reset_n) begin
             track <= 1'b1;
             conv  <= 1'b0;
-            step  <= '0;
         end else if (cycle == SAMPLE_CYCLE) begin
             track <= 1'b0;
             conv  <= 1'b1;
         end else if (cycle == LAST_CYCLE) begin
             track <= 1'b1;
             conv  <= 1'b0;
-            step  <= '0;
-        end else begin
-            for (int index = 0; index < STEPS; index++)
-                if (cycle == FIRST_DECISION_CYCLE + 4'(index))
-                    step[index] <= 1'b1;
         end
     end
+
+    // Step enables clear while the switches track
+    assign step_clear_n = reset_n & ~track;
 
     // An unresolved latch (both outputs equal) reads as low
     assign decision = comp_p & ~comp_n;
@@ -115,7 +110,10 @@ module sar_logic (
 
     // Capture each decision in exactly one flop
     // The flop holds its decision until the next conversion captures it again, and the
-    // DAC controls and the code are both taken from it.
+    // DAC controls and the code are both taken from it. Its step enable is set on the
+    // same gated clock and reaches the controls through a delay cell, so it rises after
+    // the decision has settled and a control never sees both change; the flow checks
+    // that margin at the slow and the fast corner.
     for (genvar index = 0; index < DECISIONS; index++) begin : decisions
         logic capture_clk;
         logic captured;
@@ -134,6 +132,22 @@ module sar_logic (
         end
 
         assign higher[index] = captured;
+
+        if (index < STEPS) begin : enable
+            logic set;
+
+            always_ff @(posedge capture_clk or negedge step_clear_n) begin
+                if (!step_clear_n)
+                    set <= 1'b0;
+                else
+                    set <= 1'b1;
+            end
+
+            sar_delay hold (
+                .in  (set),
+                .out (step[index])
+            );
+        end
     end
 
     // Add the weights of the decisions that found VINP above VINN
@@ -193,5 +207,24 @@ module sar_clock_gate (
     end
 
     assign gated = clk & enable_latched;
+
+endmodule
+
+// Delay cell that holds a step enable behind its decision
+/* verilator lint_off DECLFILENAME */
+module sar_delay (
+    input  logic in,
+    output logic out
+);
+/* verilator lint_on DECLFILENAME */
+
+`ifdef SYNTHESIS
+    sg13g2_dlygate4sd2_1 delay_cell (
+        .A (in),
+        .X (out)
+    );
+`else
+    assign out = in;
+`endif
 
 endmodule
