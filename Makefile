@@ -8,7 +8,7 @@ CELLS := bootswitch cdac cdac_driver comparator vref_decap
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim layout layout-png test clean
+.PHONY: all netlists cosim layout layout-png test clean model-check logic-bench
 
 all: netlists cosim
 
@@ -56,6 +56,22 @@ doc/comparator_layout.png: $(BUILD)/layout/comparator.gds scripts/layout_png.py
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Real-number model in Icarus
+# model-check builds the model on the hand-typed nominal set and converts a short sine;
+# logic-bench checks sar_logic around the model against the ideal code of each input.
+MODEL_BUILD := $(BUILD)/model
+MODEL_PARAMS ?= tests/cases/model_params_nominal.txt
+MODEL_LOGIC ?= rtl/sar_logic.sv
+RUN_PYTHON := PYTHONPATH=python $(PYTHON)
+
+model-check:
+	$(RUN_PYTHON) -m agasar.model_run --params $(MODEL_PARAMS) --out $(MODEL_BUILD)/check --seed check-1 \
+	  --samples 512 --linearity-samples 0 --logic $(MODEL_LOGIC)
+
+logic-bench:
+	$(RUN_PYTHON) -m agasar.logic_bench --params $(MODEL_PARAMS) --out $(MODEL_BUILD)/logic_bench --seed logic-1 \
+	  --logic $(MODEL_LOGIC)
 
 clean:
 	rm -rf $(BUILD)

@@ -82,8 +82,8 @@ The plan was read before design work, by reading and arithmetic with no circuit 
    * - A
      - Second review, case 1: a residue below 1 mV decided after the falling edge leaves the SR latch holding the previous decision, which gives a dead band and missing codes at ss_cold. A later run showed that the latch of the first converter did not hold either: with a residue on the trip point at tt both SET lines rose, both outputs sat near 0.6 V, both buffered outputs read high for about 0.4 ns, and the previous decision was lost 0.6 ns after CLKC.
      - high
-     - Each output is driven by a series stack that conducts only while its own SET line is high and the other is low, so with both SET lines up, or both down in reset, the keeper holds the last decision. The losing output is cleared one inverter before the winner rises. The model part is not built yet: the model must return the latch's previous decision whenever the regeneration has not finished at the capture edge.
-     - comp_delay at every corner (make review-comparator): 1 mV and 0.1 mV from the comparator's own trip point, back to back after the opposite decision, timed to the buffered output, the time both buffered outputs stand above VDD/2 (both_high_ns), and the latch read at the capture edge after a residue on the trip point. The model part is listed in signoff/pending (model-late-latch).
+     - Each output is driven by a series stack that conducts only while its own SET line is high and the other is low, so with both SET lines up, or both down in reset, the keeper holds the last decision. The losing output is cleared one inverter before the winner rises. The model returns the latch's previous decision whenever the regeneration is not visible at the capture edge.
+     - comp_delay at every corner (make review-comparator): 1 mV and 0.1 mV from the comparator's own trip point, back to back after the opposite decision, timed to the buffered output, the time both buffered outputs stand above VDD/2 (both_high_ns), and the latch read at the capture edge after a residue on the trip point. make logic-bench converts levels on the array's transitions with the model, and the conversions whose decision stayed open must be within 1 LSB of the ideal code.
      - comp_delay (schematic, lowest top-plate common mode, CI run of this revision): 0.1 mV in 1.45 ns at ss_cold, 0.54 ns at tt and 0.30 ns at ff_hot, and a residue on the trip point reads a valid level at the capture edge at every corner, met. both_high_ns is 0 at every corner on the schematic and at the five corner crossings, but on the extracted layout with the shared-drain pair a residue on the trip point whose regeneration ran past CLKC's fall left both outputs high for 0.22 ns at ss_cold (signoff/comparator.toml), which is listed in signoff/pending (comparator-late-overlap).
    * - B
      - Second review, case 2: no row checks the routed logic's half-cycle paths from the comparator and to the DAC, and the bridges carry no clock-tree latency.

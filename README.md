@@ -130,6 +130,61 @@ signoff sim signoff/agasar.toml adc_dc --corner ss_cold
 
 Records are kept outside CI as well, with their results in doc/corners.md. `make crossings` runs each block's shortest benches at the corner crossings of signoff/records/crossings.toml (slow and hot, fast at 1.08 V, fast and cold, and the MIM and resistor corners against the MOS ones), one target for each block (for example `make crossings-bootswitch`). `make mismatch` trims the whole converter on three mismatch seeds at tt by the production procedure and then converts the twelve DC levels (signoff/records/mismatch.toml, about 19 conversions a seed). `make extracted-trim` walks the trim codes on the extracted comparator (signoff/records/extracted_trim.toml), and `make trim-seeds` walks them on 20 mismatch seeds of the schematic (signoff/records/trim_seeds.toml).
 
+## Real-number model
+
+`model/agasar_model.sv` is a real-number model of the converter around the same `rtl/sar_logic.sv`, for Icarus (`iverilog -g2012`). It holds these blocks:
+
+- the sampler, whose top plates follow their inputs with a first-order lag until SAMPLE falls, with a differential gain and offset and the kT/C noise of each top plate's tracking capacitance at the given temperature,
+- the array, each half-group's capacitance on both sides with C_p and the termination, from which the top plates follow by charge conservation, with the step-6 pair shorted to the top plate while tracking and driven from the falling edge of TRACK,
+- the drivers, whose bottom plates settle exponentially from each falling edge, so that a decision taken early sees the unsettled residue,
+- the comparator, with its offset, its noise as the .noise run estimates it (one Gaussian draw a decision) and a regeneration delay t(v) = t_1mV + tau ln(1 mV / |v|); a decision that is not visible at the capture edge leaves the SR latch on the previous decision, as the latch holds it through reset,
+- the reference network, an ideal VREF behind its source resistance into the decoupling, from which every switching event draws the charge that the array's capacitances take, including the return to tracking, carried from one conversion to the next.
+
+The model reads its parameters from a file of `name = value` lines in SI units, with `#` comments. An unknown or missing name, a repeated name or a line of any other form stops the run. `tests/cases/model_params_nominal.txt` is a hand-typed nominal set for tests.
+
+| Parameter | Meaning |
+|---|---|
+| cap_p_1a_f to cap_p_9b_f, cap_p_10_f | halves a and b of steps 1 to 9 and the step-10 unit, P side (cap_n_ for the N side) |
+| cap_p_term_f, cap_n_term_f, cp_p_f, cp_n_f | termination and top-plate parasitic C_p |
+| sampler_gain, sampler_offset_v, track_tau_s | sampled differential gain and offset, tracking time constant |
+| driver_tau_s | bottom-plate settling time constant |
+| comp_offset_v, comp_noise_v | comparator trip point and rms noise, referred to the top plates |
+| comp_t1mv_s, comp_tau_s | regeneration delay at 1 mV and its time constant |
+| capture_budget_s | SR latch, register setup and skew before the capture edge |
+| vref_v, vref_source_ohm, vref_decap_f | reference source, its resistance and the decoupling (0 ohm gives an ideal reference) |
+| clock_period_s, temp_c | clock period and temperature |
+
+| Run argument | Meaning |
+|---|---|
+| +params=PATH, +out=PATH | parameter file and record |
+| +input=sine +amplitude_v=A +frequency_hz=F +samples=N | differential sine of peak A around 0.6 V |
+| +input=file +levels=PATH | one differential input voltage a line, one conversion each |
+| +seed=NAME-NUMBER, +noise=0 or 1 | seed of the kT/C and comparator noise, noise off or on (on by default, and then a seed is required) |
+| +settle_fraction=X | decisions 1 to 4 taken after only X of their settling time |
+
+The record has one line a conversion: the code, the input at the sampling instant, the eleven decisions that the latch showed at the capture edges, the ideal code (the same sampled charge converted with settled plates, the ideal VREF and an ideal comparator), the number of decisions left open at their capture edge, and the number of decisions 1 to 4 that went against their settled residue.
+
+`python3 -m agasar.model_run --params FILE --out FOLDER` builds the model into the run folder and prints `sndr_db` from 4096 coherent samples at -0.5 dBFS on the prime bin nearest 7.8 MHz, then `dnl_max_lsb` and `inl_max_lsb` from the code density of 32768 coherent samples of a sine 2% beyond full scale (`python/agasar/spectrum.py` and `python/agasar/linearity.py`). DNL leaves out the end codes, and INL is taken against the endpoint line. `make model-check` converts a short sine on the nominal set.
+
+`make logic-bench` checks sar_logic around the model. It converts 1124 levels (spread over full scale, on and beside the transitions of the array that the parameters give, and beyond full scale) with noise off, no offsets and an ideal reference, and compares each code with the ideal code of its own sampled input. A conversion with a decision left open at its capture edge may be 1 LSB off, and every code must be the sum of the weights of the decisions that the latch showed. It prints `failures` and `conversions_checked`, and fails if no open decision moved a code.
+
+Icarus 13 does not compile the weight table of `rtl/sar_logic.sv` in this revision (an unpacked array parameter), so both targets stop at the build until the table is written in a form that Icarus takes. The figures below were taken with the table written as a case statement and the logic otherwise unchanged, on the hand-typed nominal set.
+
+| Figure, nominal set | Value |
+|---|---|
+| SNDR at -0.5 dBFS near 7.8 MHz, noise on (seed nominal-1) | 58.76 dB |
+| SNDR, noise off | 61.25 dB |
+| SNDR, noise off, ideal reference | 61.36 dB |
+| DNL and INL, 32768 samples, noise on (seed nominal-1) | 0.43 LSB, 0.38 LSB |
+| DNL and INL, 32768 samples, noise off | 0.33 LSB, 0.36 LSB |
+| DNL and INL, 32768 samples, noise off, ideal reference | 0.12 LSB, 0.09 LSB |
+| SNDR with decisions 1 to 4 after 0.3 and 0.1 of their settling time, noise off | 61.26 dB (236 decisions corrected), 40.08 dB |
+| Logic bench | 0 failures in 1124 conversions, 358 with an open decision, 175 of them 1 LSB off |
+| Average reference current | 27.8 uA |
+| CPU time of 4096 samples | 8 s to 11 s |
+
+With the 50 ohm source and 415 pF, the largest DNL with noise off falls on codes 800, 223, 960 and 63, which the reference's recovery during a conversion moves. With noise on, the code density of 32768 samples still carries a statistical spread (0.50 LSB DNL with seed nominal-2 against 0.43 LSB with nominal-1).
+
 ## Files
 
 | Folder | Contents |
@@ -138,7 +193,8 @@ Records are kept outside CI as well, with their results in doc/corners.md. `make
 | spice | agasar.spice, the hand-written top level |
 | layout | comparator.tcl, the Magic script that draws the comparator (`make layout` writes build/layout/comparator.gds) |
 | rtl | sar_logic.sv and its d_cosim wrapper sar_cosim.sv |
-| benches | ngspice testbenches |
+| model | agasar_model.sv, the real-number model around sar_logic.sv |
+| benches | ngspice testbenches, and logic_bench.sv around the model |
 | python/agasar | measurements and the production trim procedure |
 | scripts | generators of the capacitor array, its drivers, the trim bank and the comparator schematics (their schematics say so), the layout picture and the comparator's offset bench |
 | signoff | sign-off configuration, the locked limits, the pending list, and in records/ the configurations of the records made outside CI |
