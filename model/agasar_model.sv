@@ -83,7 +83,7 @@ module agasar_model;
     real cap [2][PLATES];
     real cap_term [2];
     real cap_parasitic [2];
-    real sampler_gain, sampler_offset_v, track_tau_s, driver_tau_s;
+    real sampler_gain, sampler_offset_v, track_tau_s, driver_tau_s, control_delay_s;
     real comp_offset_v, comp_noise_v, comp_t1mv_s, comp_tau_s, capture_budget_s;
     real vref_v, vref_source_ohm, vref_decap_f, clock_period_s, temp_c;
 
@@ -108,6 +108,7 @@ module agasar_model;
         names.push_back("sampler_offset_v");
         names.push_back("track_tau_s");
         names.push_back("driver_tau_s");
+        names.push_back("control_delay_s");
         names.push_back("comp_offset_v");
         names.push_back("comp_noise_v");
         names.push_back("comp_t1mv_s");
@@ -212,6 +213,7 @@ module agasar_model;
         sampler_offset_v = key("sampler_offset_v");
         track_tau_s = key("track_tau_s");
         driver_tau_s = key("driver_tau_s");
+        control_delay_s = key("control_delay_s");
         comp_offset_v = key("comp_offset_v");
         comp_noise_v = key("comp_noise_v");
         comp_t1mv_s = key("comp_t1mv_s");
@@ -237,6 +239,8 @@ module agasar_model;
             $fatal(1, "time constants and comparator noise must not be negative");
         if (capture_budget_s < 0.0 || capture_budget_s >= clock_period_s / 2.0)
             $fatal(1, "capture_budget_s must lie within half a clock period");
+        if (control_delay_s < 0.0 || control_delay_s >= clock_period_s / 2.0 - 1e-12)
+            $fatal(1, "control_delay_s must lie within half a clock period");
         if (vref_source_ohm < 0.0 || (vref_source_ohm > 0.0 && !(vref_decap_f > 0.0)))
             $fatal(1, "a reference source resistance needs a positive vref_decap_f");
         if (temp_c < -273.15)
@@ -245,19 +249,23 @@ module agasar_model;
 
     // ---------------------------------------------------------------- run settings
 
-    string params_path, input_kind, levels_path, out_path, seed_name;
+    string params_path, input_kind, levels_path, offsets_path, out_path, seed_name;
     bit    sine_input;
     real   amplitude_v, frequency_hz, settle_fraction;
-    int    samples, noise_on, out_file;
+    int    samples, noise_on, out_file, hold_decision;
     real   levels [$];
+    real   trip_offsets [$];
+    real   column [$];
 
-    task automatic read_levels(input string path);
+    // Read one number a line into column, for example the input level of each conversion
+    task automatic read_column(input string path, input string what);
         int file, line_number;
         string line, rest;
         real value;
+        column.delete();
         file = $fopen(path, "r");
         if (file == 0)
-            $fatal(1, "level file %s cannot be opened", path);
+            $fatal(1, "%s file %s cannot be opened", what, path);
         line_number = 0;
         while ($fgets(line, file) > 0) begin
             line_number++;
@@ -265,12 +273,12 @@ module agasar_model;
             if (line.len() == 0 || line[0] == "#")
                 continue;
             if ($sscanf(line, "%f%s", value, rest) != 1)
-                $fatal(1, "%s:%0d: not one input voltage: %s", path, line_number, line);
-            levels.push_back(value);
+                $fatal(1, "%s:%0d: not one %s: %s", path, line_number, what, line);
+            column.push_back(value);
         end
         $fclose(file);
-        if (levels.size() == 0)
-            $fatal(1, "level file %s holds no level", path);
+        if (column.size() == 0)
+            $fatal(1, "%s file %s holds no value", what, path);
     endtask
 
     // A seed reads NAME-NUMBER, for example sndr-1
@@ -319,10 +327,27 @@ module agasar_model;
         end else if (input_kind == "file") begin
             if (!$value$plusargs("levels=%s", levels_path))
                 $fatal(1, "+input=file needs +levels=PATH");
-            read_levels(levels_path);
+            read_column(levels_path, "input voltage");
+            foreach (column[index])
+                levels.push_back(column[index]);
             samples = levels.size();
         end else
             $fatal(1, "unknown input %s", input_kind);
+
+        // Trip point of each conversion on top of comp_offset_v, as a trim search sets it
+        if ($value$plusargs("offsets=%s", offsets_path)) begin
+            read_column(offsets_path, "comparator offset");
+            foreach (column[index])
+                trip_offsets.push_back(column[index]);
+            if (trip_offsets.size() != samples)
+                $fatal(1, "%0d comparator offsets for %0d conversions", trip_offsets.size(), samples);
+        end
+
+        // Decoupling taken off the VREF pin from this decision to the capture of the last
+        if (!$value$plusargs("vref_hold_decision=%d", hold_decision))
+            hold_decision = 0;
+        if (hold_decision < 0 || hold_decision > DECISIONS)
+            $fatal(1, "+vref_hold_decision takes 0 (never) or a decision from 1 to %0d", DECISIONS);
     endtask
 
     // ---------------------------------------------------------------- logic
@@ -380,7 +405,7 @@ module agasar_model;
 
     // ---------------------------------------------------------------- input source
 
-    real level_now;
+    real level_now, trip_now;
 
     function automatic real source_difference(input real time_s);
         if (sine_input)
@@ -397,15 +422,25 @@ module agasar_model;
     // VREF is an ideal source behind vref_source_ohm into vref_decap_f. Each switching
     // event takes its charge from the decoupling at once, because the drivers settle
     // about a hundred times faster than the RC recovers.
+    // While the decoupling is held off the pin, it only gives charge and does not recover.
     real reference_level, reference_time, reference_charge, reference_start;
+    bit  reference_held;
 
     function automatic real reference_voltage(input real time_s);
         real constant;
         constant = vref_source_ohm * vref_decap_f;
         if (constant <= 0.0)
             return vref_v;
+        if (reference_held)
+            return reference_level;
         return vref_v + (reference_level - vref_v) * $exp(-(time_s - reference_time) / constant);
     endfunction
+
+    task automatic reference_hold(input bit hold, input real time_s);
+        reference_level = reference_voltage(time_s);
+        reference_time = time_s;
+        reference_held = hold;
+    endtask
 
     task automatic reference_draw(input real charge, input real time_s);
         reference_level = reference_voltage(time_s);
@@ -564,12 +599,15 @@ module agasar_model;
         end
     endtask
 
-    // Wait out the logic's delta cycles, so that a control is switched once per edge
+    // Switch the plates control_delay_s after the clock edge
+    // The wait also lets the logic's delta cycles settle, so that a control is switched
+    // once per edge. Controls change at most once per half cycle, and the delay is held
+    // below that, so no change is missed while waiting.
     always @(dac_p, dac_n, track)
         if (started) begin : controls_changed
             real time_s;
-            time_s = $realtime;
-            #(1e-15);
+            time_s = $realtime + control_delay_s;
+            #(control_delay_s > 0.0 ? control_delay_s : 1e-15);
             switch_array(time_s);
         end
 
@@ -619,6 +657,8 @@ module agasar_model;
             time_s = $realtime;
             if (!sine_input)
                 level_now = levels[sampled < levels.size() ? sampled : levels.size() - 1];
+            if (trip_offsets.size() > 0)
+                trip_now = trip_offsets[sampled < trip_offsets.size() ? sampled : trip_offsets.size() - 1];
             charge = 0.0;
             for (int side = P; side <= N; side++) begin
                 track_start_v[side] = top_voltage(side, time_s, 1.0, 1'b0);
@@ -677,6 +717,42 @@ module agasar_model;
         return delay < 0.0 ? 0.0 : delay;
     endfunction
 
+    // Top-plate difference of one LSB, a unit on one side
+    function automatic real top_lsb_v();
+        return vref_v * (cap[P][PLATES - 1] / ideal_total[P] + cap[N][PLATES - 1] / ideal_total[N]) / 2.0;
+    endfunction
+
+    // Plate settling left at decisions 5 to 11, and VREF at each decision
+    real plate_error_max_lsb, plate_error_square_sum;
+    int  plate_error_count, plate_error_decision;
+    real reference_at [1:DECISIONS];
+    real climb_sum, climb_largest, level_sum;
+    int  climb_count;
+
+    task automatic count_plate_error(input real time_s);
+        real error;
+        error = (top_voltage(P, time_s, 1.0, 1'b0) - top_voltage(N, time_s, 1.0, 1'b0)
+                 - top_voltage(P, time_s, 1.0, 1'b1) + top_voltage(N, time_s, 1.0, 1'b1)) / top_lsb_v();
+        error = error < 0.0 ? -error : error;
+        if (error > plate_error_max_lsb) begin
+            plate_error_max_lsb = error;
+            plate_error_decision = decision_index;
+        end
+        plate_error_square_sum = plate_error_square_sum + error * error;
+        plate_error_count++;
+    endtask
+
+    task automatic count_reference_climb();
+        real climb;
+        climb = reference_at[DECISIONS] - reference_at[REDUNDANT + 1];
+        climb_sum = climb_sum + climb;
+        if ((climb < 0.0 ? -climb : climb) > (climb_largest < 0.0 ? -climb_largest : climb_largest))
+            climb_largest = climb;
+        for (int decision = REDUNDANT + 1; decision <= DECISIONS; decision++)
+            level_sum = level_sum + reference_at[decision];
+        climb_count++;
+    endtask
+
     // CLKC rises: decide on the top plates as they stand
     // comp_offset_v is the trip point referred to the top plates, and comp_noise_v the
     // rms noise that the comparator's .noise run estimates, drawn afresh for every decision.
@@ -687,9 +763,15 @@ module agasar_model;
             time_s = $realtime;
             half = clock_period_s / 2.0;
             decision_index++;
+            if (decision_index == hold_decision)
+                reference_hold(1'b1, time_s);
+            if (decision_index <= DECISIONS)
+                reference_at[decision_index] = reference_voltage(time_s);
+            if (decision_index > REDUNDANT)
+                count_plate_error(time_s);
             scale = decision_index <= REDUNDANT ? settle_fraction : 1.0;
             residue = top_voltage(P, time_s, scale, 1'b0) - top_voltage(N, time_s, scale, 1'b0);
-            overdrive = residue - comp_offset_v;
+            overdrive = residue - comp_offset_v - trip_now;
             if (noise_on)
                 overdrive = overdrive + comp_noise_v * comparator_noise.normal();
             higher = overdrive > 0.0;
@@ -701,7 +783,7 @@ module agasar_model;
             if (delay + capture_budget_s >= half)
                 late_now++;
             if (decision_index <= REDUNDANT
-                && higher != (top_voltage(P, time_s, 1.0, 1'b1) - top_voltage(N, time_s, 1.0, 1'b1) - comp_offset_v > 0.0))
+                && higher != (top_voltage(P, time_s, 1.0, 1'b1) - top_voltage(N, time_s, 1.0, 1'b1) - comp_offset_v - trip_now > 0.0))
                 wrong_now++;
             capture_pending = 1'b1;
         end
@@ -774,6 +856,9 @@ module agasar_model;
                 $fatal(1, "conversion %0d: more than %0d decisions", sampled - 1, DECISIONS);
             decisions_now[decision_index] = comp_p;
             if (decision_index == DECISIONS) begin
+                if (reference_held)
+                    reference_hold(1'b0, $realtime);
+                count_reference_climb();
                 record_decisions[sampled - 1] = decisions_now;
                 record_done[sampled - 1] = 1'b1;
                 record_late[sampled - 1] = late_now;
@@ -814,6 +899,13 @@ module agasar_model;
         $display("late_decisions = %0d", late_total);
         $display("wrong_redundant_decisions = %0d", wrong_total);
         $display("reference_current_ua = %.4f", reference_charge / elapsed * 1e6);
+        $display("plate_error_max_lsb = %.6f", plate_error_max_lsb);
+        $display("plate_error_rms_lsb = %.6f", plate_error_count ? $sqrt(plate_error_square_sum / plate_error_count) : 0.0);
+        $display("plate_error_worst_decision = %0d", plate_error_decision);
+        $display("vref_climb_mean_mv = %.6f", climb_count ? climb_sum / climb_count * 1e3 : 0.0);
+        $display("vref_climb_largest_mv = %.6f", climb_largest * 1e3);
+        $display("vref_drop_mean_mv = %.6f",
+                 climb_count ? (vref_v - level_sum / (climb_count * (DECISIONS - REDUNDANT))) * 1e3 : 0.0);
         $finish;
     endtask
 
@@ -833,8 +925,8 @@ module agasar_model;
         if (out_file == 0)
             $fatal(1, "record %s cannot be written", out_path);
         $fdisplay(out_file, "# code input_v decisions ideal_code late_decisions wrong_redundant_decisions");
-        $display("model: %0d conversions, input %s, seed %s, noise %0d, settle fraction %g",
-                 samples, input_kind, seed_name, noise_on, settle_fraction);
+        $display("model: %0d conversions, input %s, seed %s, noise %0d, settle fraction %g, VREF held from decision %0d",
+                 samples, input_kind, seed_name, noise_on, settle_fraction, hold_decision);
 
         // Release reset away from a clock edge once the logic's outputs are defined
         fork

@@ -1,5 +1,6 @@
 """Parameter file and run settings of the real-number model"""
 
+import math
 import subprocess
 from pathlib import Path
 
@@ -48,6 +49,10 @@ def test_nominal_file_is_read_and_the_watchdog_stops_a_silent_logic(image, tmp_p
     (("comp_tau_s = 0.15e-9", "comp_tau_s = 0.15 ns"), "", "value of comp_tau_s is not a number"),
     (None, "temp_c = 105\n", "parameter temp_c given twice"),
     (("driver_tau_s = 0.2e-9", "driver_tau_s = -0.2e-9"), "", "must not be negative"),
+    (("control_delay_s = 0.87e-9\n", ""), "", "parameter control_delay_s is missing"),
+    (None, "control_delay_s = 1e-9\n", "parameter control_delay_s given twice"),
+    (("control_delay_s = 0.87e-9", "control_delay_s = 1.96e-9"), "", "control_delay_s must lie within half"),
+    (("control_delay_s = 0.87e-9", "control_delay_s = -0.1e-9"), "", "control_delay_s must lie within half"),
 ])
 def test_bad_parameter_file_stops_the_run(image, tmp_path, replace, append, message):
     status, out = run(image, tmp_path, edited(tmp_path, replace, append))
@@ -66,6 +71,7 @@ def test_missing_parameter_file_stops_the_run(image, tmp_path):
     (dict(input="square"), "unknown input square"),
     (dict(settle_fraction=1.5), "+settle_fraction must lie in (0, 1]"),
     (dict(noise=2), "+noise takes 0 or 1"),
+    (dict(vref_hold_decision=12), "+vref_hold_decision takes 0 (never) or a decision from 1 to 11"),
 ])
 def test_bad_run_settings_stop_the_run(image, tmp_path, plusargs, message):
     status, out = run(image, tmp_path, NOMINAL, **plusargs)
@@ -93,3 +99,93 @@ def test_nominal_set_says_what_it_is():
     units = [values[f"cap_p_{step}a_f"] / 4.1e-15 for step in range(1, 10)]
     assert units == pytest.approx([96, 64, 40, 24, 16, 8, 4, 2, 1])
     assert values["cp_p_f"] + values["cap_p_term_f"] == pytest.approx(16 * 4.1e-15)
+    assert values["control_delay_s"] == 0.87e-9
+
+
+# Runs through the real logic
+
+LOGIC = model_run.ROOT / "rtl" / "sar_logic.sv"
+HALF_PERIOD = 3.906e-9 / 2
+DRIVER_TAU = 0.2e-9
+
+
+@pytest.fixture(scope="module")
+def converter(tmp_path_factory):
+    return model_run.build(tmp_path_factory.mktemp("converter"), logic=LOGIC)
+
+
+def shorted_run(converter, folder, params, offsets=None, **plusargs):
+    """Conversions of a shorted input, one per comparator offset, noise off."""
+    offsets = offsets or [0.0] * 4
+    levels = folder / "levels.txt"
+    levels.write_text("0\n" * len(offsets))
+    trips = folder / "offsets.txt"
+    trips.write_text("".join(f"{value!r}\n" for value in offsets))
+    printed, _ = model_run.run(converter, folder / "run.log", params=params, input="file", levels=levels,
+                               offsets=trips, noise=0, out=folder / "record.txt", **plusargs)
+    return model_record.read_record(folder / "record.txt"), model_run.model_figures(printed)
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.87e-9, 1.3e-9])
+def test_plate_error_follows_the_control_delay(converter, tmp_path, delay):
+    print(f"plate error at decision 5 with the plates switched {delay} s after the edge")
+    params = tmp_path / "params.txt"
+    params.write_text(NOMINAL.read_text().replace("vref_source_ohm = 50", "vref_source_ohm = 0")
+                      .replace("control_delay_s = 0.87e-9", f"control_delay_s = {delay!r}"))
+    _, figures = shorted_run(converter, tmp_path, params)
+
+    # Step 4 (48 LSB) is the largest one still settling at a decision without redundancy
+    expected = 48 * math.exp(-(HALF_PERIOD - delay) / DRIVER_TAU)
+    assert figures["plate_error_max_lsb"] == pytest.approx(expected, rel=0.02)
+    assert figures["plate_error_worst_decision"] == 5
+
+
+def test_comparator_offsets_move_the_shorted_code(converter, tmp_path):
+    print("shorted input with trip points of +5 mV, -5 mV, 0 and +1 mV")
+    record, _ = shorted_run(converter, tmp_path, NOMINAL, [5e-3, -5e-3, 0.0, 1e-3])
+
+    # A trip point above zero reads the input as negative, 1.8975 mV of top plate a code
+    assert list(record["code"][[0, 1, 3]]) == [509, 514, 511]
+
+
+@pytest.mark.parametrize("text, message", [("0.001\n0.002\n", "2 comparator offsets for 4 conversions"),
+                                           ("0.001\n2 mV\n0\n0\n", "not one comparator offset")])
+def test_bad_offset_file_stops_the_run(image, tmp_path, text, message):
+    levels = tmp_path / "levels.txt"
+    levels.write_text("0\n" * 4)
+    offsets = tmp_path / "offsets.txt"
+    offsets.write_text(text)
+    status, out = run(image, tmp_path, NOMINAL, input="file", levels=levels, offsets=offsets)
+    assert status != 0
+    assert message in out
+
+
+def test_held_reference_stops_the_climb(converter, tmp_path):
+    print("VREF over decisions 5 to 11, connected and held")
+    _, connected = shorted_run(converter, tmp_path, NOMINAL)
+    _, held = shorted_run(converter, tmp_path, NOMINAL, vref_hold_decision=5)
+
+    # Held, the small steps only draw from the decoupling, at most 0.1 pC on 415 pF
+    assert connected["vref_climb_mean_mv"] > 0.5
+    assert -0.35 < held["vref_climb_mean_mv"] < 0.0
+    assert held["vref_drop_mean_mv"] > connected["vref_drop_mean_mv"]
+
+
+def test_model_figures_must_all_be_printed():
+    print("reading the closing figures of a run")
+    text = "".join(f"{name} = 1.5\n" for name in model_run.MODEL_FIGURES)
+    assert model_run.model_figures(text)["plate_error_max_lsb"] == 1.5
+    with pytest.raises(RuntimeError, match="printed no vref_drop_mean_mv"):
+        model_run.model_figures(text.replace("vref_drop_mean_mv = 1.5\n", ""))
+    with pytest.raises(RuntimeError, match="nan"):
+        model_run.model_figures(text.replace("plate_error_max_lsb = 1.5", "plate_error_max_lsb = nan"))
+
+
+def test_settings_replace_only_known_keys(tmp_path):
+    print("overriding control_delay_s, and a key the file does not hold")
+    path, values = model_run.overridden(NOMINAL, ["control_delay_s=1.3e-9"], tmp_path)
+    assert values["control_delay_s"] == 1.3e-9
+    assert model_record.read_parameters(path)["control_delay_s"] == 1.3e-9
+    for setting in ("control_delay=1e-9", "control_delay_s", "control_delay_s=fast"):
+        with pytest.raises(ValueError):
+            model_run.overridden(NOMINAL, [setting], tmp_path)

@@ -49,9 +49,13 @@ def levels(parameters, generator):
 
 
 def bench_parameters(parameters):
-    """The given parameters with an ideal reference and no offsets."""
+    """The given parameters with an ideal reference, no offsets and plates that settle at once.
+
+    The plates still switch control_delay_s after the clock edge, but the settling left
+    at a decision would move codes near a transition away from the ideal code.
+    """
     values = dict(parameters)
-    values.update(vref_source_ohm=0.0, comp_offset_v=0.0, sampler_offset_v=0.0)
+    values.update(vref_source_ohm=0.0, comp_offset_v=0.0, sampler_offset_v=0.0, driver_tau_s=0.0)
     return values
 
 
@@ -68,7 +72,8 @@ def main(argv=None):
     parameters = model_record.read_parameters(args.params)
     params = folder / "logic_bench_params.txt"
     model_record.write_parameters(bench_parameters(parameters), params,
-                                  f"{args.params} with an ideal reference and no offsets, written by agasar.logic_bench")
+                                  f"{args.params} with an ideal reference, no offsets and settled plates, "
+                                  "written by agasar.logic_bench")
     found = levels(parameters, seeded(args.seed))
     level_file = folder / "logic_bench_levels.txt"
     level_file.write_text("".join(f"{value:.17g}\n" for value in found))

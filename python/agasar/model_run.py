@@ -1,6 +1,8 @@
 """SNDR and code-density linearity of the real-number model for one parameter file."""
 
 import argparse
+import math
+import re
 import resource
 import subprocess
 import sys
@@ -18,6 +20,10 @@ CONVERSION_CYCLES = 16
 SINE_FREQUENCY = 7.8e6
 SNDR_LEVEL_DBFS = -0.5
 OVERDRIVE = 1.02
+
+# Figures the model prints at the end of every run
+MODEL_FIGURES = ("reference_current_ua", "plate_error_max_lsb", "plate_error_rms_lsb", "plate_error_worst_decision",
+                 "vref_climb_mean_mv", "vref_climb_largest_mv", "vref_drop_mean_mv")
 
 
 def build(folder, top="agasar_model", sources=(), logic=LOGIC):
@@ -48,22 +54,62 @@ def run(image, log, **plusargs):
     return result.stdout, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
+def model_figures(out):
+    """The model's closing figures from its output; a missing or garbled one is an error."""
+    found = dict(re.findall(r"^(\w+) = (\S+)$", out, flags=re.MULTILINE))
+    figures = {}
+    for name in MODEL_FIGURES:
+        if name not in found:
+            raise RuntimeError(f"the model printed no {name}")
+        try:
+            figures[name] = float(found[name])
+        except ValueError:
+            raise RuntimeError(f"the model printed {name} = {found[name]}") from None
+        if not math.isfinite(figures[name]):
+            raise RuntimeError(f"the model printed {name} = {found[name]}")
+    return figures
+
+
+def overridden(path, settings, folder):
+    """The parameter file with NAME=VALUE settings in place, written into the run folder.
+
+    Returns the path the model reads and the values; a setting may only replace a key
+    that the file already holds.
+    """
+    values = model_record.read_parameters(path)
+    if not settings:
+        return Path(path).resolve(), values
+    for setting in settings:
+        name, equals, text = setting.partition("=")
+        name = name.strip()
+        if not equals or name not in values:
+            raise ValueError(f"--set {setting}: not NAME=VALUE with a NAME of {path}")
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise ValueError(f"--set {setting}: {text!r} is not a number") from None
+    written = Path(folder) / "params.txt"
+    model_record.write_parameters(values, written, f"{path} with {', '.join(settings)}, written by agasar.model_run")
+    return written.resolve(), values
+
+
 def conversion_rate(parameters):
     return 1.0 / (CONVERSION_CYCLES * parameters["clock_period_s"])
 
 
-def sine_run(image, folder, name, parameters, params_path, samples, amplitude, seed, noise, settle_fraction):
-    """Convert a coherent sine near 7.8 MHz; returns (record, bin, CPU seconds)."""
+def sine_run(image, folder, name, parameters, params_path, samples, amplitude, seed, noise, settle_fraction,
+             hold_decision=0):
+    """Convert a coherent sine near 7.8 MHz; returns (record, bin, CPU seconds, model figures)."""
     bin_ = spectrum.coherent_bin(samples, SINE_FREQUENCY, conversion_rate(parameters))
     frequency = bin_ * conversion_rate(parameters) / samples
     out = Path(folder) / f"{name}.txt"
-    _, cpu = run(image, Path(folder) / f"{name}.log", params=params_path, input="sine", amplitude_v=repr(amplitude),
-                 frequency_hz=repr(frequency), samples=samples, seed=seed, noise=noise, out=out,
-                 settle_fraction=repr(settle_fraction))
+    printed, cpu = run(image, Path(folder) / f"{name}.log", params=params_path, input="sine",
+                       amplitude_v=repr(amplitude), frequency_hz=repr(frequency), samples=samples, seed=seed,
+                       noise=noise, out=out, settle_fraction=repr(settle_fraction), vref_hold_decision=hold_decision)
     record = model_record.read_record(out)
     if record["code"].size != samples:
         raise ValueError(f"{out}: {record['code'].size} conversions, not {samples}")
-    return record, bin_, cpu
+    return record, bin_, cpu, model_figures(printed)
 
 
 def main(argv=None):
@@ -75,31 +121,37 @@ def main(argv=None):
     parser.add_argument("--linearity-samples", type=int, default=32768, help="samples of the code-density record, 0 for none")
     parser.add_argument("--noise", type=int, choices=(0, 1), default=1)
     parser.add_argument("--settle-fraction", type=float, default=1.0, help="settling time left to decisions 1 to 4")
+    parser.add_argument("--vref-hold-decision", type=int, default=0,
+                        help="decision from which the decoupling is off the VREF pin until the last capture, 0 for never")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="replace one value of the parameter file, repeatable")
     parser.add_argument("--logic", type=Path, default=LOGIC, help="SAR logic source")
     args = parser.parse_args(argv)
 
-    params = Path(args.params).resolve()
-    parameters = model_record.read_parameters(params)
     folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    params, parameters = overridden(args.params, args.set, folder)
     print(f"model_run: building the model into {folder}")
     image = build(folder, logic=args.logic.resolve())
     common = dict(parameters=parameters, params_path=params, seed=args.seed, noise=args.noise,
-                  settle_fraction=args.settle_fraction)
+                  settle_fraction=args.settle_fraction, hold_decision=args.vref_hold_decision)
 
     print(f"model_run: {args.samples} coherent samples at {SNDR_LEVEL_DBFS} dBFS")
     amplitude = parameters["vref_v"] * 10 ** (SNDR_LEVEL_DBFS / 20)
-    record, bin_, cpu = sine_run(image, folder, "sndr", samples=args.samples, amplitude=amplitude, **common)
+    record, bin_, cpu, figures = sine_run(image, folder, "sndr", samples=args.samples, amplitude=amplitude, **common)
     print(f"sndr_bin = {bin_}")
     print(f"sndr_cpu_s = {cpu:.2f}")
     print(f"sndr_late_decisions = {int(np.sum(record['late_decisions']))}")
     print(f"sndr_wrong_redundant_decisions = {int(np.sum(record['wrong_redundant_decisions']))}")
+    for name, value in figures.items():
+        print(f"sndr_{name} = {value:g}")
     print(f"sndr_db = {spectrum.sndr_db(record['code'], bin_):.3f}")
 
     if args.linearity_samples:
         print(f"model_run: {args.linearity_samples} samples of a sine {OVERDRIVE} times full scale")
         amplitude = parameters["vref_v"] * OVERDRIVE
-        record, _, cpu = sine_run(image, folder, "linearity", samples=args.linearity_samples, amplitude=amplitude,
-                                  **common)
+        record, _, cpu, _ = sine_run(image, folder, "linearity", samples=args.linearity_samples,
+                                     amplitude=amplitude, **common)
         print(f"linearity_cpu_s = {cpu:.2f}")
         linearity.report(record["code"], "sine")
 
