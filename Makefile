@@ -73,6 +73,20 @@ logic-bench:
 	$(RUN_PYTHON) -m agasar.logic_bench --params $(MODEL_PARAMS) --out $(MODEL_BUILD)/logic_bench --seed logic-1 \
 	  --logic $(MODEL_LOGIC)
 
+# Model studies, outside CI
+# redundancy takes decisions 1 to 4 on half-settled plates against a settled run;
+# trim-noise runs the production trim search on the model's noisy comparator;
+# reference compares decoupling sizes and a held decoupling over mismatch seeds.
+.PHONY: redundancy trim-noise reference
+
+redundancy:
+	$(RUN_PYTHON) -m agasar.redundancy --params $(MODEL_PARAMS) --out $(MODEL_BUILD)/redundancy --seed redundancy-1 \
+	  --samples 16384 --settle-fraction 0.5 --logic $(MODEL_LOGIC)
+
+trim-noise:
+	$(RUN_PYTHON) -m agasar.trim_noise --params $(MODEL_PARAMS) --offsets tests/cases/trim_noise_offsets.txt \
+	  --out $(MODEL_BUILD)/trim_noise --seed trim-1 --step 0.649e-3 --repeats 100 --logic $(MODEL_LOGIC)
+
 clean:
 	rm -rf $(BUILD)
 
