@@ -87,6 +87,10 @@ trim-noise:
 	$(RUN_PYTHON) -m agasar.trim_noise --params $(MODEL_PARAMS) --offsets tests/cases/trim_noise_offsets.txt \
 	  --out $(MODEL_BUILD)/trim_noise --seed trim-1 --step 0.649e-3 --repeats 100 --logic $(MODEL_LOGIC)
 
+reference:
+	$(RUN_PYTHON) -m agasar.reference_study --params $(MODEL_PARAMS) --out $(MODEL_BUILD)/reference --seeds 4 \
+	  --samples 16384 --jobs 2 --logic $(MODEL_LOGIC)
+
 clean:
 	rm -rf $(BUILD)
 
