@@ -8,7 +8,7 @@ CELLS := bootswitch cdac cdac_driver comparator vref_decap
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim layout layout-png reset-test test clean
+.PHONY: all netlists cosim layout layout-png reset-test test clean model-check logic-bench
 
 all: netlists cosim
 
@@ -60,6 +60,40 @@ reset-test:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Real-number model in Icarus
+# model-check builds the model on the hand-typed nominal set and converts a short sine;
+# logic-bench checks sar_logic around the model against the ideal code of each input.
+MODEL_BUILD := $(BUILD)/model
+MODEL_PARAMS ?= tests/cases/model_params_nominal.txt
+MODEL_LOGIC ?= rtl/sar_logic.sv
+RUN_PYTHON := PYTHONPATH=python $(PYTHON)
+
+model-check:
+	$(RUN_PYTHON) -m agasar.model_run --params $(MODEL_PARAMS) --out $(MODEL_BUILD)/check --seed check-1 \
+	  --samples 512 --linearity-samples 0 --logic $(MODEL_LOGIC)
+
+logic-bench:
+	$(RUN_PYTHON) -m agasar.logic_bench --params $(MODEL_PARAMS) --out $(MODEL_BUILD)/logic_bench --seed logic-1 \
+	  --logic $(MODEL_LOGIC)
+
+# Model studies, outside CI
+# redundancy takes decisions 1 to 4 on half-settled plates against a settled run;
+# trim-noise runs the production trim search on the model's noisy comparator;
+# reference compares decoupling sizes and a held decoupling over mismatch seeds.
+.PHONY: redundancy trim-noise reference
+
+redundancy:
+	$(RUN_PYTHON) -m agasar.redundancy --params $(MODEL_PARAMS) --out $(MODEL_BUILD)/redundancy --seed redundancy-1 \
+	  --samples 16384 --settle-fraction 0.5 --logic $(MODEL_LOGIC)
+
+trim-noise:
+	$(RUN_PYTHON) -m agasar.trim_noise --params $(MODEL_PARAMS) --offsets tests/cases/trim_noise_offsets.txt \
+	  --out $(MODEL_BUILD)/trim_noise --seed trim-1 --step 0.649e-3 --repeats 100 --logic $(MODEL_LOGIC)
+
+reference:
+	$(RUN_PYTHON) -m agasar.reference_study --params $(MODEL_PARAMS) --out $(MODEL_BUILD)/reference --seeds 4 \
+	  --samples 16384 --jobs 2 --logic $(MODEL_LOGIC)
 
 clean:
 	rm -rf $(BUILD)
