@@ -158,3 +158,11 @@ With each of the 20 single-finger pair devices on its own drain strip, the Metal
 
 On the stacked bank, the 30 um pair with the wider output latch, 0.23 um units and no base load gave a mean trim step of 0.637 mV on the extracted layout at tt, and edits of its netlist put the 0.1 mV decision near 1.45 ns at ss_cold before the pair's own extra wiring. But the pair's gates load the top plates: cp_units (schematic, tt) read C_p at 16.99 units with the 30 um pair against 12.22 units with 20 um, about 2 fF for each um of pair width. Most of it is the gates' capacitance to the substrate and their overlaps, not a channel, since a PMOS that held TAIL at VDDA through reset left C_p at 12.43 units. The termination of 4 units can absorb only about 4 units before the gain runs past the one-unit pre-compensation of the reference drop, so the pair cannot grow to 30 um unless the array's unit grows with it, and the variant was not kept. A 40 um pair would reach about 1.37 ns on the same netlist edits, before the longer units that its heavier node needs, and a wider tail or a wider output latch than twice gave nothing more.
 
+
+## Step enables ahead of their decisions
+
+The first routed logic set each step enable on the inverted clock while its decision flop sat behind the decision's clock gate, so at the DAC control ports the enable rose 0.22 ns before the decision's latest edge at the slow corner (flow, report_timing.tcl), and a control could pulse when a conversion's decision differed from the previous one. The enable is now set on the same gated clock and reaches the controls through a kit delay cell that timing repair keeps. With sg13g2_dlygate4sd1_1 it still trailed by 0.02 ns at slow, because the decision's Q drives the code sum as well, so the cell is sg13g2_dlygate4sd2_1, which leaves 0.036 ns at slow and 0.023 ns at fast.
+
+## DAC controls too late for the cycle frame
+
+The routed logic switches the DAC controls up to 1.79 ns after the CLK pin's falling edge at the slow Liberty corner and 0.76 ns at the fast one (flow), where the d_cosim bridges of the converter benches carry the flop's clock-to-output delay of 0.45 ns and 0.21 ns. The clock tree, the inverted capture clock, the clock gate, the delay cell and the port buffer all lie on that path. With the kit inverter and the driver added, a plate starts to move about 2.2 ns after the edge, while the model puts the limit for 0.1 LSB of plate error at decision 5 near 0.72 ns (model with control_delay_s, doc/corners.md), and at 1.7 ns it reads 38 dB of SNDR. Not fixed: the bridges still carry the flop's delay, and the frame needs a shorter path from the capture edge to the plates (signoff/pending, logic-frame).
