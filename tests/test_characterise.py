@@ -391,5 +391,5 @@ def test_main_exits_non_zero_when_a_simulation_fails(tmp_path, monkeypatch):
                         "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
                         "SIGNOFF_VREF": "1.0"}.items():
         monkeypatch.setenv(name, value)
-    assert charz.main(["--array-only", "test"]) == 1
+    assert charz.main(["--array-only"]) == 1
     assert not (tmp_path / "block_parameters.txt").exists()

@@ -522,6 +522,15 @@ IDEAL = {
 }
 
 
+LEFT_OUT = {
+    "sampler": "ideal, since a linear gain, offset and tracking lag leave code-density DNL and INL against the endpoint "
+               "line unchanged",
+    "comparator": "ideal, since its offset acts as an input offset that the correction absorbs, the code-density "
+                  "record runs with noise off, and its delay run would cost five times the array's (the model bench "
+                  "judges late decisions with the simulated delay)",
+}
+
+
 def characterise(corner, parts, unsimulated):
     """Every part in parts, the others at their ideal values, with CPU seconds by part."""
     parameters = {}
@@ -546,8 +555,8 @@ def characterise(corner, parts, unsimulated):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="model parameters from block runs at one corner under signoff")
     parser.add_argument("--out", default="block_parameters.txt", help="parameter file, in the run folder")
-    parser.add_argument("--array-only", metavar="REASON",
-                        help="simulate the array, driver and reference only, and state why the rest is left ideal")
+    parser.add_argument("--array-only", action="store_true",
+                        help="simulate the arrays, drivers and reference only, for code-density DNL and INL")
     options = parser.parse_args(arguments)
     try:
         corner = Corner()
@@ -555,7 +564,7 @@ def main(arguments=None):
         unsimulated = {}
         if options.array_only:
             parts -= set(IDEAL)
-            unsimulated = {part: options.array_only for part in IDEAL}
+            unsimulated = LEFT_OUT
         print(f"characterising at {corner.describe()}", flush=True)
         parameters = characterise(corner, parts, unsimulated)
         path = corner.folder / options.out
