@@ -522,6 +522,7 @@ IDEAL = {
 }
 
 
+PARTS = ("array", "driver", "reference", "sampler", "comparator")
 LEFT_OUT = {
     "sampler": "ideal, since a linear gain, offset and tracking lag leave code-density DNL and INL against the endpoint "
                "line unchanged",
@@ -560,7 +561,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         corner = Corner()
-        parts = {"array", "driver", "reference", "sampler", "comparator"}
+        parts = set(PARTS)
         unsimulated = {}
         if options.array_only:
             parts -= set(IDEAL)
