@@ -185,6 +185,39 @@ Icarus 13 does not compile the weight table of `rtl/sar_logic.sv` in this revisi
 
 With the 50 ohm source and 415 pF, the largest DNL with noise off falls on codes 800, 223, 960 and 63, which the reference's recovery during a conversion moves. With noise on, the code density of 32768 samples still carries a statistical spread (0.50 LSB DNL with seed nominal-2 against 0.43 LSB with nominal-1).
 
+## Block parameters
+
+`python/agasar/characterise.py` writes the model's parameter file from block runs at one corner. It runs inside a sign-off command bench, where it includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in its own decks, and it leaves every deck, its log and `block_parameters.txt` in the run folder. It exits non-zero when a simulation stops, prints an error or leaves a figure unparsed. In the file, each group of figures stands under a comment that names the deck that made it.
+
+| Group | Deck | Method |
+|---|---|---|
+| array | array.sp | both arrays in hold, every bottom plate, termination and top plate on its own source; one AC run a side gives each half-group, the termination and C_p (the rest of the top plate's capacitance, including the array's own TOP wire estimate, as cp_units counts it) |
+| sampler | bootswitch_gain.sp, bootswitch_ron.sp | held differential values after the step-6 takeover at ±0.95 V and 0 V, referred back through the gain of an ideal array with the measured capacitances; track_tau_s is (50 ohm + R_on at 0.6 V) times a side's total capacitance |
+| driver | cdac_settle.sp | the largest bottom-plate settling time constant |
+| comparator | comp_delay.sp, comp_noise.sp | trip point at trim code 32 at the corner's lowest top-plate common mode, bracketed by decisions from reset and bisected back to back after the opposite decision; delays at 1 mV and 0.1 mV of both signs, the worst taken, with tau = (t(0.1 mV) - t(1 mV)) / ln 10; noise from .noise |
+| reference | vref_decap.sp | decoupling capacitance at 1 MHz |
+
+The decks of bootswitch_gain, bootswitch_ron, cdac_settle, comp_noise and vref_decap are the benches' own, with sign-off's models and cells in place of the project's netlists and the corner's supply in place of their own. The comparator runs through `agasar.comparator_bench`. With `--array-only` only the arrays, drivers and reference are simulated, and the sampler and comparator are written as ideal with the reason in the file.
+
+`signoff/benches/model.toml` holds two command benches. `model` characterises the corner and prints `sndr_db` from the model's 4096-sample sine. `linearity` runs once for each corner and mismatch sample, so the arrays carry the kit's capacitor mismatch of that sample, and prints `dnl_max_lsb` and `inl_max_lsb` from the model's code density with noise off. It leaves the comparator out, because its delay run costs about five times the array's, while its offset acts as an input offset and its noise is off in the record.
+
+| Run (schematic, one run at a time) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| full characterisation, CPU | 182 s | 194 s | 180 s |
+| of which the comparator | 105 s | 109 s | 100 s |
+| array-only characterisation, CPU | 22 s |  |  |
+| C_p a side | 50.1 fF | 51.9 fF | 46.5 fF |
+| sampler_gain | 1.00052 | 1.00083 | 0.99988 |
+| track_tau_s | 0.242 ns | 0.300 ns | 0.223 ns |
+| driver_tau_s | 0.117 ns | 0.145 ns | 0.091 ns |
+| comp_offset_v at trim code 32 | 0.305 mV | 0.152 mV | 0.484 mV |
+| comp_t1mv_s, comp_tau_s | 0.479 ns, 28.7 ps | 1.149 ns, 131 ps | 0.270 ns, 14.0 ps |
+| comp_noise_v | 0.172 mV | 0.125 mV | 0.248 mV |
+| vref_decap_f | 439 pF | 433 pF | 446 pF |
+| model sndr_db (seed sndr-1) | 60.74 dB | 61.00 dB | 60.50 dB |
+
+The model figures were taken with the weight table of `rtl/sar_logic.sv` written as a case statement, as in the section above, because Icarus 13 does not compile the table of this revision. The array-only runs of mismatch samples took 20 s to 29 s at ss_cold, and the code-density record of 32768 samples another 70 s to 104 s on the model, with DNL 0.42 LSB and 0.40 LSB and INL 0.53 LSB and 0.41 LSB on samples 1 and 2. CPU times grow by up to a quarter when other simulations share the machine.
+
 ## Files
 
 | Folder | Contents |
