@@ -216,7 +216,12 @@ The decks of bootswitch_gain, bootswitch_ron, cdac_settle, comp_noise and vref_d
 | vref_decap_f | 439 pF | 433 pF | 446 pF |
 | model sndr_db (seed sndr-1) | 60.74 dB | 61.00 dB | 60.50 dB |
 
-The model figures were taken with the weight table of `rtl/sar_logic.sv` written as a case statement, as in the section above, because Icarus 13 does not compile the table of this revision. The array-only runs of mismatch samples took 20 s to 29 s at ss_cold, and the code-density record of 32768 samples another 70 s to 104 s on the model, with DNL 0.42 LSB and 0.40 LSB and INL 0.53 LSB and 0.41 LSB on samples 1 and 2. CPU times grow by up to a quarter when other simulations share the machine.
+The model figures were taken with the weight table of `rtl/sar_logic.sv` written as a case statement, as in the section above, because Icarus 13 does not compile the table of this revision. The linearity bench was run on mismatch samples 1 and 2 at each corner. Its array-only characterisation took 20 s to 32 s of CPU a run, the model's SNDR record 10 s to 14 s and the code-density record of 32768 samples 73 s to 104 s, so a run costs about 2 CPU-minutes, most of it in the model. CPU times grow by up to a quarter when other simulations share the machine.
+
+| Linearity, samples 1 and 2 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dnl_max_lsb | 0.378, 0.367 | 0.423, 0.398 | 0.356, 0.302 |
+| inl_max_lsb | 0.440, 0.370 | 0.532, 0.410 | 0.444, 0.346 |
 
 ## Files
 
