@@ -218,12 +218,12 @@ The decks of bootswitch_gain, bootswitch_ron, cdac_settle, comp_noise and vref_d
 
 The model figures were taken with the weight table of `rtl/sar_logic.sv` written as a case statement, as in the section above, because Icarus 13 does not compile the table of this revision. The linearity bench was run on mismatch samples 1 and 2 at each corner. Its array-only characterisation took 20 s to 32 s of CPU a run, the model's SNDR record 10 s to 14 s and the code-density record of 32768 samples 73 s to 104 s, so a run costs about 2 CPU-minutes, most of it in the model. CPU times grow by up to a quarter when other simulations share the machine.
 
-`python3 -m agasar.model_agreement adc_dc.txt`, run as a post step after `agasar.converter_bench` in the adc_dc folder, characterises the corner (about 3 CPU-minutes), converts the same inputs on the model with noise off and prints `model_diff_lsb`, the largest difference between model and transistor codes. A post step gets `$SIGNOFF_HEADER` named but not written, so it takes the header from the lines of sign-off's `run.sp` ahead of `.include cells.spice`. It is not yet in adc_dc's post, because the model does not build from this revision's `rtl/sar_logic.sv` and the failed post would take dc_levels down with it. A trial at tt with the case-statement table gave dc_levels 1 LSB, unchanged, and model_diff_lsb 1 LSB (codes 50, 306, 434, 640 and 973 one apart).
-
 | Linearity, samples 1 and 2 | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | dnl_max_lsb | 0.378, 0.367 | 0.423, 0.398 | 0.356, 0.302 |
 | inl_max_lsb | 0.440, 0.370 | 0.532, 0.410 | 0.444, 0.346 |
+
+`python3 -m agasar.model_agreement adc_dc.txt`, run as a post step after `agasar.converter_bench` in the adc_dc folder, characterises the corner (about 3 CPU-minutes), converts the same inputs on the model with noise off and prints `model_diff_lsb`, the largest difference between model and transistor codes. A post step gets `$SIGNOFF_HEADER` named but not written, so it takes the header from the lines of sign-off's `run.sp` ahead of `.include cells.spice`. It is not yet in adc_dc's post, because the model does not build from this revision's `rtl/sar_logic.sv` and the failed post would take dc_levels down with it. A trial at tt with the case-statement table gave dc_levels 1 LSB, unchanged, and model_diff_lsb 1 LSB (codes 50, 306, 434, 640 and 973 one apart).
 
 ## Files
 
