@@ -193,6 +193,46 @@ Icarus 13 does not compile the weight table of `rtl/sar_logic.sv` in this revisi
 
 With the 50 ohm source and 415 pF, the largest DNL with noise off falls on codes 800, 223, 960 and 63, which the reference's recovery during a conversion moves. With noise on, the code density of 32768 samples still carries a statistical spread (0.50 LSB DNL with seed nominal-2 against 0.43 LSB with nominal-1).
 
+## Block parameters
+
+`python/agasar/characterise.py` writes the model's parameter file from block runs at one corner. It runs inside a sign-off command bench, where it includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in its own decks, and it leaves every deck, its log and `block_parameters.txt` in the run folder. It exits non-zero when a simulation stops, prints an error or leaves a figure unparsed. In the file, each group of figures stands under a comment that names the deck that made it.
+
+| Group | Deck | Method |
+|---|---|---|
+| array | array.sp | both arrays in hold, every bottom plate, termination and top plate on its own source; one AC run a side gives each half-group, the termination and C_p (the rest of the top plate's capacitance, including the array's own TOP wire estimate, as cp_units counts it) |
+| sampler | bootswitch_gain.sp, bootswitch_ron.sp | held differential values after the step-6 takeover at ±0.95 V and 0 V, referred back through the gain of an ideal array with the measured capacitances; track_tau_s is (50 ohm + R_on at 0.6 V) times a side's total capacitance |
+| driver | cdac_settle.sp | the largest bottom-plate settling time constant |
+| comparator | comp_delay.sp, comp_noise.sp | trip point at trim code 32 at the corner's lowest top-plate common mode, bracketed by decisions from reset and bisected back to back after the opposite decision; delays at 1 mV and 0.1 mV of both signs, the worst taken, with tau = (t(0.1 mV) - t(1 mV)) / ln 10; noise from .noise |
+| reference | vref_decap.sp | decoupling capacitance at 1 MHz |
+
+The decks of bootswitch_gain, bootswitch_ron, cdac_settle, comp_noise and vref_decap are the benches' own, with sign-off's models and cells in place of the project's netlists and the corner's supply in place of their own. The comparator runs through `agasar.comparator_bench`. With `--array-only` only the arrays, drivers and reference are simulated, and the sampler and comparator are written as ideal with the reason in the file.
+
+`signoff/benches/model.toml` holds two command benches. `model` characterises the corner and prints `sndr_db` from the model's 4096-sample sine. `linearity` runs once for each corner and mismatch sample, so the arrays carry the kit's capacitor mismatch of that sample, and prints `dnl_max_lsb` and `inl_max_lsb` from the model's code density with noise off. It leaves the comparator out, because its delay run costs about five times the array's, while its offset acts as an input offset and its noise is off in the record.
+
+| Run (schematic, one run at a time) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| full characterisation, CPU | 182 s | 194 s | 180 s |
+| of which the comparator | 105 s | 109 s | 100 s |
+| array-only characterisation, CPU | 22 s |  |  |
+| C_p a side | 50.1 fF | 51.9 fF | 46.5 fF |
+| sampler_gain | 1.00052 | 1.00083 | 0.99988 |
+| track_tau_s | 0.242 ns | 0.300 ns | 0.223 ns |
+| driver_tau_s | 0.117 ns | 0.145 ns | 0.091 ns |
+| comp_offset_v at trim code 32 | 0.305 mV | 0.152 mV | 0.484 mV |
+| comp_t1mv_s, comp_tau_s | 0.479 ns, 28.7 ps | 1.149 ns, 131 ps | 0.270 ns, 14.0 ps |
+| comp_noise_v | 0.172 mV | 0.125 mV | 0.248 mV |
+| vref_decap_f | 439 pF | 433 pF | 446 pF |
+| model sndr_db (seed sndr-1) | 60.74 dB | 61.00 dB | 60.50 dB |
+
+The model figures were taken with the weight table of `rtl/sar_logic.sv` written as a case statement, as in the section above, because Icarus 13 does not compile the table of this revision. The linearity bench was run on mismatch samples 1 and 2 at each corner. Its array-only characterisation took 20 s to 32 s of CPU a run, the model's SNDR record 10 s to 14 s and the code-density record of 32768 samples 73 s to 104 s, so a run costs about 2 CPU-minutes, most of it in the model. CPU times grow by up to a quarter when other simulations share the machine.
+
+| Linearity, samples 1 and 2 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dnl_max_lsb | 0.378, 0.367 | 0.423, 0.398 | 0.356, 0.302 |
+| inl_max_lsb | 0.440, 0.370 | 0.532, 0.410 | 0.444, 0.346 |
+
+`python3 -m agasar.model_agreement adc_dc.txt`, run as a post step after `agasar.converter_bench` in the adc_dc folder, characterises the corner (about 3 CPU-minutes), converts the same inputs on the model with noise off and prints `model_diff_lsb`, the largest difference between model and transistor codes. A post step gets `$SIGNOFF_HEADER` named but not written, so it takes the header from the lines of sign-off's `run.sp` ahead of `.include cells.spice`. It is not yet in adc_dc's post, because the model does not build from this revision's `rtl/sar_logic.sv` and the failed post would take dc_levels down with it. A trial at tt with the case-statement table gave dc_levels 1 LSB, unchanged, and model_diff_lsb 1 LSB (codes 50, 306, 434, 640 and 973 one apart).
+
 ## Files
 
 | Folder | Contents |
