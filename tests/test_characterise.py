@@ -303,7 +303,7 @@ def test_reset_trip_passes_other_errors_on():
 def full_parameters():
     parameters = charz.array_parameters(array_figures(), 9.9e-15)
     parameters.update({"sampler_gain": 1.0005, "sampler_offset_v": 3e-5, "track_tau_s": 2.4e-10,
-                       "driver_tau_s": 1.2e-10, "comp_offset_v": 3e-4, "comp_noise_v": 1.7e-4, "comp_t1mv_s": 4.8e-10,
+                       "driver_tau_s": 1.2e-10, "control_delay_s": 8.7e-10, "comp_offset_v": 3e-4, "comp_noise_v": 1.7e-4, "comp_t1mv_s": 4.8e-10,
                        "comp_tau_s": 2.9e-11, "vref_decap_f": 4.4e-10, "vref_v": 1.0, "vref_source_ohm": 50.0,
                        "clock_period_s": 3.906e-9, "capture_budget_s": 0.45e-9, "temp_c": 27.0})
     return parameters
@@ -393,3 +393,35 @@ def test_main_exits_non_zero_when_a_simulation_fails(tmp_path, monkeypatch):
         monkeypatch.setenv(name, value)
     assert charz.main(["--array-only"]) == 1
     assert not (tmp_path / "block_parameters.txt").exists()
+
+
+def test_logic_delay_follows_the_top_level_rule(tmp_path):
+    print("reading the bridges' delay at the three supplies")
+    top = tmp_path / "top.spice"
+    top.write_text("* top\n.param logic_delay = {vdd < 1.14 ? 0.45n : vdd > 1.26 ? 0.21n : 0.30n}\n")
+    assert charz.logic_delay(1.08, top) == pytest.approx(0.45e-9)
+    assert charz.logic_delay(1.2, top) == pytest.approx(0.30e-9)
+    assert charz.logic_delay(1.32, top) == pytest.approx(0.21e-9)
+
+
+def test_logic_delay_of_another_form_fails(tmp_path):
+    print("a top level whose bridge delay is written another way")
+    top = tmp_path / "top.spice"
+    top.write_text("* top\n.param logic_delay = 0.3n\n")
+    with pytest.raises(charz.CharacterisationError, match="logic_delay"):
+        charz.logic_delay(1.2, top)
+
+
+def test_control_delay_takes_the_slowest_driver_less_ln2_tau():
+    print("clock edge to the start of settling from a known bridge and driver")
+    tau = 0.145e-9
+    expected = 0.45e-9 + 0.42e-9 - 0.6931471805599453 * tau
+    assert charz.control_delay(0.45e-9, [0.42e-9, 0.30e-9], tau) == pytest.approx(expected)
+    assert charz.control_delay(0.45e-9, [0.30e-9, 0.42e-9], tau) == pytest.approx(expected)
+    assert charz.control_delay(0.45e-9, [0.42e-9], tau) != pytest.approx(0.45e-9 + 2 * 0.42e-9 - 0.69 * tau)
+
+
+def test_control_delay_without_driver_figures_fails():
+    print("a settling run that printed no driver delay")
+    with pytest.raises(charz.CharacterisationError, match="no driver delay"):
+        charz.control_delay(0.45e-9, [], 1e-10)

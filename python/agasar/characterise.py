@@ -15,6 +15,12 @@ from .comparator_bench import SimulationError
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
+TOP_LEVEL = ROOT / "spice" / "agasar.spice"
+
+# The bridges' delay in the top level, {vdd < LOW ? SLOW : vdd > HIGH ? FAST : TYPICAL}
+LOGIC_DELAY = re.compile(r"^\.param logic_delay = \{vdd < ([\d.]+) \? (\S+) : vdd > ([\d.]+) \? (\S+) : (\S+)\}",
+                         re.MULTILINE)
+DRIVER_DELAY = re.compile(r"^delay_\w+_ns = (\S+)", re.MULTILINE)
 HALVES = [f"{step}{half}" for step in range(1, 10) for half in "ab"] + ["10"]
 BOTTOM_SAMPLED = ("6a", "6b")
 SIDES = ("p", "n")
@@ -351,9 +357,35 @@ def characterise_reference(corner):
     return {"vref_decap_f": decap["decap_pf"] * 1e-12}
 
 
+def logic_delay(vdd, top=TOP_LEVEL):
+    """Clock-to-output delay that the converter's d_cosim bridges carry at this supply."""
+    match = LOGIC_DELAY.search(Path(top).read_text())
+    if not match:
+        raise CharacterisationError(f"{top}: no logic_delay parameter of the expected form")
+    low, slow, high, fast, typical = match.groups()
+    if vdd < float(low):
+        return spice_number(slow)
+    if vdd > float(high):
+        return spice_number(fast)
+    return spice_number(typical)
+
+
+def control_delay(bridge, driver_delays, tau):
+    """Clock edge to the start of a plate's exponential settling.
+
+    The bridge delay reaches the driver's input, and the plate crosses mid-swing ln 2 time
+    constants after its exponential starts.
+    """
+    if not driver_delays:
+        raise CharacterisationError("cdac_settle printed no driver delay")
+    return bridge + max(driver_delays) - math.log(2) * tau
+
+
 def characterise_driver(corner):
     settle = corner.run("cdac_settle", corner.bench("cdac_settle"), ["tau_max_ns"])
-    return {"driver_tau_s": settle["tau_max_ns"] * 1e-9}
+    delays = [float(value) * 1e-9 for value in DRIVER_DELAY.findall((corner.folder / "cdac_settle.log").read_text())]
+    tau = settle["tau_max_ns"] * 1e-9
+    return {"driver_tau_s": tau, "control_delay_s": control_delay(logic_delay(corner.vdd), delays, tau)}
 
 
 def characterise_sampler(corner, array):
@@ -455,7 +487,9 @@ GROUPS = [
      "held value after the step-6 takeover against the ideal array with this C_p; tau is (50 ohm + R_on at the "
      "input common mode) times the side's total capacitance from array.sp", ["sampler_gain", "sampler_offset_v",
                                                                             "track_tau_s"]),
-    ("driver", "cdac_settle.sp", "largest bottom-plate settling time constant", ["driver_tau_s"]),
+    ("driver", "cdac_settle.sp", "largest bottom-plate settling time constant, and the clock edge to the start of the "
+     "settling: the d_cosim bridges' logic delay of spice/agasar.spice plus the slowest driver's delay to mid-swing, "
+     "less ln 2 time constants", ["driver_tau_s", "control_delay_s"]),
     ("comparator", "comp_delay.sp and comp_noise.sp",
      "trip point at trim code 32 and delays at the lowest top-plate common mode, INP above INN when the top-plate "
      "difference exceeds comp_offset_v; tau from t(0.1 mV) - t(1 mV) = tau ln 10; noise from .noise",

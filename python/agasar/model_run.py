@@ -117,7 +117,7 @@ def main(argv=None):
     parser.add_argument("--params", required=True, help="parameter file of one corner")
     parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--seed", default="model-1", help="readable seed, NAME-NUMBER")
-    parser.add_argument("--samples", type=int, default=4096, help="coherent samples of the SNDR record")
+    parser.add_argument("--samples", type=int, default=4096, help="coherent samples of the SNDR record, 0 for none")
     parser.add_argument("--linearity-samples", type=int, default=32768, help="samples of the code-density record, 0 for none")
     parser.add_argument("--noise", type=int, choices=(0, 1), default=1)
     parser.add_argument("--settle-fraction", type=float, default=1.0, help="settling time left to decisions 1 to 4")
@@ -136,16 +136,18 @@ def main(argv=None):
     common = dict(parameters=parameters, params_path=params, seed=args.seed, noise=args.noise,
                   settle_fraction=args.settle_fraction, hold_decision=args.vref_hold_decision)
 
-    print(f"model_run: {args.samples} coherent samples at {SNDR_LEVEL_DBFS} dBFS")
-    amplitude = parameters["vref_v"] * 10 ** (SNDR_LEVEL_DBFS / 20)
-    record, bin_, cpu, figures = sine_run(image, folder, "sndr", samples=args.samples, amplitude=amplitude, **common)
-    print(f"sndr_bin = {bin_}")
-    print(f"sndr_cpu_s = {cpu:.2f}")
-    print(f"sndr_late_decisions = {int(np.sum(record['late_decisions']))}")
-    print(f"sndr_wrong_redundant_decisions = {int(np.sum(record['wrong_redundant_decisions']))}")
-    for name, value in figures.items():
-        print(f"sndr_{name} = {value:g}")
-    print(f"sndr_db = {spectrum.sndr_db(record['code'], bin_):.3f}")
+    # Coherent SNDR record, skipped with 0 samples
+    if args.samples:
+        print(f"model_run: {args.samples} coherent samples at {SNDR_LEVEL_DBFS} dBFS")
+        amplitude = parameters["vref_v"] * 10 ** (SNDR_LEVEL_DBFS / 20)
+        record, bin_, cpu, figures = sine_run(image, folder, "sndr", samples=args.samples, amplitude=amplitude, **common)
+        print(f"sndr_bin = {bin_}")
+        print(f"sndr_cpu_s = {cpu:.2f}")
+        print(f"sndr_late_decisions = {int(np.sum(record['late_decisions']))}")
+        print(f"sndr_wrong_redundant_decisions = {int(np.sum(record['wrong_redundant_decisions']))}")
+        for name, value in figures.items():
+            print(f"sndr_{name} = {value:g}")
+        print(f"sndr_db = {spectrum.sndr_db(record['code'], bin_):.3f}")
 
     if args.linearity_samples:
         print(f"model_run: {args.linearity_samples} samples of a sine {OVERDRIVE} times full scale")
