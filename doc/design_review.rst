@@ -88,9 +88,9 @@ The plan was read before design work, by reading and arithmetic with no circuit 
    * - B
      - Second review, case 2: no row checks the routed logic's half-cycle paths from the comparator and to the DAC, and the bridges carry no clock-tree latency.
      - medium
-     - Not built yet. The flow script must constrain COMP_P and COMP_N and the DAC, SAMPLE and CONV outputs with the half-cycle budgets from the CLK pin, and the routed delays go back into the bridges.
-     - Listed in signoff/pending (flow).
-     - adc_timing (schematic, ss_cold) shows the present margins without routing: 0.75 ns from latch to falling edge and 0.87 ns from falling edge to bottom plate (row 5).
+     - flow/sar_logic.sdc constrains COMP_P and COMP_N to arrive 1.5 ns after the CLK pin rises, and the DAC controls, TRACK, CONV and SAMPLE to leave within the 0.45 ns that the d_cosim bridges carry at the slow supply, from the CLK pin with the clock tree propagated. The routed delays are printed, but they are not back in the bridges, because the frame does not hold them (signoff/pending, logic-frame).
+     - flow (make flow; the flow bench of signoff/agasar.toml).
+     - flow (routed, kit Liberty, 5% derate): setup slack -1.34 ns at the slow corner and -0.31 ns at the fast one, missed, from the DAC controls, which leave 0.94 ns to 1.79 ns after the falling edge at slow and 0.40 ns to 0.76 ns at fast; hold slack +0.29 ns and +0.12 ns, and no routing violation, met. The model puts the limit from clock edge to plate near 0.72 ns for 0.1 LSB at decision 5 (doc/corners.md, Model records).
    * - C
      - Revision reading: the average reference current drops about 1.7 mV across the 50 ohm reference source, a +0.17% gain error, 0.83 LSB at 0.95 of full scale, which with the MIM corner takes the DC stack at ff_hot to 3.15 LSB.
      - medium
@@ -136,15 +136,15 @@ The plan was read before design work, by reading and arithmetic with no circuit 
    * - R1
      - Revision review: a late decision sampled by several flops makes the DAC and the sum disagree by 32 LSB or more.
      - high
-     - sar_logic.sv captures each decision in exactly one flop on the inverted CLK, through a latch clock gate of its own. The step's four controls take the flop's Q and QN behind a step enable registered on the same edge, which a delay cell follows in the netlist, and the code is summed from the same flops.
-     - The flow's one-D-pin check and logic_bench on the model with late decisions.
-     - The flow and logic_bench are not built yet (signoff/pending, flow and logic-bench). adc_dc at tt with this logic (schematic) gives the same 12 codes as the previous logic, largest error 1 LSB, and adc_sine at tt reads within 1 LSB with the ideal at the effective instant.
+     - sar_logic.sv captures each decision in exactly one flop on the inverted CLK, through a latch clock gate of its own. The step's four controls take the flop's Q and QN behind a step enable that is set on the same gated clock and reaches them through a kit delay cell (sg13g2_dlygate4sd2_1, kept through timing repair), and the code is summed from the same flops.
+     - The flow's count of D pins that COMP_P and COMP_N reach and its enable-after-decision margin at the control ports (rows decision_capture_p, decision_capture_n, enable_order_slow, enable_order_fast); logic_bench on the model with late decisions.
+     - flow (routed): COMP_P and COMP_N each reach 11 D pins, met; each enable rises 0.036 ns after its decision's latest edge at the slow corner and 0.023 ns at the fast one, met, where an enable on the ungated clock led by 0.22 ns (doc/failures.md). logic_bench (model, nominal set, noise off): 1124 conversions, 0 failures, 358 with a decision still open at the capture edge, none more than 1 LSB off. adc_dc at tt with this logic (schematic) gives the same 12 codes as the previous logic, largest error 1 LSB, and adc_sine at tt reads within 1 LSB with the ideal at the effective instant.
    * - R2
      - Revision review: the logic no longer fits the half-cycle frame with hold multiplexers, and the inverted capture clock's skew was not counted.
      - medium
      - One D pin and one clock gate per decision, with no hold multiplexer. The DAC returns and TRACK rises on the cycle-15 falling edge with SAMPLE low.
      - Flow rows with COMP_P and COMP_N arrival from the CLK pin; adc_timing at ss_cold.
-     - adc_timing: row 5. At tt with the one-flop capture (schematic) the smallest latch margin is 1.39 ns and the falling edge to bottom plate at most 0.56 ns; ss_cold has not been run with it. The flow is not built yet.
+     - adc_timing: row 5. At tt with the one-flop capture (schematic) the smallest latch margin is 1.39 ns and the falling edge to bottom plate at most 0.56 ns; ss_cold has not been run with it. flow: row B.
    * - R3
      - Revision review: a half-step bias centres nothing, and three thermometer bits still leave carries of 15 units.
      - medium
@@ -160,6 +160,6 @@ The plan was read before design work, by reading and arithmetic with no circuit 
    * - R5
      - Revision review: the reference drop breaks the DC budget, and the climb over decisions 5 to 11 needs five times the decoupling.
      - medium
-     - Row C for the drop. The climb target comes from the model's seeded DNL, not built yet.
-     - adc_dc at every corner; linearity on the model.
-     - Row C. The model is not built yet.
+     - Row C for the drop. The climb target comes from the model's DNL at the near-full-scale transitions decided at decision 5 (make reference), which favours holding the decoupling off the VREF pin during decisions 5 to 11 over a larger capacitor. The switch is not built yet (signoff/pending, reference-hold).
+     - adc_dc at every corner; linearity on the model; make reference.
+     - Row C. make reference (model, nominal set, 0.87 ns clock to plate, four mismatch seeds and the ideal array): decision-5 DNL 0.58/0.67 LSB with 415 pF, 0.48/0.58 LSB with 800 pF, 0.42/0.50 LSB with 1.8 nF and 0.41/0.48 LSB with 415 pF held off the pin from decision 5 (ideal array/worst seed), VREF climb 1.14, 0.68, 0.33 and -0.50 mV at most (doc/corners.md).

@@ -136,3 +136,54 @@ The largest step over the 20 samples is 0.750 mV (sample 3, codes 9 to 10), and 
 | CPU time of the run, three conversions and the first tracking phase | 246 s | 264 s |
 
 The delay stays inside the plan's 1.5 ns for the decisions this bench makes, but these three inputs leave no residue near 0.1 mV, so it does not replace comp_small_residue, which the extracted comparator misses at 1.63 ns (signoff/comparator.toml). With the extracted comparator the errors follow the input (-3 LSB at -0.900 V, -2 LSB at -0.686 V, +2 LSB at +0.688 V, against 0, -1 and 0 LSB on the schematic), which is a gain of about +0.5%. cp_units at tt reads C_p as 14.67 units with the extracted comparator against 12.22 units with the schematic (the same record, and signoff/agasar.toml). C_p samples the input with the top plates, so 2.45 units more raise the gain by about 2.45/512, or 0.48%, and the termination, set for the schematic's C_p, would need about two units less. A conversion costs about 88 CPU-seconds with the extracted comparator and 82 CPU-seconds with the schematic, each run on one thread.
+
+## Model records
+
+These runs use the real-number model (model/agasar_model.sv) outside CI. Unless a row says otherwise, they take the hand-typed nominal set tests/cases/model_params_nominal.txt, whose driver time constant is 0.2 ns, where the block runs at the three corners give 0.09 ns to 0.15 ns (cdac_settle through python/agasar/characterise.py).
+
+### Clock edge to plate
+
+`model_run --set control_delay_s=D` on the nominal set, 4096 samples near 7.8 MHz at -0.5 dBFS, seed delay-1. The plate error is what is left of the driver settling at decisions 5 to 11, in top-plate LSB, and it is always largest at decision 5, which sees step 4 settle.
+
+| control_delay_s | SNDR, noise off / on | Plate error at decisions 5 to 11, largest / rms |
+|---|---|---|
+| 0 | 61.23 dB / 58.51 dB | 0.0028 LSB / 0.0013 LSB |
+| 0.72 ns | 61.16 dB / 58.47 dB | 0.101 LSB / 0.048 LSB |
+| 0.87 ns | 61.02 dB / 58.41 dB | 0.213 LSB / 0.102 LSB |
+| 1.3 ns | 57.44 dB / 56.10 dB | 1.83 LSB / 0.87 LSB |
+| 1.7 ns | 38.09 dB / 38.08 dB | 13.5 LSB / 6.45 LSB |
+
+With a 0.2 ns driver the 0.1 LSB budget allows about 0.72 ns from the CLK pin to the start of the plate's settling. The routed logic alone takes up to 1.79 ns to its control ports at the slow Liberty corner (make flow), and adc_timing at ss_cold with 1.14 ns of bridge delay (a scratch change of spice/agasar.spice, schematic) gave a largest plate error of 1.74 LSB and 0.96 LSB from decision 5 on, against 0.006 LSB and 0.0036 LSB with the present 0.45 ns.
+
+### Redundancy at work
+
+`make redundancy`: 16384 samples of a sine slightly beyond full scale, noise off, seed redundancy-1, decisions 1 to 4 taken with half of their settling time against a run with full settling.
+
+| control_delay_s | Wrong decisions among 1 to 4, early (settled) | Codes changed | Largest DNL, settled | Largest DNL change |
+|---|---|---|---|---|
+| 0 | 116 (0) | 0 | 0.351 LSB | 0 |
+| 0.72 ns | 724 (34) | 2, each by 1 LSB | 0.500 LSB | 0.065 LSB |
+| 0.87 ns | 1054 (70) | 8, each by 1 LSB | 0.583 LSB | 0.096 LSB |
+
+With settled plates from decision 5 on, every wrong early decision is corrected and the codes, DNL and INL are the same. The few codes that change at 0.72 ns and 0.87 ns come from the decision-5 settling error, whose sign follows the path the search took.
+
+### Trim landing with noise
+
+`make trim-noise`: the production search (python/agasar/trim.py, one conversion a step) on the model's comparator with its noise, 100 searches for each of 20 offsets drawn with the 3.51 mV spread that trim_search measures before trim (tests/cases/trim_noise_offsets.txt, written by agasar.trim_noise.draw_offsets), steps of 0.649 mV. Without noise 20 of 20 searches land within one step of the best code with control_delay_s at 0, and 19 of 20 at 0.87 ns. With noise, 88.3% and 78.9% of the searches land within one step, the worst offset 59% at 0.87 ns, and the residual spreads from -2.24 mV to +1.91 mV (10% of searches outside ±1.2 mV).
+
+### Reference decoupling
+
+`make reference`: an ideal array and four MIM mismatch seeds, 16384 samples each, noise off, control_delay_s 0.87 ns. The decision-5 transitions near full scale are codes 64, 160, 224, 800, 864 and 960. Area is taken at 82 um2 a pF (vref_decap at tt).
+
+| Option | Area | VREF climb over decisions 5 to 11, mean / largest | DNL at the decision-5 transitions, ideal array / worst seed | Largest DNL / INL | Reference share of the gain |
+|---|---|---|---|---|---|
+| 415 pF | 34,000 um2 | 0.86 mV / 1.14 mV | 0.58 LSB / 0.67 LSB | 0.67 / 0.68 LSB | +0.064% |
+| 800 pF | 65,600 um2 | 0.55 mV / 0.68 mV | 0.48 LSB / 0.58 LSB | 0.58 / 0.57 LSB | +0.090% |
+| 1.8 nF | 147,600 um2 | 0.28 mV / 0.33 mV | 0.42 LSB / 0.50 LSB | 0.50 / 0.48 LSB | +0.111% |
+| 415 pF, off the VREF pin from decision 5 | 34,000 um2 and a switch | -0.24 mV / -0.50 mV | 0.41 LSB / 0.48 LSB | 0.48 / 0.47 LSB | +0.172% |
+
+At 0.87 ns these DNL figures carry about 0.25 LSB of step-4 settling error. With control_delay_s at 0 on the ideal array, the decision-5 DNL is 0.33, 0.23, 0.18 and 0.18 LSB for the four options. Holding the 415 pF off the pin during decisions 5 to 11 does as well as 1.8 nF at a quarter of the area, and its larger DC share of the gain (+0.17%, 0.84 LSB at 0.95 of full scale) is what one termination unit (0.19%) carries. The switch is not designed yet, and the model's nominal set draws 27.2 uA from VREF where architecture.md estimates 35 uA.
+
+### Model on block runs
+
+`signoff sim signoff/agasar.toml model` characterises the blocks at the corner (python/agasar/characterise.py, about 3 CPU-minutes) and converts 4096 samples near 7.8 MHz. Before control_delay_s was a parameter, it gave 60.74 dB at tt, 61.00 dB at ss_cold and 60.50 dB at ff_hot, and linearity on two mismatch seeds a corner gave DNL 0.30 LSB to 0.42 LSB and INL 0.35 LSB to 0.53 LSB. The same block runs at tt, fed the 12 inputs of adc_dc with noise off, gave model_diff_lsb = 1 against the transistor codes (codes 50, 306, 434, 640 and 973 one apart), with the header taken from the run's deck (signoff/pending, model_agreement).
