@@ -202,3 +202,10 @@ mismatch: all
 flow:
 	rm -rf $(BUILD)/flow
 	PYTHONPATH=python $(PYTHON) -m agasar.flow --work $(BUILD)/flow
+
+# Datasheet plots from a sign-off run's records
+# RUN is the run folder of `signoff run signoff/agasar.toml`, build/signoff/agasar by default.
+RUN ?= $(BUILD)/signoff/agasar
+.PHONY: plots
+plots:
+	$(PYTHON) scripts/plot_records.py $(RUN) --out doc

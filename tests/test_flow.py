@@ -63,3 +63,18 @@ def test_route_metrics_with_a_garbled_count_fail(tmp_path):
     path.write_text(json.dumps({flow.ROUTE_ERRORS: "none"}))
     with pytest.raises(ValueError):
         flow.route_violations(path)
+
+
+def test_areas_read_back(tmp_path):
+    print("reading the placed and core areas")
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({flow.AREA_CELLS: 6880.2, flow.AREA_CORE: 13335.8}))
+    assert flow.areas(path) == {"logic_cell_area_um2": 6880.2, "logic_core_area_um2": 13335.8}
+
+
+def test_missing_area_fails(tmp_path):
+    print("final metrics without the core area")
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({flow.AREA_CELLS: 6880.2}))
+    with pytest.raises(ValueError, match="core"):
+        flow.areas(path)

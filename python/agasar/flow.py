@@ -24,6 +24,8 @@ TIMING = ("setup_slack_{}_ns", "hold_slack_{}_ns", "control_delay_max_{}_ns", "c
 COUNTS = ("decision_d_pins",)
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 ROUTE_ERRORS = "detailedroute__route__drc_errors"
+AREA_CELLS = "finish__design__instance__area__stdcell"
+AREA_CORE = "finish__design__core__area"
 
 
 def parse_figures(text, expected):
@@ -64,6 +66,18 @@ def route_violations(path):
     if not isinstance(count, int) or count < 0:
         raise ValueError(f"{path}: {ROUTE_ERRORS} is {count!r}")
     return count
+
+
+def areas(path):
+    """Placed cell area and core area in um2, from the flow's final metrics."""
+    metrics = json.loads(pathlib.Path(path).read_text())
+    found = {}
+    for name, key in (("logic_cell_area_um2", AREA_CELLS), ("logic_core_area_um2", AREA_CORE)):
+        value = metrics.get(key)
+        if not isinstance(value, (int, float)) or value <= 0:
+            raise ValueError(f"{path}: {key} is {value!r}")
+        found[name] = float(value)
+    return found
 
 
 def run(command, log, env=None):
@@ -119,6 +133,7 @@ def main(argv=None):
         figures["logic_power_typ_uw"] = total_power(text) * 1e6
 
         figures["route_drc_violations"] = route_violations(logs / "5_2_route.json")
+        figures.update(areas(logs / "6_report.json"))
     except (OSError, RuntimeError, ValueError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
