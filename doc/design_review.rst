@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before design work, by reading and arithmetic with no circuit simulation, to find faults that a concrete failing case shows. Each fault is listed below with its failing case, severity, the fix taken and the test or run that covers it. Rows A and B come from a second reading of the plan, rows C, D and R1 to R5 from the reading of its revision after the first converter, and rows E to I from a review of the first converter's runs. The result column gives what that run printed, with the bench, the corner and whether it is a schematic or a model figure. A run that misses its aim is written down as missed, and a run not made yet says so.
+The plan was read before design work, by reading and arithmetic with no circuit simulation, to find faults that a concrete failing case shows. Each fault is listed below with its failing case, severity, the fix taken and the test or run that covers it. Rows A and B come from a second reading of the plan, rows C, D and R1 to R5 from the reading of its revision after the first converter, rows E to I from a review of the first converter's runs, and rows R6 to R8 from the runs of the model and the flow. The result column gives what that run printed, with the bench, the corner and whether it is a schematic or a model figure. A run that misses its aim is written down as missed, and a run not made yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +163,21 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - Row C for the drop. The climb target comes from the model's DNL at the near-full-scale transitions decided at decision 5 (make reference), which favours holding the decoupling off the VREF pin during decisions 5 to 11 over a larger capacitor. The switch is not built yet (signoff/pending, reference-hold).
      - adc_dc at every corner; linearity on the model; make reference.
      - Row C. make reference (model, nominal set, 0.87 ns clock to plate, four mismatch seeds and the ideal array): decision-5 DNL 0.58/0.67 LSB with 415 pF, 0.48/0.58 LSB with 800 pF, 0.42/0.50 LSB with 1.8 nF and 0.41/0.48 LSB with 415 pF held off the pin from decision 5 (ideal array/worst seed), VREF climb 1.14, 0.68, 0.33 and -0.50 mV at most (doc/corners.md).
+   * - R6
+     - Revision review note: the trim bench is noiseless, while the comparator noise is about 0.75 of a trim step, so a search of one conversion a step may land further than one step from the best code.
+     - medium
+     - Not fixed. The search is run on the model's comparator with its noise; repeating each step's conversion is the candidate fix (signoff/pending, trim-noise).
+     - make trim-noise (model).
+     - make trim-noise (model, nominal set, 2000 searches over 20 offsets): 78.9% land within one step of the best code with 0.87 ns from clock to plate, 88.3% with settled plates, and 10% of the residuals fall outside ±1.2 mV, missed. Without noise 19 and 20 of 20 land within one step.
+   * - R7
+     - Redundancy at work: no bench showed an MSB decision made before the DAC settled and absorbed by the correction.
+     - medium
+     - Decisions 1 to 4 taken with half of their settling time on the model.
+     - make redundancy (model).
+     - make redundancy (model, nominal set, noise off, 16384 samples): with settled plates from decision 5 on, 116 early decisions go wrong and every one is corrected, with the codes, DNL and INL unchanged; with 0.87 ns from clock to plate 1054 go wrong and 8 codes move by 1 LSB, through the decision-5 settling error, not through the redundancy.
+   * - R8
+     - The routed logic switches the DAC controls up to 1.79 ns after the CLK pin's falling edge at the slow corner, where the frame gives about 0.72 ns from the edge to the start of a plate's settling.
+     - high
+     - Not fixed (signoff/pending, logic-frame). The bridges keep the flop's delay. The path needs the capture, the step enable and the port buffer shortened, or CLKC taken from the logic's clock tree.
+     - flow; model with control_delay_s; adc_timing with a longer bridge delay.
+     - flow (routed, slow Liberty): 0.94 ns to 1.79 ns, setup slack -1.34 ns, missed. Model (nominal set): 0.1 LSB of plate error at decision 5 at 0.72 ns, 38 dB of SNDR at 1.7 ns. adc_timing at ss_cold with 1.14 ns of bridge delay (schematic, a scratch change): 0.96 LSB of plate error from decision 5 on, against 0.0036 LSB with 0.45 ns.
