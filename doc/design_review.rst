@@ -48,7 +48,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - high
      - model_agreement is taken from the 12 conversions of adc_dc. The planted fault aims at trim_step. The converter benches run their transient once.
      - The CPU time of one conversion at tt and the wall time of each check from report.json.
-     - CI run of this revision (.ci/run on a clean clone, 8 cores): 32.9 minutes of wall time and 119 CPU-minutes. signoff/agasar.toml took 1198 s for the spec check and 507 s for the planted trim fault; signoff/comparator.toml took 5 s for DRC, under 1 s each for LVS and extraction, 250 s for the spec check on the extracted netlist and 3 s for the planted layout fault. adc_dc (12 conversions and the reset) took 642 s and adc_sine (17 conversions) 878 s of wall time at tt, about 53 s a conversion with the comparator's schematic. The converter has not run with the extracted comparator yet (signoff/pending, comparator-in-converter). An earlier revision took 37 CPU-s a conversion with the 8 um pair and the first bank.
+     - CI run of revision d695a2c (.ci/run on a clean clone, 8 cores): 46.5 minutes of wall time and 278 CPU-minutes, missed against the 30-minute aim (signoff/pending, ci-time). signoff/agasar.toml took 1867 s for the spec check and 588 s for its three planted faults; signoff/comparator.toml took 6 s for DRC, 1 s each for LVS and extraction, 308 s for the spec check on the extracted netlist and 5 s for the planted layout fault. adc_dc (12 conversions and the reset) took 772 s to 782 s and adc_sine (17 conversions) 1086 s of wall time, about 64 s a conversion with the comparator's schematic while the machine was full; the 60 linearity runs on the model took 106 CPU-minutes. With the extracted comparator a conversion took about 88 CPU-s at ss_cold against 82 CPU-s with the schematic (make extracted-converter, doc/corners.md).
    * - 7
      - Gain error at the MIM corners, since C_term scales with the MIM corner and C_p does not.
      - medium

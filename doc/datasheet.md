@@ -73,16 +73,66 @@ With the comparator's noise, one conversion a step lands within one step of the 
 The tables below are spec/table.md of `signoff run signoff/agasar.toml` and `signoff run signoff/comparator.toml` in the CI run named under the table, pasted by scripts/datasheet_tables.py. In the agasar table the converter simulates the comparator's schematic, the rows marked "transistors" are transistor figures of schematic netlists with estimated wire loads, and the rows marked "model" are figures of the real-number model whose block parameters come from schematic runs at the same corner, although the status column says "on the schematic" for both. The comparator table is judged on the netlist extracted from the drawn layout.
 
 <!-- rows of agasar, written by scripts/datasheet_tables.py -->
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Comparator resolves 1 mV differential, from its clock edge, transistors (extracted once drawn) | at most 1.7 | 1.1482 | ns | ss_cold | 0.26998 | 1.1482 | met on the schematic |
+| Comparator input-referred noise, estimated from .noise | at most 0.6 | 0.24849 | mV rms | ff_hot | 0.12461 | 0.24849 | met on the schematic (stretch) |
+| Trim bank, most negative offset shift from the bank centre, transistors | at most -20 | -20.432 | mV | tt | -20.432 | -20.432 | met on the schematic |
+| Trim bank, most positive offset shift from the bank centre, transistors | at least 20 | 20.432 | mV | tt | 20.432 | 20.432 | met on the schematic |
+| Trim bank, largest offset step between adjacent codes, transistors | at most 0.7 | 0.67346 | mV | tt | 0.67346 | 0.67346 | met on the schematic |
+| Comparator offset after the trim search, slow-ramp residual, 20 mismatch seeds, transistors | at least -1.2, at most 1.2 | -0.66797 | mV | tt sample 13 | -0.66797 | -0.011719 | met on the schematic |
+| Trim search result against the best code, 20 mismatch seeds, transistors | at most 1 | 1 | codes | tt sample 2 | 0 | 1 | met on the schematic |
+| Comparator offset before trim, sigma over 20 mismatch seeds, transistors | no limit | 3.5146 | mV | tt, sigma of 20 samples | 3.5146 | 3.5146 | measured on the schematic (stretch) |
+| 16 conversions of a sine near 1 MHz, corrected code against ideal, transistors | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| 12 DC levels across full scale, corrected code against ideal, nominal devices, transistors | at most 3 | 2 | LSB | ff_hot | 1 | 2 | met on the schematic |
+| Analog supply current at 16 MS/s over 16 conversions, logic and reference excluded, transistors | at most 0.3 | 0.042527 | mA | tt | 0.042527 | 0.042527 | met on the schematic |
+| SNDR, input near 7.8 MHz, 4096 coherent samples, model with this corner's block parameters | at least 55 | 60.451 | dB | ff_hot | 60.451 | 60.968 | met on the schematic |
+| SNDR goal, input near 7.8 MHz, 4096 coherent samples, model | at least 58 | 60.451 | dB | ff_hot | 60.451 | 60.968 | met on the schematic (stretch) |
+| Model against transistors, corrected codes of the same 12 DC conversions, model noise off | at most 1 |  | LSB |  |  |  | not measured |
+| Code-density DNL after correction, 20 sets of mismatch weights, model | at most 0.6 | 0.5322 | LSB | ss_cold sample 7 | 0.3017 | 0.5322 | met on the schematic |
+| Code-density INL after correction, 20 sets of mismatch weights, model | at most 1 | 0.615 | LSB | ss_cold sample 10 | 0.2997 | 0.615 | met on the schematic |
+| Self-checking bench of the SAR logic around the model, mismatched codes | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Self-checking bench of the SAR logic around the model, conversions compared | at least 1000 | 1124 |  | tt | 1124 | 1124 | met |
+| Reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| SAR logic after the stock OpenROAD flow, setup slack, slow corner, 5% derate | at least 0 | -1.3375 | ns | tt | -1.3375 | -1.3375 | missed |
+| SAR logic after the stock OpenROAD flow, hold slack, slow corner, 5% derate | at least 0 | 0.2906 | ns | tt | 0.2906 | 0.2906 | met |
+| SAR logic after the stock OpenROAD flow, setup slack, fast corner, 5% derate | at least 0 | -0.3076 | ns | tt | -0.3076 | -0.3076 | missed |
+| SAR logic after the stock OpenROAD flow, hold slack, fast corner, 5% derate | at least 0 | 0.1229 | ns | tt | 0.1229 | 0.1229 | met |
+| SAR logic after the stock OpenROAD flow, detailed-routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Comparator resolves 0.1 mV referred to its own trip point, at the lowest top-plate common mode, CLKC edge to the buffered output, transistors | at most 1.5 | 1.4463 | ns | ss_cold | 0.30127 | 1.4463 | met on the schematic |
+| Trim bank, step from each seed's landing code to the next, 20 mismatch seeds, transistors | at most 0.7 | 0.70312 | mV | tt sample 3 | 0.58594 | 0.70312 | missed on the schematic (stretch) |
+| Reference decoupling capacitance at 1 MHz, transistors | at least 400 | 432.8 | pF | ss_cold | 432.8 | 445.96 | met on the schematic |
+| Reference decoupling capacitance at 1 MHz, slow MOS at 105 C (corner crossing), transistors | at least 400 | 420.96 | pF | ss_cold temp=105 | 420.96 | 420.96 | met on the schematic |
+| Flip-flop D pins that COMP_P reaches in the routed logic, one per decision | at least 11, at most 11 | 11 |  | tt | 11 | 11 | met |
+| Flip-flop D pins that COMP_N reaches in the routed logic, one per decision | at least 11, at most 11 | 11 |  | tt | 11 | 11 | met |
+| Earliest step-enable edge after the latest edge of its decision at the DAC control ports, routed logic, slow corner, 5% derate on data | at least 0 | 0.0362 | ns | tt | 0.0362 | 0.0362 | met |
+| Earliest step-enable edge after the latest edge of its decision at the DAC control ports, routed logic, fast corner, 5% derate on data | at least 0 | 0.0231 | ns | tt | 0.0231 | 0.0231 | met |
 <!-- end of rows -->
 
 <!-- rows of comparator, written by scripts/datasheet_tables.py -->
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Comparator resolves 1 mV differential, from its clock edge, extracted layout | at most 1.7 | 1.2734 | ns | ss_cold | 0.32991 | 1.2734 | met |
+| Comparator trip point at trim code 32, nominal devices, 0.6 V common mode, extracted layout | no limit | 0.39551 | mV | tt | 0.39551 | 0.39551 | measured (stretch) |
 <!-- end of rows -->
 
-RUN_NOTE
+The tables come from the CI run (.ci/run on a clean clone, 8 cores) of revision d695a2c, whose circuits, benches, logic and model are those of this revision. Rows model_agreement, flow_setup_slow and flow_setup_fast are open in signoff/pending: adc_dc cannot yet print model_diff_lsb, and the routed logic switches the DAC controls later than the cycle frame allows (section Logic).
 
 ## Power, current and area
 
-POWER_TABLE
+| Figure | Value | Run and source |
+|---|---|---|
+| VDDA current at 16 MS/s, logic and reference excluded | 0.0425 mA at tt | adc_sine, row supply_current, schematic |
+| Average reference current at 16 MS/s | 27.7 uA at tt, 30.3 uA at ss_cold, 25.2 uA at ff_hot | model bench, block parameters from schematic runs |
+| Logic power | 893 uW at the typical Liberty corner (1.2 V, 25 C) | flow, routed sar_logic, OpenSTA's default switching activity on the inputs |
+| Comparator area | 2102 um2 (45.5 um by 46.2 um) | drawn layout, signoff/comparator.toml |
+| Capacitor arrays | 2 x 1318 um2 of MIM (515 units of 1.6 um by 1.6 um a side) | device area of the schematic (scripts/device_area.py), not placed |
+| Sampling switches | 2 x (800 um2 of MIM and 9.4 um2 of gate) | device area of the schematic, not placed |
+| DAC drivers | 2 x 12.9 um2 of gate | device area of the schematic, not placed |
+| Reference decoupling | 36,000 um2 of PMOS gate | device area of the schematic, not placed |
+| SAR logic | 6779 um2 of standard cells in a 12,470 um2 core (22,249 um2 die) | flow, as placed and routed |
+
+The reference current is a model figure: no CI bench measures it on transistors. The logic power is an estimate, because no switching activity from a simulation was annotated. The macro has not been assembled, so the sum of these areas is a lower bound of its area.
 
 ## Plots
 
