@@ -70,7 +70,7 @@ With the comparator's noise, one conversion a step lands within one step of the 
 
 ## Performance
 
-The tables below are spec/table.md of `signoff run signoff/agasar.toml` and `signoff run signoff/comparator.toml` in the CI run named under the table, pasted by scripts/datasheet_tables.py. In the agasar table the converter simulates the comparator's schematic, the rows marked "transistors" are transistor figures of schematic netlists with estimated wire loads, and the rows marked "model" are figures of the real-number model whose block parameters come from schematic runs at the same corner, although the status column says "on the schematic" for both. The comparator table is judged on the netlist extracted from the drawn layout.
+The tables below are spec/table.md of `signoff run signoff/agasar.toml` and `signoff run signoff/comparator.toml` in the CI run named under the tables, pasted by scripts/datasheet_tables.py. In the agasar table the converter simulates the comparator's schematic, the rows marked "transistors" are transistor figures of schematic netlists with estimated wire loads, and the rows marked "model" are figures of the real-number model whose block parameters come from schematic runs at the same corner, although the status column says "on the schematic" for both. The comparator table is judged on the netlist extracted from the drawn layout.
 
 <!-- rows of agasar, written by scripts/datasheet_tables.py -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -116,7 +116,7 @@ The tables below are spec/table.md of `signoff run signoff/agasar.toml` and `sig
 | Comparator trip point at trim code 32, nominal devices, 0.6 V common mode, extracted layout | no limit | 0.39551 | mV | tt | 0.39551 | 0.39551 | measured (stretch) |
 <!-- end of rows -->
 
-The tables come from the CI run (.ci/run on a clean clone, 8 cores) of revision d695a2c, whose circuits, benches, logic and model are those of this revision. Rows model_agreement, flow_setup_slow and flow_setup_fast are open in signoff/pending: adc_dc cannot yet print model_diff_lsb, and the routed logic switches the DAC controls later than the cycle frame allows (section Logic).
+The tables come from .ci/run on a clean clone of this revision (8 cores), and the plots from the records of the same run. Rows model_agreement, flow_setup_slow and flow_setup_fast are open in signoff/pending: adc_dc cannot yet print model_diff_lsb, and the routed logic switches the DAC controls later than the cycle frame allows (section Logic).
 
 ## Power, current and area
 
