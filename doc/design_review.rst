@@ -48,7 +48,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - high
      - model_agreement is taken from the 12 conversions of adc_dc. The planted fault aims at trim_step. The converter benches run their transient once.
      - The CPU time of one conversion at tt and the wall time of each check from report.json.
-     - CI run of revision d695a2c, whose benches are those of this revision (.ci/run on a clean clone, 8 cores): 46.5 minutes of wall time and 278 CPU-minutes, missed against the 30-minute aim (signoff/pending, ci-time). signoff/agasar.toml took 1867 s for the spec check and 588 s for its three planted faults; signoff/comparator.toml took 6 s for DRC, 1 s each for LVS and extraction, 308 s for the spec check on the extracted netlist and 5 s for the planted layout fault. adc_dc (12 conversions and the reset) took 772 s to 782 s and adc_sine (17 conversions) 1086 s of wall time, about 64 s a conversion with the comparator's schematic while the machine was full; the 60 linearity runs on the model took 106 CPU-minutes. With the extracted comparator a conversion took about 88 CPU-s at ss_cold against 82 CPU-s with the schematic (make extracted-converter, doc/corners.md).
+     - CI run of revision d695a2c (.ci/run on a clean clone, 8 cores): 46.5 minutes of wall time and 278 CPU-minutes, missed against the 30-minute aim (signoff/pending, ci-time). signoff/agasar.toml took 1867 s for the spec check and 588 s for its three planted faults; signoff/comparator.toml took 6 s for DRC, 1 s each for LVS and extraction, 308 s for the spec check on the extracted netlist and 5 s for the planted layout fault. adc_dc (12 conversions and the reset) took 772 s to 782 s and adc_sine (17 conversions) 1086 s of wall time, about 64 s a conversion with the comparator's schematic while the machine was full; the 60 linearity runs on the model took 106 CPU-minutes. With the extracted comparator a conversion took about 88 CPU-s at ss_cold against 82 CPU-s with the schematic (make extracted-converter, doc/corners.md).
    * - 7
      - Gain error at the MIM corners, since C_term scales with the MIM corner and C_p does not.
      - medium
