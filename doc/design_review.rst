@@ -16,9 +16,9 @@ The plan was read before design work, by reading and arithmetic with no circuit 
    * - 1
      - Reference droop at the first decision without redundancy. 50 ohm with 40 pF leaves 0.72 LSB of droop at decision 5 for an input near +0.77 V, and all 20 mismatch seeds fail DNL.
      - high
-     - vref_decap holds four PMOS capacitors of 36,000 um2 in all with the gate on VSS, since an NMOS bank leaked 31 uA at ff_hot. The model's reference network (50 ohm, decoupling, charge per step) is still to be built.
+     - vref_decap holds four PMOS capacitors of 36,000 um2 in all with the gate on VSS, since an NMOS bank leaked 31 uA at ff_hot. The model carries the same reference network (50 ohm, decoupling, the charge of each step and of the return to tracking).
      - vref_decap at every corner (make review-decap); adc_timing prints VREF at each decision (make review-timing); linearity at every corner with the reference network in the model.
-     - vref_decap (schematic): 439 pF at tt, 433 pF at ss_cold and 446 pF at ff_hot, with 1.3 uA, 0.3 uA and 5.4 uA of leakage, and 421 pF at ss and 105 C, where 34,000 um2 gave 397.6 pF (doc/corners.md). adc_timing (schematic, termination 6 units, 34,000 um2 of decoupling): largest drop of VREF over decisions 5 to 11 against the sampling instant is 1.11 mV at ss_cold, 0.96 mV at tt and 0.80 mV at ff_hot, each in the first conversion after reset, and 0.35 mV to 0.46 mV at the other levels. Linearity has not been run, because the model is not built.
+     - vref_decap (schematic): 439 pF at tt, 433 pF at ss_cold and 446 pF at ff_hot, with 1.3 uA, 0.3 uA and 5.4 uA of leakage, and 421 pF at ss and 105 C, where 34,000 um2 gave 397.6 pF (doc/corners.md). adc_timing (schematic, termination 6 units, 34,000 um2 of decoupling): largest drop of VREF over decisions 5 to 11 against the sampling instant is 1.11 mV at ss_cold, 0.96 mV at tt and 0.80 mV at ff_hot, each in the first conversion after reset, and 0.35 mV to 0.46 mV at the other levels. Linearity on the model (CI run of revision d695a2c, 20 mismatch seeds with their simulated array capacitances, 439 pF, 433 pF and 446 pF from vref_decap): largest DNL 0.53 LSB (ss_cold) against 0.6 LSB and largest INL 0.62 LSB against 1.0 LSB, met.
    * - 2
      - Sampling switch and step-6 drivers released on one edge. The input would supply the step-6 charge, the gain would become 528/528 and codes would clip above 0.969 V.
      - high
@@ -42,7 +42,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - medium
      - CLKC and the logic's capture clock both come from one buffered clock net (clk_buf). The d_cosim bridges carry the clock-to-output delay of the kit's dfrbp_1 at the corner's supply. The DAC controls and the running sum come from one registered decision bit.
      - adc_timing at ss_cold (make review-timing) prints, per decision, the SR latch to falling edge margin, the falling edge to bottom plate delay and the plate error at the next rising edge. The flow script will constrain COMP_P and COMP_N with the comparator's arrival.
-     - adc_timing (schematic, 20 um input pair, SR latch that holds through reset, 4 termination units) at ss_cold: smallest latch margin 0.75 ns, regeneration margin 0.95 ns, falling edge to bottom plate at most 0.87 ns, which misses the 0.7 ns budget, plate error at the next edge at most 0.006 LSB against 0.1 LSB, so settling absorbs the late driver. Before the comparator was rebuilt the latch margin was 0.42 ns. The input bridges add no setup time, so the register's setup must come out of the latch margin, which the flow will check. The flow is not built yet.
+     - adc_timing (schematic, 20 um input pair, SR latch that holds through reset, 4 termination units) at ss_cold: smallest latch margin 0.75 ns, regeneration margin 0.95 ns, falling edge to bottom plate at most 0.87 ns, which misses the 0.7 ns budget, plate error at the next edge at most 0.006 LSB against 0.1 LSB, so settling absorbs the late driver. Before the comparator was rebuilt the latch margin was 0.42 ns. The input bridges add no setup time, so the register's setup must come out of the latch margin. The routed logic is too slow for this frame (row R8).
    * - 6
      - Sign-off CPU time: a whole-converter conversion costs about a CPU-minute, and the first plan needed 75 to 140 minutes.
      - high
