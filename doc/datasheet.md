@@ -132,7 +132,7 @@ The tables come from .ci/run on a clean clone of this revision (8 cores), and th
 | Reference decoupling | 36,000 um2 of PMOS gate | device area of the schematic, not placed |
 | SAR logic | 6779 um2 of standard cells in a 12,470 um2 core (22,249 um2 die) | flow, as placed and routed |
 
-The reference current is a model figure: no CI bench measures it on transistors. The logic power is an estimate, because no switching activity from a simulation was annotated. The macro has not been assembled, so the sum of these areas is a lower bound of its area.
+The figures come from the same CI run as the tables above, except the device areas, which `python3 scripts/device_area.py build/netlist/*.spice` reads from the netlists that `make all` writes. The reference current is a model figure: no CI bench measures it on transistors. The logic power is an estimate, because no switching activity from a simulation was annotated. The macro has not been assembled, so the sum of these areas is a lower bound of its area.
 
 ## Plots
 
