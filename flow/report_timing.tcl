@@ -12,11 +12,11 @@ set ns 1e9
 puts [format "setup_slack_%s_ns = %.4f" $corner [expr {[sta::worst_slack_cmd max] * $ns}]]
 puts [format "hold_slack_%s_ns = %.4f" $corner [expr {[sta::worst_slack_cmd min] * $ns}]]
 
-# Arrival at an output port on its worst path
-proc port_arrival {port edge delay} {
-    set ends [find_timing_paths -path_delay $delay -${edge}_to $port]
+# Arrival at the end of the worst path that find_timing_paths gives for these arguments
+proc worst_arrival {what args} {
+    set ends [find_timing_paths {*}$args]
     if {[llength $ends] == 0} {
-        error "no $delay path to [get_full_name $port] ($edge)"
+        error "no path $what"
     }
     return [get_property [lindex [get_property [lindex $ends 0] points] end] arrival]
 }
@@ -27,8 +27,9 @@ set latest 0.0
 set earliest 1e9
 foreach port [get_ports {dac_p[*] dac_n[*] track conv}] {
     foreach edge {rise fall} {
-        set late [port_arrival $port $edge max]
-        set early [port_arrival $port $edge min]
+        set name [get_full_name $port]
+        set late [worst_arrival "to $name ($edge, max)" -path_delay max -${edge}_to $port]
+        set early [worst_arrival "to $name ($edge, min)" -path_delay min -${edge}_to $port]
         set latest [expr {max($latest, $late)}]
         set earliest [expr {min($earliest, $early)}]
     }
@@ -49,19 +50,6 @@ proc cell_named {prefix} {
         error "[llength $found] flip-flops named $prefix*"
     }
     return [lindex $found 0]
-}
-
-# Arrival at a port on the worst path from one flop, rising at rise_pins if given
-proc arrival_from {cell port delay {rise_pins {}}} {
-    if {[llength $rise_pins]} {
-        set ends [find_timing_paths -from $cell -rise_through $rise_pins -to $port -path_delay $delay]
-    } else {
-        set ends [find_timing_paths -from $cell -to $port -path_delay $delay]
-    }
-    if {[llength $ends] == 0} {
-        error "no $delay path from [get_full_name $cell] to [get_full_name $port]"
-    }
-    return [get_property [lindex [get_property [lindex $ends 0] points] end] arrival]
 }
 
 # Flops whose D pin the comparator's outputs reach, one per decision
@@ -92,8 +80,12 @@ for {set step 0} {$step < 10} {incr step} {
         set ports [get_ports {dac_p[18] dac_n[18]}]
     }
     foreach port $ports {
-        set early [arrival_from $enable $port min [get_pins -of_objects $enable -filter "direction == output"]]
-        set late [arrival_from $decision $port max]
+        set name [get_full_name $port]
+        set rising [get_pins -of_objects $enable -filter "direction == output"]
+        set early [worst_arrival "from [get_full_name $enable] to $name (min)" \
+                       -from $enable -rise_through $rising -to $port -path_delay min]
+        set late [worst_arrival "from [get_full_name $decision] to $name (max)" \
+                      -from $decision -to $port -path_delay max]
         set margin [expr {min($margin, $early - $late)}]
     }
 }
