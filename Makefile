@@ -8,9 +8,9 @@ CELLS := bootswitch cdac cdac_driver comparator vref_decap
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim layout layout-png reset-test test clean model-check logic-bench
+.PHONY: all netlists cosim model-verilator layout layout-png reset-test test clean model-check logic-bench
 
-all: netlists cosim
+all: netlists cosim model-verilator
 
 netlists: $(CELLS:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/comparator_lvs.spice
 
@@ -36,6 +36,18 @@ $(BUILD)/cosim/sar_cosim.so: rtl/sar_cosim.sv rtl/sar_logic.sv
 	cd $(@D) && ngspice vlnggen -- --top-module sar_cosim $(abspath $^) > vlnggen.log 2>&1 \
 	  || { tail -20 vlnggen.log; exit 1; }
 	mv $(@D)/.so $@
+
+# Verilator build of the model for the long code-density records
+# Its delays may be zero and its decision vectors count from 1, so those two warnings
+# are off.
+MODEL_VERILATED := $(BUILD)/model/verilator/agasar_model
+model-verilator: $(MODEL_VERILATED)
+
+$(MODEL_VERILATED): model/agasar_model.sv rtl/sar_logic.sv
+	@rm -rf $(@D) && mkdir -p $(@D)
+	verilator --binary --timing -j 1 -Wno-ZERODLY -Wno-ASCRANGE --top-module agasar_model --Mdir $(@D) \
+	  -o $(@F) $(abspath $^) > $(@D)/verilator.log 2>&1 || { tail -20 $(@D)/verilator.log; exit 1; }
+	@test -x $@ || { tail -20 $(@D)/verilator.log; exit 1; }
 
 layout: $(BUILD)/layout/comparator.gds
 
@@ -89,7 +101,8 @@ redundancy:
 
 trim-noise:
 	$(RUN_PYTHON) -m agasar.trim_noise --params $(MODEL_PARAMS) --offsets tests/cases/trim_noise_offsets.txt \
-	  --out $(MODEL_BUILD)/trim_noise --seed trim-1 --step 0.649e-3 --repeats 100 --logic $(MODEL_LOGIC)
+	  --out $(MODEL_BUILD)/trim_noise --seed trim-1 --step 0.649e-3 --repeats 100 --votes 1 --votes 9 \
+	  --logic $(MODEL_LOGIC)
 
 reference:
 	$(RUN_PYTHON) -m agasar.reference_study --params $(MODEL_PARAMS) --out $(MODEL_BUILD)/reference --seeds 4 \

@@ -83,16 +83,19 @@ module agasar_model;
     real cap [2][PLATES];
     real cap_term [2];
     real cap_parasitic [2];
+    real cap_coupling;
+    real bottom_rise [STEPS];
+    real bottom_fall [STEPS];
     real sampler_gain, sampler_offset_v, track_tau_s, driver_tau_s, control_delay_s;
     real comp_offset_v, comp_noise_v, comp_t1mv_s, comp_tau_s, capture_budget_s;
-    real vref_v, vref_source_ohm, vref_decap_f, clock_period_s, temp_c;
+    real vref_v, vref_source_ohm, vref_decap_f, vref_leak_a, clock_period_s, temp_c;
 
     function automatic string plate_key(input int side, input int plate);
         string prefix;
         prefix = side == P ? "cap_p_" : "cap_n_";
         if (plate == PLATES - 1)
             return $sformatf("%s%0d_f", prefix, STEPS);
-        return $sformatf("%s%0d%s_f", prefix, plate / 2 + 1, plate % 2 ? "b" : "a");
+        return $sformatf("%s%0d%s_f", prefix, plate / 2 + 1, plate % 2 == 1 ? "b" : "a");
     endfunction
 
     task automatic list_keys();
@@ -104,6 +107,11 @@ module agasar_model;
         names.push_back("cap_n_term_f");
         names.push_back("cp_p_f");
         names.push_back("cp_n_f");
+        names.push_back("cp_pn_f");
+        for (int number = 1; number <= STEPS; number++) begin
+            names.push_back($sformatf("bottom_rise_%0d_f", number));
+            names.push_back($sformatf("bottom_fall_%0d_f", number));
+        end
         names.push_back("sampler_gain");
         names.push_back("sampler_offset_v");
         names.push_back("track_tau_s");
@@ -117,6 +125,7 @@ module agasar_model;
         names.push_back("vref_v");
         names.push_back("vref_source_ohm");
         names.push_back("vref_decap_f");
+        names.push_back("vref_leak_a");
         names.push_back("clock_period_s");
         names.push_back("temp_c");
         foreach (names[index]) begin
@@ -154,11 +163,51 @@ module agasar_model;
         return text.substr(first, last);
     endfunction
 
+    function automatic bit digit(input byte character);
+        return character >= "0" && character <= "9";
+    endfunction
+
+    // A decimal number that fills the text, such as 27, -0.5, .25 or 4.1e-15
+    // The form is checked here rather than by the count that $sscanf returns, because
+    // Icarus and Verilator count a conversion that reaches the end of the text differently.
+    function automatic bit decimal(input string text);
+        int position, mantissa, exponent;
+        position = 0;
+        mantissa = 0;
+        exponent = 0;
+        if (position < text.len() && (text[position] == "+" || text[position] == "-"))
+            position++;
+        while (position < text.len() && digit(text[position])) begin
+            position++;
+            mantissa++;
+        end
+        if (position < text.len() && text[position] == ".") begin
+            position++;
+            while (position < text.len() && digit(text[position])) begin
+                position++;
+                mantissa++;
+            end
+        end
+        if (mantissa == 0)
+            return 1'b0;
+        if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
+            position++;
+            if (position < text.len() && (text[position] == "+" || text[position] == "-"))
+                position++;
+            while (position < text.len() && digit(text[position])) begin
+                position++;
+                exponent++;
+            end
+            if (exponent == 0)
+                return 1'b0;
+        end
+        return position == text.len();
+    endfunction
+
     // Read `name = value` lines; anything else stops the run
     task automatic read_parameters(input string path);
-        int file, line_number, equals, index, count;
-        string line, name, text, rest;
-        real value;
+        int file, line_number, equals, index;
+        string line, name, text;
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "parameter file %s cannot be opened", path);
@@ -189,10 +238,9 @@ module agasar_model;
                 $fatal(1, "%s:%0d: unknown parameter %s", path, line_number, name);
             if (key_found[index])
                 $fatal(1, "%s:%0d: parameter %s given twice", path, line_number, name);
-            count = $sscanf(text, "%f%s", value, rest);
-            if (count != 1)
+            if (!decimal(text))
                 $fatal(1, "%s:%0d: value of %s is not a number: %s", path, line_number, name, text);
-            key_value[index] = value;
+            key_value[index] = text.atoreal();
             key_found[index] = 1'b1;
         end
         $fclose(file);
@@ -209,6 +257,11 @@ module agasar_model;
         cap_term[N] = key("cap_n_term_f");
         cap_parasitic[P] = key("cp_p_f");
         cap_parasitic[N] = key("cp_n_f");
+        cap_coupling = key("cp_pn_f");
+        for (int number = 1; number <= STEPS; number++) begin
+            bottom_rise[number - 1] = key($sformatf("bottom_rise_%0d_f", number));
+            bottom_fall[number - 1] = key($sformatf("bottom_fall_%0d_f", number));
+        end
         sampler_gain = key("sampler_gain");
         sampler_offset_v = key("sampler_offset_v");
         track_tau_s = key("track_tau_s");
@@ -222,6 +275,7 @@ module agasar_model;
         vref_v = key("vref_v");
         vref_source_ohm = key("vref_source_ohm");
         vref_decap_f = key("vref_decap_f");
+        vref_leak_a = key("vref_leak_a");
         clock_period_s = key("clock_period_s");
         temp_c = key("temp_c");
 
@@ -233,6 +287,11 @@ module agasar_model;
             if (cap_term[side] < 0.0 || cap_parasitic[side] < 0.0)
                 $fatal(1, "termination and C_p must not be negative");
         end
+        if (cap_coupling < 0.0 || cap_coupling >= cap_parasitic[P] || cap_coupling >= cap_parasitic[N])
+            $fatal(1, "cp_pn_f must not be negative and must lie within each side's C_p");
+        for (int number = 0; number < STEPS; number++)
+            if (bottom_rise[number] < 0.0 || bottom_rise[number] + bottom_fall[number] < 0.0)
+                $fatal(1, "a bottom plate's rise and its rise and fall together must not give VREF charge");
         if (!(clock_period_s > 0.0) || !(vref_v > 0.0) || !(comp_t1mv_s > 0.0))
             $fatal(1, "clock_period_s, vref_v and comp_t1mv_s must be positive");
         if (track_tau_s < 0.0 || driver_tau_s < 0.0 || comp_tau_s < 0.0 || comp_noise_v < 0.0)
@@ -243,6 +302,8 @@ module agasar_model;
             $fatal(1, "control_delay_s must lie within half a clock period");
         if (vref_source_ohm < 0.0 || (vref_source_ohm > 0.0 && !(vref_decap_f > 0.0)))
             $fatal(1, "a reference source resistance needs a positive vref_decap_f");
+        if (vref_leak_a < 0.0 || vref_source_ohm * vref_leak_a >= vref_v)
+            $fatal(1, "vref_leak_a must not be negative and must leave VREF above zero");
         if (temp_c < -273.15)
             $fatal(1, "temp_c below absolute zero");
     endtask
@@ -251,7 +312,7 @@ module agasar_model;
 
     string params_path, input_kind, levels_path, offsets_path, out_path, seed_name;
     bit    sine_input;
-    real   amplitude_v, frequency_hz, settle_fraction;
+    real   amplitude_v, frequency_hz, omega, settle_fraction;
     int    samples, noise_on, out_file, hold_decision;
     real   levels [$];
     real   trip_offsets [$];
@@ -260,8 +321,7 @@ module agasar_model;
     // Read one number a line into column, for example the input level of each conversion
     task automatic read_column(input string path, input string what);
         int file, line_number;
-        string line, rest;
-        real value;
+        string line;
         column.delete();
         file = $fopen(path, "r");
         if (file == 0)
@@ -272,9 +332,9 @@ module agasar_model;
             line = trimmed(line);
             if (line.len() == 0 || line[0] == "#")
                 continue;
-            if ($sscanf(line, "%f%s", value, rest) != 1)
+            if (!decimal(line))
                 $fatal(1, "%s:%0d: not one %s: %s", path, line_number, what, line);
-            column.push_back(value);
+            column.push_back(line.atoreal());
         end
         $fclose(file);
         if (column.size() == 0)
@@ -306,7 +366,7 @@ module agasar_model;
         if (noise_on != 0 && noise_on != 1)
             $fatal(1, "+noise takes 0 or 1");
         if (!$value$plusargs("seed=%s", seed_name)) begin
-            if (noise_on)
+            if (noise_on == 1)
                 $fatal(1, "noise is on and no +seed=NAME-NUMBER is given");
             seed_name = "quiet-0";
         end
@@ -324,6 +384,10 @@ module agasar_model;
                 $fatal(1, "+input=sine needs +amplitude_v and +frequency_hz");
             if (!$value$plusargs("samples=%d", samples) || samples < 1)
                 $fatal(1, "+input=sine needs +samples=N with N at least 1");
+
+            // Keep the angular frequency in one variable, because Verilator would otherwise
+            // regroup 2 pi f t as 2 pi (f t) and round the phase differently from Icarus.
+            omega = 2.0 * PI * frequency_hz;
         end else if (input_kind == "file") begin
             if (!$value$plusargs("levels=%s", levels_path))
                 $fatal(1, "+input=file needs +levels=PATH");
@@ -409,7 +473,7 @@ module agasar_model;
 
     function automatic real source_difference(input real time_s);
         if (sine_input)
-            return amplitude_v * $sin(2.0 * PI * frequency_hz * time_s);
+            return amplitude_v * $sin(omega * time_s);
         return level_now;
     endfunction
 
@@ -419,12 +483,17 @@ module agasar_model;
 
     // ---------------------------------------------------------------- reference network
 
-    // VREF is an ideal source behind vref_source_ohm into vref_decap_f. Each switching
-    // event takes its charge from the decoupling at once, because the drivers settle
-    // about a hundred times faster than the RC recovers.
-    // While the decoupling is held off the pin, it only gives charge and does not recover.
+    // VREF is an ideal source behind vref_source_ohm into vref_decap_f, which leaks
+    // vref_leak_a, so it rests at vref_v - R I_leak. Each switching event takes its charge
+    // from the decoupling at once, because the drivers settle about a hundred times faster
+    // than the RC recovers.
+    // While the decoupling is held off the pin, it only gives charge and leaks, and does not recover.
     real reference_level, reference_time, reference_charge, reference_start;
     bit  reference_held;
+
+    function automatic real reference_rest();
+        return vref_v - vref_source_ohm * vref_leak_a;
+    endfunction
 
     function automatic real reference_voltage(input real time_s);
         real constant;
@@ -432,8 +501,8 @@ module agasar_model;
         if (constant <= 0.0)
             return vref_v;
         if (reference_held)
-            return reference_level;
-        return vref_v + (reference_level - vref_v) * $exp(-(time_s - reference_time) / constant);
+            return reference_level - vref_leak_a * (time_s - reference_time) / vref_decap_f;
+        return reference_rest() + (reference_level - reference_rest()) * $exp(-(time_s - reference_time) / constant);
     endfunction
 
     task automatic reference_hold(input bit hold, input real time_s);
@@ -477,14 +546,47 @@ module agasar_model;
         return driver_tau_s > 0.0 ? $exp(-elapsed_s / driver_tau_s) : 0.0;
     endfunction
 
-    // Floating top plate from its charge: V_top = (Q + C_ref VREF(t) + tail(t)) / C_node
+    // Floating top plates from their charges: A = Q + C_ref VREF(t) + tail(t) on each side,
+    // with C_node V_P - C_pn V_N = A_P and C_node V_N - C_pn V_P = A_N.
+    // C_node holds C_pn once, as the array run measures it with the other plate held, and
+    // the plates moving apart in the converter see it twice.
     // scale below 1 shortens the time the plates have had since the last switching.
-    function automatic real top_voltage(input int side, input real time_s, input real scale, input bit settled);
+    function automatic real side_sum(input int side, input real reference, input real time_s, input real scale,
+                                     input bit settled);
         real total;
-        total = top_charge[side] + reference_cap[side] * reference_voltage(time_s);
+        total = top_charge[side] + reference_cap[side] * reference;
         if (!settled)
             total = total + tail[side] * decay((time_s - tail_time[side]) * scale);
-        return total / node_cap[side];
+        return total;
+    endfunction
+
+    function automatic real coupled(input real own, input real other, input real own_cap, input real other_cap);
+        return (other_cap * own + cap_coupling * other) / (own_cap * other_cap - cap_coupling * cap_coupling);
+    endfunction
+
+    // V_P - V_N of the two sides' sums A_P and A_N
+    function automatic real difference(input real sum_p, input real sum_n);
+        return ((node_cap[N] - cap_coupling) * sum_p - (node_cap[P] - cap_coupling) * sum_n)
+               / (node_cap[P] * node_cap[N] - cap_coupling * cap_coupling);
+    endfunction
+
+    function automatic real top_voltage(input int side, input real time_s, input real scale, input bit settled);
+        real reference;
+        reference = reference_voltage(time_s);
+        return coupled(side_sum(side, reference, time_s, scale, settled), side_sum(1 - side, reference, time_s, scale, settled),
+                       node_cap[side], node_cap[1 - side]);
+    endfunction
+
+    // V_P - V_N, with VREF taken once, as the decisions need it
+    function automatic real top_difference(input real time_s, input real scale, input bit settled);
+        real reference;
+        reference = reference_voltage(time_s);
+        return difference(side_sum(P, reference, time_s, scale, settled), side_sum(N, reference, time_s, scale, settled));
+    endfunction
+
+    // Step number of a plate, 1 to 10
+    function automatic int plate_step(input int plate);
+        return plate == PLATES - 1 ? STEPS : plate / 2 + 1;
     endfunction
 
     // Switch the plates to the logic's controls and draw their charge from VREF
@@ -499,13 +601,17 @@ module agasar_model;
     int          visits [2];
 
     task automatic switch_array(input real time_s);
-        real         top_now, moved, charge, reference_before, reference_after;
+        real         top_now [2], moved [2], charge, reference_before, reference_after, shift;
         logic [18:0] controls, driven, remaining;
         int          plate;
         if ($isunknown(dac_p) || $isunknown(dac_n) || $isunknown(track))
             $fatal(1, "DAC controls or TRACK unknown at %g s", time_s);
         reference_before = reference_voltage(time_s);
         charge = 0.0;
+        for (int side = P; side <= N; side++) begin
+            top_now[side] = top_tracking ? 0.0 : top_voltage(side, time_s, 1.0, 1'b0);
+            moved[side] = 0.0;
+        end
         for (int side = P; side <= N; side++) begin
             controls = side == P ? dac_p : dac_n;
             driven = '1;
@@ -515,10 +621,8 @@ module agasar_model;
             visits[side] = 0;
             if (remaining == '0)
                 continue;
-            top_now = top_tracking ? 0.0 : top_voltage(side, time_s, 1.0, 1'b0);
             tail[side] = tail[side] * decay(time_s - tail_time[side]);
             tail_time[side] = time_s;
-            moved = 0.0;
             while (remaining != '0) begin
                 plate = $clog2(remaining & ~(remaining - 19'd1));
                 remaining[plate] = 1'b0;
@@ -531,13 +635,13 @@ module agasar_model;
                     node_cap[side] = node_cap[side] - cap[side][plate];
                     reference_cap[side] = reference_cap[side] - cap[side][plate] * level_bits[side][plate];
                 end else begin
-                    present[side][plate] = top_now + plate_charge[side][plate] / cap[side][plate];
+                    present[side][plate] = top_now[side] + plate_charge[side][plate] / cap[side][plate];
                     top_charge[side] = top_charge[side] - plate_charge[side][plate];
                 end
 
                 // Detach: the plate keeps q_i = C_i (V_i - V_top)
                 if (!driven[plate]) begin
-                    plate_charge[side][plate] = cap[side][plate] * (present[side][plate] - top_now);
+                    plate_charge[side][plate] = cap[side][plate] * (present[side][plate] - top_now[side]);
                     top_charge[side] = top_charge[side] + plate_charge[side][plate];
                     step[side][plate] = 0.0;
                 end else begin
@@ -545,21 +649,31 @@ module agasar_model;
                         - (driven_bits[side][plate] ? level_bits[side][plate] * reference_before : present[side][plate]);
                     node_cap[side] = node_cap[side] + cap[side][plate];
                     reference_cap[side] = reference_cap[side] + cap[side][plate] * controls[plate];
-                    moved = moved + cap[side][plate] * step[side][plate];
+                    moved[side] = moved[side] + cap[side][plate] * step[side][plate];
                 end
                 level_bits[side][plate] = controls[plate];
                 driven_bits[side][plate] = driven[plate];
             end
 
-            // Charge into the plates at VREF: sum C_i (dV_i - dV_top)
-            moved = top_tracking ? 0.0 : moved / node_cap[side];
-            charge = charge - reference_cap[side] * moved;
+            // Charge into the plates at VREF, sum C_i dV_i, and into each driven plate's own
+            // load (wiring, drain junctions, crossover), which a rising plate draws through its
+            // PMOS, while a falling one draws or gives back a little through the PMOS's overlap
             for (int visit = 0; visit < visits[side]; visit++) begin
                 plate = visited[side][visit];
                 if (driven[plate] && controls[plate])
                     charge = charge + cap[side][plate] * step[side][plate];
+                if (driven[plate])
+                    charge = charge + (step[side][plate] > 0.0 ? bottom_rise[plate_step(plate) - 1] * step[side][plate]
+                                                              : -bottom_fall[plate_step(plate) - 1] * step[side][plate]);
             end
         end
+
+        // Less the top plates' own move under the plates at VREF, sum C_i dV_top
+        if (!top_tracking)
+            for (int side = P; side <= N; side++) begin
+                shift = coupled(moved[side], moved[1 - side], node_cap[side], node_cap[1 - side]);
+                charge = charge - reference_cap[side] * shift;
+            end
         reference_draw(charge, time_s);
 
         // Each switched plate starts its own settling from where it stood
@@ -622,10 +736,8 @@ module agasar_model;
     // response, the level itself for a file input and for a sine the sine through
     // 1/sqrt(1 + (w tau)^2) and delayed by atan(w tau).
     function automatic real steady_track(input int side, input real time_s);
-        real omega;
         if (!sine_input)
             return source(side, time_s);
-        omega = 2.0 * PI * frequency_hz;
         return COMMON_MODE_V + (side == P ? 0.5 : -0.5) * amplitude_v / $sqrt(1.0 + (omega * track_tau_s) ** 2)
                * $sin(omega * time_s - $atan(omega * track_tau_s));
     endfunction
@@ -686,7 +798,7 @@ module agasar_model;
             middle = (lagged[P] + lagged[N]) / 2.0;
             held[P] = middle + difference / 2.0;
             held[N] = middle - difference / 2.0;
-            if (noise_on) begin
+            if (noise_on == 1) begin
                 held[P] = held[P] + thermal_sigma[P] * sampler_noise_p.normal();
                 held[N] = held[N] + thermal_sigma[N] * sampler_noise_n.normal();
             end
@@ -697,8 +809,9 @@ module agasar_model;
             for (int side = P; side <= N; side++) begin
                 tail[side] = tail[side] * decay(time_s - tail_time[side]);
                 tail_time[side] = time_s;
-                top_charge[side] = node_cap[side] * held[side] - reference_cap[side] * reference_voltage(time_s) - tail[side];
-                ideal_charge[side] = node_cap[side] * held[side] - reference_cap[side] * vref_v;
+                top_charge[side] = node_cap[side] * held[side] - cap_coupling * held[1 - side]
+                                   - reference_cap[side] * reference_voltage(time_s) - tail[side];
+                ideal_charge[side] = node_cap[side] * held[side] - cap_coupling * held[1 - side] - reference_cap[side] * vref_v;
             end
             begin_conversion(source_difference(time_s));
         end
@@ -729,10 +842,10 @@ module agasar_model;
     real climb_sum, climb_largest, level_sum;
     int  climb_count;
 
+    // The error is the settling tail of each top plate, solved through their coupling as the residue is
     task automatic count_plate_error(input real time_s);
         real error;
-        error = (top_voltage(P, time_s, 1.0, 1'b0) - top_voltage(N, time_s, 1.0, 1'b0)
-                 - top_voltage(P, time_s, 1.0, 1'b1) + top_voltage(N, time_s, 1.0, 1'b1)) / top_lsb_v();
+        error = difference(tail[P] * decay(time_s - tail_time[P]), tail[N] * decay(time_s - tail_time[N])) / top_lsb_v();
         error = error < 0.0 ? -error : error;
         if (error > plate_error_max_lsb) begin
             plate_error_max_lsb = error;
@@ -770,9 +883,9 @@ module agasar_model;
             if (decision_index > REDUNDANT)
                 count_plate_error(time_s);
             scale = decision_index <= REDUNDANT ? settle_fraction : 1.0;
-            residue = top_voltage(P, time_s, scale, 1'b0) - top_voltage(N, time_s, scale, 1'b0);
+            residue = top_difference(time_s, scale, 1'b0);
             overdrive = residue - comp_offset_v - trip_now;
-            if (noise_on)
+            if (noise_on == 1)
                 overdrive = overdrive + comp_noise_v * comparator_noise.normal();
             higher = overdrive > 0.0;
             delay = regeneration_time(overdrive);
@@ -783,7 +896,7 @@ module agasar_model;
             if (delay + capture_budget_s >= half)
                 late_now++;
             if (decision_index <= REDUNDANT
-                && higher != (top_voltage(P, time_s, 1.0, 1'b1) - top_voltage(N, time_s, 1.0, 1'b1) - comp_offset_v - trip_now > 0.0))
+                && higher != (top_difference(time_s, 1.0, 1'b1) - comp_offset_v - trip_now > 0.0))
                 wrong_now++;
             capture_pending = 1'b1;
         end
@@ -807,15 +920,17 @@ module agasar_model;
     endtask
 
     function automatic int ideal_code();
-        real at_reference [2];
+        real at_reference [2], sum [2];
         int  code, low, high;
         bit  higher;
         at_reference[P] = ideal_rest[P];
         at_reference[N] = ideal_rest[N];
         code = 0;
         for (int decision = 0; decision < DECISIONS; decision++) begin
-            higher = (ideal_charge[P] + at_reference[P] * vref_v) / ideal_total[P]
-                     > (ideal_charge[N] + at_reference[N] * vref_v) / ideal_total[N];
+            for (int side = P; side <= N; side++)
+                sum[side] = ideal_charge[side] + at_reference[side] * vref_v;
+            higher = coupled(sum[P], sum[N], ideal_total[P], ideal_total[N])
+                     > coupled(sum[N], sum[P], ideal_total[N], ideal_total[P]);
             if (higher)
                 code = code + weight(decision);
             high = higher ? P : N;
@@ -875,7 +990,7 @@ module agasar_model;
                 $fatal(1, "VALID with no finished conversion to report");
             if ($isunknown(dout))
                 $fatal(1, "DOUT unknown at VALID");
-            record_code.push_back(dout);
+            record_code.push_back(int'(dout));
             $fdisplay(out_file, "%0d %.9e %b %0d %0d %0d", dout, record_input[recorded], record_decisions[recorded],
                       record_ideal[recorded], record_late[recorded], record_wrong[recorded]);
             recorded++;
@@ -898,14 +1013,14 @@ module agasar_model;
         $display("conversions = %0d", recorded);
         $display("late_decisions = %0d", late_total);
         $display("wrong_redundant_decisions = %0d", wrong_total);
-        $display("reference_current_ua = %.4f", reference_charge / elapsed * 1e6);
+        $display("reference_current_ua = %.4f", (reference_charge / elapsed + vref_leak_a) * 1e6);
         $display("plate_error_max_lsb = %.6f", plate_error_max_lsb);
-        $display("plate_error_rms_lsb = %.6f", plate_error_count ? $sqrt(plate_error_square_sum / plate_error_count) : 0.0);
+        $display("plate_error_rms_lsb = %.6f", plate_error_count > 0 ? $sqrt(plate_error_square_sum / plate_error_count) : 0.0);
         $display("plate_error_worst_decision = %0d", plate_error_decision);
-        $display("vref_climb_mean_mv = %.6f", climb_count ? climb_sum / climb_count * 1e3 : 0.0);
+        $display("vref_climb_mean_mv = %.6f", climb_count > 0 ? climb_sum / climb_count * 1e3 : 0.0);
         $display("vref_climb_largest_mv = %.6f", climb_largest * 1e3);
         $display("vref_drop_mean_mv = %.6f",
-                 climb_count ? (vref_v - level_sum / (climb_count * (DECISIONS - REDUNDANT))) * 1e3 : 0.0);
+                 climb_count > 0 ? (vref_v - level_sum / (climb_count * (DECISIONS - REDUNDANT))) * 1e3 : 0.0);
         $finish;
     endtask
 
@@ -934,7 +1049,7 @@ module agasar_model;
             begin
                 #(2.3 * clock_period_s);
                 rst_n = 1'b1;
-                reference_level = vref_v;
+                reference_level = reference_rest();
                 reference_time = $realtime;
                 reference_start = $realtime;
                 reference_charge = 0.0;

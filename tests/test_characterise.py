@@ -143,13 +143,14 @@ XCW_BOT1A BOT1A VSS cparasitic C=46.4f
 
 # Array
 
-def array_figures(term_units=4.0, wire=9.9e-15, parasitic=40e-15, skew=1.0):
+def array_figures(term_units=4.0, wire=9.9e-15, parasitic=40e-15, skew=1.0, coupling=(1.7e-15, 1.7e-15)):
     figures = {}
-    for side, scale in (("p", 1.0), ("n", skew)):
+    for side, scale, held in (("p", 1.0, coupling[0]), ("n", skew, coupling[1])):
         caps = {half: units * UNIT * scale for half, units in UNITS.items()}
         figures.update({f"cap_{side}_{half}": value for half, value in caps.items()})
         figures[f"termination_{side}"] = term_units * UNIT + wire
         figures[f"total_{side}"] = sum(caps.values()) + term_units * UNIT + wire + parasitic
+        figures[f"coupling_{side}"] = held
     return figures
 
 
@@ -162,6 +163,20 @@ def test_array_wire_goes_to_the_parasitic():
     assert parameters["cap_n_1a_f"] == pytest.approx(96 * UNIT * 1.01)
     assert parameters["cap_p_10_f"] == pytest.approx(UNIT)
     assert charz.side_total(parameters, "p") == pytest.approx(511 * UNIT + 4 * UNIT + 49.9e-15)
+    assert parameters["cp_pn_f"] == pytest.approx(1.7e-15)
+
+
+@pytest.mark.parametrize("coupling", [(1.6e-15, 1.8e-15), (1.8e-15, 1.6e-15)])
+def test_coupling_is_the_mean_of_both_runs(coupling):
+    print(f"held plate currents {coupling}")
+    assert charz.array_parameters(array_figures(coupling=coupling), 9.9e-15)["cp_pn_f"] == pytest.approx(1.7e-15)
+
+
+@pytest.mark.parametrize("coupling", [(-1.7e-15, 1.7e-15), (1.7e-15, -1.7e-15), (45e-15, 45e-15)])
+def test_negative_or_oversized_coupling_fails(coupling):
+    print(f"held plate currents {coupling}")
+    with pytest.raises(charz.CharacterisationError):
+        charz.array_parameters(array_figures(parasitic=40e-15, coupling=coupling), 0.0)
 
 
 def test_negative_parasitic_fails():
@@ -183,6 +198,8 @@ def test_array_deck_measures_every_plate_of_both_sides():
             assert f"vb{side}{half} b{side}{half} 0 " in deck
     assert "vbp1a bp1a 0 {vref}" in deck and "vbp1b bp1b 0 0" in deck and "vbp10 bp10 0 {vref}" in deck
     assert deck.index("alter vtopn ac = 1") > deck.index('echo "cap_p_10 = $&c"')
+    assert deck.index('let c = imag(i(vtopn)) / $w') < deck.index("alter vtopn ac = 1") < deck.index(
+        'let c = imag(i(vtopp)) / $w')
 
 
 # Sampler
@@ -191,6 +208,7 @@ def test_ideal_gain_of_the_nominal_array():
     print("512 of 528 units")
     caps = {half: units * UNIT for half, units in UNITS.items()}
     assert charz.ideal_gain(caps, 4 * UNIT, 13 * UNIT) == pytest.approx(512 / 528)
+    assert charz.ideal_gain(caps, 4 * UNIT, 12 * UNIT, UNIT) == pytest.approx(512 / 528)
 
 
 def test_sampler_gain_and_offset_known_answer():
@@ -298,6 +316,85 @@ def test_reset_trip_passes_other_errors_on():
         charz.reset_trip(Stopped(0.3e-3, 0.3e-3), 32)
 
 
+# Bottom-plate charge
+
+def bottom_figures(rise=73e-15, fall=-7e-15, swing=1.0):
+    """Figures of the bottom deck for plates that draw rise and fall farads beyond a coupling of 100 fF."""
+    figures = {}
+    for step in charz.STEPS:
+        coupling = 100e-15 / step
+        figures.update({f"rise_{step}_before": 0.0, f"rise_{step}_after": swing,
+                        f"rise_{step}_charge": -(coupling + rise / step) * swing, f"rise_{step}_top": coupling * swing,
+                        f"fall_{step}_before": swing, f"fall_{step}_after": 0.0,
+                        f"fall_{step}_charge": -fall / step * swing, f"fall_{step}_top": -coupling * swing})
+    return figures
+
+
+@pytest.mark.parametrize("swing", [1.0, 0.5])
+def test_bottom_charge_known_answer(swing):
+    print(f"plates swinging {swing} V")
+    parameters = charz.bottom_parameters(bottom_figures(swing=swing))
+    assert parameters["bottom_rise_1_f"] == pytest.approx(73e-15)
+    assert parameters["bottom_fall_1_f"] == pytest.approx(-7e-15)
+    assert parameters["bottom_rise_10_f"] == pytest.approx(7.3e-15)
+    assert len(parameters) == 2 * len(charz.STEPS)
+
+
+@pytest.mark.parametrize("change", [{"rise_3_after": 0.2}, {"fall_3_after": 0.9}, {"rise_5_charge": 1.0},
+                                    {"fall_1_top": -1.0}, {"rise_2_charge": -20e-15}, {"fall_4_charge": 30e-15}])
+def test_bottom_charge_of_a_failed_or_odd_run_fails(change):
+    print(f"bottom deck figures with {change}")
+    with pytest.raises(charz.CharacterisationError):
+        charz.bottom_parameters({**bottom_figures(), **change})
+
+
+def test_bottom_deck_runs_each_step_in_turn():
+    print("bottom deck")
+
+    class Stub:
+        header, netlist, stdcells = "h.spice", "n.spice", "s.spice"
+
+    deck = charz.bottom_deck(Stub())
+    for half in charz.BOTTOM_HALVES:
+        assert f"vd{half} d{half} 0 pwl(" in deck and f"xi{half} c{half} d{half} vddd 0 sg13g2_inv_2" in deck
+    assert "xi1b c1b low vddd 0 sg13g2_inv_2" in deck
+    assert deck.count("meas tran qref integ i(vref)") == 2 * len(charz.STEPS)
+    assert deck.count("let qref = 1") == 2 * len(charz.STEPS)
+    assert 'echo "fall_10_after = $&after"' in deck
+
+
+class ReferenceRuns:
+    """A corner whose reference runs print the given figures."""
+
+    def __init__(self, leak):
+        self.leak = leak
+        self.header, self.netlist, self.stdcells = "h.spice", "n.spice", "s.spice"
+        self.decks = {}
+
+    def bench(self, name):
+        return f"* {name}\n"
+
+    def run(self, name, text, figures):
+        self.decks[name] = text
+        return {"vref_decap": {"decap_pf": 439.4}, "vref_leak": {"leak_a": self.leak}, "bottom": bottom_figures()}[name]
+
+
+def test_reference_takes_the_decoupling_its_leakage_and_the_bottom_charge():
+    print("reference runs at 439.4 pF and 1.3 uA")
+    corner = ReferenceRuns(1.3e-6)
+    parameters = charz.characterise_reference(corner)
+    assert parameters["vref_decap_f"] == pytest.approx(439.4e-12)
+    assert parameters["vref_leak_a"] == pytest.approx(1.3e-6)
+    assert parameters["bottom_rise_1_f"] == pytest.approx(73e-15)
+    assert ".include h.spice" in corner.decks["vref_leak"] and "vref vref 0 {vref}" in corner.decks["vref_leak"]
+
+
+def test_decoupling_that_gives_current_fails():
+    print("reference runs with the decoupling sourcing 1 nA")
+    with pytest.raises(charz.CharacterisationError):
+        charz.characterise_reference(ReferenceRuns(-1e-9))
+
+
 # Parameter file
 
 def full_parameters():
@@ -306,6 +403,8 @@ def full_parameters():
                        "driver_tau_s": 1.2e-10, "control_delay_s": 8.7e-10, "comp_offset_v": 3e-4, "comp_noise_v": 1.7e-4, "comp_t1mv_s": 4.8e-10,
                        "comp_tau_s": 2.9e-11, "vref_decap_f": 4.4e-10, "vref_v": 1.0, "vref_source_ohm": 50.0,
                        "clock_period_s": 3.906e-9, "capture_budget_s": 0.45e-9, "temp_c": 27.0})
+    parameters.update(charz.bottom_parameters(bottom_figures()))
+    parameters["vref_leak_a"] = 1.3e-6
     return parameters
 
 

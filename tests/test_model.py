@@ -53,6 +53,14 @@ def test_nominal_file_is_read_and_the_watchdog_stops_a_silent_logic(image, tmp_p
     (None, "control_delay_s = 1e-9\n", "parameter control_delay_s given twice"),
     (("control_delay_s = 0.87e-9", "control_delay_s = 1.96e-9"), "", "control_delay_s must lie within half"),
     (("control_delay_s = 0.87e-9", "control_delay_s = -0.1e-9"), "", "control_delay_s must lie within half"),
+    (("cp_pn_f = 0", "cp_pn_f = -1e-15"), "", "cp_pn_f must not be negative"),
+    (("cp_pn_f = 0", "cp_pn_f = 50e-15"), "", "must lie within each side's C_p"),
+    (("cp_pn_f = 0\n", ""), "", "parameter cp_pn_f is missing"),
+    (("bottom_rise_3_f = 0", "bottom_rise_3_f = -1e-15"), "", "must not give VREF charge"),
+    (("bottom_fall_3_f = 0", "bottom_fall_3_f = -1e-15"), "", "must not give VREF charge"),
+    (("bottom_fall_10_f = 0\n", ""), "", "parameter bottom_fall_10_f is missing"),
+    (("vref_leak_a = 0", "vref_leak_a = -1e-6"), "", "vref_leak_a must not be negative"),
+    (("vref_leak_a = 0", "vref_leak_a = 0.03"), "", "must leave VREF above zero"),
 ])
 def test_bad_parameter_file_stops_the_run(image, tmp_path, replace, append, message):
     status, out = run(image, tmp_path, edited(tmp_path, replace, append))
@@ -189,3 +197,54 @@ def test_settings_replace_only_known_keys(tmp_path):
     for setting in ("control_delay=1e-9", "control_delay_s", "control_delay_s=fast"):
         with pytest.raises(ValueError):
             model_run.overridden(NOMINAL, [setting], tmp_path)
+
+
+def level_run(converter, folder, params, levels):
+    """Codes and closing figures for DC levels, noise off."""
+    path = folder / "levels.txt"
+    path.write_text("".join(f"{level!r}\n" for level in levels))
+    printed, _ = model_run.run(converter, folder / "run.log", params=params, input="file", levels=path, noise=0,
+                               out=folder / "record.txt")
+    return model_record.read_record(folder / "record.txt"), model_run.model_figures(printed)
+
+
+@pytest.mark.parametrize("coupling_units", [2, 4])
+def test_top_plate_coupling_raises_the_gain(converter, tmp_path, coupling_units):
+    print(f"{coupling_units} units between the top plates, out of the 11 units of C_p")
+    levels = [-0.9, 0.0009765625, 0.9]
+    coupled = edited(tmp_path, ("cp_pn_f = 0", f"cp_pn_f = {coupling_units * 4.1e-15!r}"))
+    plain, _ = level_run(converter, tmp_path, NOMINAL, levels)
+    record, _ = level_run(converter, tmp_path, coupled, levels)
+
+    # The plates move apart, so the coupling charges twice and the 511 sampled units gain it once more
+    change = record["code"] - plain["code"]
+    expected = 0.9 / (2 / 1024) * coupling_units / 511
+    assert change[1] == 0
+    assert expected - 1 <= change[2] <= expected + 1 and -expected - 1 <= change[0] <= -expected + 1
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-15, 0.0), (100e-15, -50e-15)])
+def test_bottom_plate_charge_adds_to_the_reference_current(converter, tmp_path, rise, fall):
+    print(f"step-1 plates drawing {rise} F rising and {fall} F falling beyond their coupling")
+    levels = [-0.5, 0.25, 0.5, -0.25] * 4
+    params = edited(tmp_path, ("bottom_rise_1_f = 0", f"bottom_rise_1_f = {rise!r}"))
+    params.write_text(params.read_text().replace("bottom_fall_1_f = 0", f"bottom_fall_1_f = {fall!r}"))
+    _, plain = level_run(converter, tmp_path, NOMINAL, levels)
+    _, loaded = level_run(converter, tmp_path, params, levels)
+
+    # One step-1 half of a side rises at decision 1 and one at the return to tracking, 1 V each
+    expected = 2 * (rise + fall) * 1.0 / (16 * 3.906e-9) * 1e6
+    assert loaded["reference_current_ua"] - plain["reference_current_ua"] == pytest.approx(expected, rel=0.1)
+
+
+@pytest.mark.parametrize("leak", [10e-6, 20e-6])
+def test_decoupling_leakage_lowers_the_reference(converter, tmp_path, leak):
+    print(f"decoupling leaking {leak} A behind 50 ohm")
+    levels = [-0.5, 0.25, 0.5, -0.25] * 2
+    _, plain = level_run(converter, tmp_path, NOMINAL, levels)
+    _, leaking = level_run(converter, tmp_path, edited(tmp_path, ("vref_leak_a = 0", f"vref_leak_a = {leak!r}")),
+                           levels)
+
+    # The leakage is a steady current, so VREF rests 50 ohm times it lower
+    assert leaking["vref_drop_mean_mv"] - plain["vref_drop_mean_mv"] == pytest.approx(50 * leak * 1e3, rel=0.02)
+    assert leaking["reference_current_ua"] - plain["reference_current_ua"] == pytest.approx(leak * 1e6, rel=0.02)

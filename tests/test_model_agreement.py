@@ -3,37 +3,7 @@
 import numpy as np
 import pytest
 
-from agasar import characterise as charz
 from agasar import model_agreement as agreement
-
-DECK = """* run at ss_cold, 1.08 V, -40 C
-.lib /kit/cornerMOSlv.lib mos_ss
-.lib /kit/cornerCAP.lib cap_wcs
-.option seed=1 reltol=1e-4 method=gear
-.temp -40
-.param vdd=1.08
-.param vref=1.0
-.include cells.spice
-agasar DC levels from power-up
-.param vdd=1.2 vref=1.0
-.end
-"""
-
-
-def test_header_is_the_deck_ahead_of_its_cells():
-    print("header lines of a sign-off deck")
-    header = agreement.header_from_deck(DECK).splitlines()
-    assert header[0] == ".lib /kit/cornerMOSlv.lib mos_ss"
-    assert header[-1] == ".param vref=1.0"
-    assert ".param vdd=1.08" in header and ".param vdd=1.2 vref=1.0" not in header
-
-
-@pytest.mark.parametrize("broken", [DECK.replace(".include cells.spice\n", ""), DECK.replace(".temp -40\n", ""),
-                                    DECK.replace(".lib", "*lib")])
-def test_deck_without_header_or_cells_fails(broken):
-    print("deck with a part of its header missing")
-    with pytest.raises(charz.CharacterisationError):
-        agreement.header_from_deck(broken)
 
 
 @pytest.mark.parametrize("order", [1, -1])

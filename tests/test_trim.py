@@ -349,3 +349,24 @@ def test_decide_stops_when_the_retry_fails():
     comparator = scripted_comparator([stop, "", stop])
     with pytest.raises(SimulationError):
         comparator.decide(5, 1e-3)
+
+
+def test_majority_keeps_what_most_conversions_read():
+    print("three conversions a step: two of three high keeps the bit, one of three drops it")
+    readings = iter([True, False, True, False, True, False])
+    decide = trim.majority(lambda code: next(readings), votes=3)
+    assert decide(32) is True
+    assert decide(32) is False
+
+
+def test_majority_converts_votes_times():
+    calls = []
+    decide = trim.majority(lambda code: calls.append(code) or True, votes=5)
+    assert decide(7) is True
+    assert calls == [7] * 5
+
+
+@pytest.mark.parametrize("votes", [0, 2, -3])
+def test_majority_needs_an_odd_count(votes):
+    with pytest.raises(trim.TrimError):
+        trim.majority(lambda code: True, votes=votes)

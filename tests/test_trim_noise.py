@@ -36,6 +36,44 @@ def test_search_agrees_with_the_production_procedure():
         assert code == trim.search(lambda trial: offset + bank[trial] < 0)
 
 
+class ScriptedConverter:
+    """Hands out the next code of a script for every search, one conversion at a time."""
+
+    def __init__(self, script):
+        self.script = list(script)
+        self.calls = 0
+
+    def __call__(self, trip_points):
+        code = self.script[self.calls % len(self.script)]
+        self.calls += 1
+        return np.full(np.shape(trip_points), code)
+
+
+def test_votes_keep_the_bit_of_the_majority():
+    print("three conversions a step: high, low, high keeps every bit; low, high, low drops every bit")
+    bank = trim_noise.uniform_bank(STEP)
+    intrinsic = np.array([[0.0]])
+    keep = ScriptedConverter([512, 511, 512])
+    assert trim_noise.search(keep, lambda codes: intrinsic + bank[codes], votes=3).tolist() == [[63]]
+    assert keep.calls == 3 * trim.BITS
+    drop = ScriptedConverter([511, 512, 511])
+    assert trim_noise.search(drop, lambda codes: intrinsic + bank[codes], votes=3).tolist() == [[0]]
+
+
+def test_votes_on_an_exact_converter_change_nothing():
+    print("five conversions a step on the noiseless converter, -5 mV offset")
+    bank = trim_noise.uniform_bank(STEP)
+    intrinsic = np.array([[-5e-3]])
+    assert trim_noise.search(exact_converter, lambda codes: intrinsic + bank[codes], votes=5).tolist() == [[39]]
+
+
+@pytest.mark.parametrize("votes", [0, 2, -1])
+def test_votes_must_be_odd_and_positive(votes):
+    bank = trim_noise.uniform_bank(STEP)
+    with pytest.raises(ValueError):
+        trim_noise.search(exact_converter, lambda codes: bank[codes], votes=votes)
+
+
 @pytest.mark.parametrize("order", [(1, -3), (-3, 1)])
 def test_summary_picks_the_worst_in_either_order(order):
     print(f"steps from best {order}")

@@ -87,6 +87,61 @@ echo "cap_cpara = $&cpara"
 """
 
 
+# One half of each step, rising and falling in turn on its own
+STEPS = range(1, 11)
+BOTTOM_HALVES = [f"{step}a" for step in range(1, 10)] + ["10"]
+BOTTOM_START = 0.5e-9
+BOTTOM_HOLD = 1.5e-9
+BOTTOM_LEAD = 0.1e-9
+BOTTOM_EDGE = 60e-12
+BOTTOM_SWING_MIN = 0.5
+BOTTOM_CHARGE_MAX = 1e-11
+
+BOTTOM_DECK = """* bottom-plate charge from VREF beyond the array's coupling
+.include {header}
+.include {netlist}
+.include {stdcells}
+
+* supplies, an ideal reference and the top plate held at the input common mode
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+vref vref 0 {{vref}}
+vtop top 0 {cm}
+vlow low 0 0
+
+* one half of each step rises and falls in turn through its control inverter, the others stay at VSS
+{sources}
+{inverters}
+
+* drivers enabled and the step-6 shorts open, as after the takeover
+xdriver vref 0 vdda low low top {controls}
++ {plates} cdac_driver
+xdac top 0 {plates} cdac
+
+.control
+tran 5p {stop} 0 10p
+{measures}
+.endc
+.end
+"""
+
+
+LEAK_DECK = """* reference decoupling leakage at VREF
+.include {header}
+.include {netlist}
+
+vref vref 0 {{vref}}
+xdecap vref 0 vref_decap
+
+.control
+op
+let leak = -i(vref)
+echo "leak_a = $&leak"
+.endc
+.end
+"""
+
+
 class CharacterisationError(RuntimeError):
     pass
 
@@ -190,9 +245,12 @@ def top_wire(netlist):
 
 # Derived figures
 
-def ideal_gain(caps, termination, parasitic):
-    """Top-plate gain of an ideal array with these capacitances, the step-6 pair bottom-plate sampled."""
-    total = sum(caps.values()) + termination + parasitic
+def ideal_gain(caps, termination, parasitic, coupling=0.0):
+    """Top-plate gain of an ideal array with these capacitances, the step-6 pair bottom-plate sampled.
+
+    parasitic holds the coupling to the other top plate once, and a differential input sees it twice.
+    """
+    total = sum(caps.values()) + termination + parasitic + coupling
     bottom = sum(caps[half] for half in BOTTOM_SAMPLED)
     if not total > bottom > 0:
         raise CharacterisationError("the array's capacitances are not positive")
@@ -313,6 +371,8 @@ def array_deck(corner):
         measures.append(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
         for node, probe in (("total", f"vtop{side}"), ("termination", f"vterm{side}")):
             measures += [f"let c = abs(imag(i({probe}))) / $w", f'echo "{node}_{side} = $&c"']
+        other = SIDES[1 - SIDES.index(side)]
+        measures += [f"let c = imag(i(vtop{other})) / $w", f'echo "coupling_{side} = $&c"']
         for half in HALVES:
             measures += [f"let c = abs(imag(i(vb{side}{half}))) / $w", f'echo "cap_{side}_{half} = $&c"']
     return ARRAY_DECK.format(header=corner.header, netlist=corner.netlist, stdcells=corner.stdcells, cm=INPUT_CM,
@@ -322,7 +382,7 @@ def array_deck(corner):
 
 def characterise_array(corner):
     """Group capacitances, terminations and C_p of both sides in farads."""
-    names = ["cap_cpara"] + [f"{kind}_{side}" for side in SIDES for kind in ("total", "termination")]
+    names = ["cap_cpara"] + [f"{kind}_{side}" for side in SIDES for kind in ("total", "termination", "coupling")]
     names += [f"cap_{side}_{half}" for side in SIDES for half in HALVES]
     figures = corner.run("array", array_deck(corner), names)
     wire = top_wire(Path(corner.netlist).read_text()) * figures["cap_cpara"]
@@ -333,13 +393,19 @@ def array_parameters(figures, wire):
     """Model parameters from the array deck's currents in farads and the array's own TOP wire load.
 
     The array's TOP wire estimate shares the termination's VSS pin but is routing, so it goes to C_p.
+    Each side's total holds the capacitance to the other top plate, which that run holds at AC
+    ground; the coupling is the current that the held plate takes, the mean of both runs.
     """
     parameters = {}
+    couplings = [figures[f"coupling_{side}"] for side in SIDES]
+    if min(couplings) < 0:
+        raise CharacterisationError(f"the top plates couple with a negative capacitance ({min(couplings):.4g} F)")
+    parameters["cp_pn_f"] = sum(couplings) / len(couplings)
     for side in SIDES:
         caps = {half: figures[f"cap_{side}_{half}"] for half in HALVES}
         termination = figures[f"termination_{side}"] - wire
         parasitic = figures[f"total_{side}"] - sum(caps.values()) - termination
-        if min(caps.values()) <= 0 or termination <= 0 or parasitic <= 0:
+        if min(caps.values()) <= 0 or termination <= 0 or parasitic <= parameters["cp_pn_f"]:
             raise CharacterisationError(f"a capacitance of side {side.upper()} is not positive")
         parameters.update({f"cap_{side}_{half}_f": value for half, value in caps.items()})
         parameters[f"cap_{side}_term_f"] = termination
@@ -352,9 +418,67 @@ def side_total(parameters, side):
             + parameters[f"cp_{side}_f"])
 
 
+def bottom_deck(corner):
+    """The deck that measures the charge each step's driver draws from VREF beyond its array coupling."""
+    sources, measures = [], []
+    for index, step in enumerate(STEPS):
+        half = BOTTOM_HALVES[index]
+        rise = BOTTOM_START + 2 * index * BOTTOM_HOLD
+        fall = rise + BOTTOM_HOLD
+        sources.append(f"vd{half} d{half} 0 pwl(0 0 {rise:.4g} 0 {rise + BOTTOM_EDGE:.4g} {{vdd}} {fall:.4g} {{vdd}} "
+                       f"{fall + BOTTOM_EDGE:.4g} 0)")
+        for edge, start in (("rise", rise), ("fall", fall)):
+            window = f"from={start - BOTTOM_LEAD:.4g} to={start + BOTTOM_HOLD - BOTTOM_LEAD:.4g}"
+            # A failed measure keeps its last value, so each starts from one that fails the checks
+            measures += ["let qref = 1", "let qtop = 1", "let before = -1", "let after = -1",
+                         f"meas tran qref integ i(vref) {window}", f"meas tran qtop integ i(vtop) {window}",
+                         f"meas tran before find v(b{half}) at={start - BOTTOM_LEAD:.4g}",
+                         f"meas tran after find v(b{half}) at={start + BOTTOM_HOLD - BOTTOM_LEAD:.4g}",
+                         f'echo "{edge}_{step}_charge = $&qref"', f'echo "{edge}_{step}_top = $&qtop"',
+                         f'echo "{edge}_{step}_before = $&before"', f'echo "{edge}_{step}_after = $&after"']
+    inverters = [f"xi{half} c{half} {f'd{half}' if half in BOTTOM_HALVES else 'low'} vddd 0 sg13g2_inv_2"
+                 for half in HALVES]
+    return BOTTOM_DECK.format(header=corner.header, netlist=corner.netlist, stdcells=corner.stdcells, cm=INPUT_CM,
+                              sources="\n".join(sources), inverters="\n".join(inverters),
+                              controls=" ".join(f"c{half}" for half in HALVES),
+                              plates=" ".join(f"b{half}" for half in HALVES),
+                              stop=f"{BOTTOM_START + 2 * len(STEPS) * BOTTOM_HOLD:.4g}", measures="\n".join(measures))
+
+
+def bottom_parameters(figures):
+    """Charge per volt of plate swing that VREF gives beyond the array's coupling, by step and edge.
+
+    A rising plate takes its coupling charge from VREF, which the held top plate returns, so the
+    top plate's charge comes off; a falling plate's coupling charge flows to VSS. A fall may give
+    charge back, through the PMOS gate overlap as its gate rises, but a whole cycle must not.
+    """
+    parameters = {}
+    for step in STEPS:
+        for edge in ("rise", "fall"):
+            swing = figures[f"{edge}_{step}_after"] - figures[f"{edge}_{step}_before"]
+            if (swing > 0) != (edge == "rise") or abs(swing) < BOTTOM_SWING_MIN:
+                raise CharacterisationError(f"the step-{step} plate swung {swing:.4g} V on its {edge}")
+            if max(abs(figures[f"{edge}_{step}_{kind}"]) for kind in ("charge", "top")) > BOTTOM_CHARGE_MAX:
+                raise CharacterisationError(f"no charge measured on the step-{step} {edge}")
+            charge = -figures[f"{edge}_{step}_charge"]
+            if edge == "rise":
+                charge -= figures[f"{edge}_{step}_top"]
+            parameters[f"bottom_{edge}_{step}_f"] = charge / abs(swing)
+        rise, fall = parameters[f"bottom_rise_{step}_f"], parameters[f"bottom_fall_{step}_f"]
+        if rise < 0 or rise + fall < 0:
+            raise CharacterisationError(f"VREF gains charge over a rise and a fall of the step-{step} plate")
+    return parameters
+
+
 def characterise_reference(corner):
     decap = corner.run("vref_decap", corner.bench("vref_decap"), ["decap_pf"])
-    return {"vref_decap_f": decap["decap_pf"] * 1e-12}
+    leak = corner.run("vref_leak", LEAK_DECK.format(header=corner.header, netlist=corner.netlist), ["leak_a"])
+    if leak["leak_a"] < 0:
+        raise CharacterisationError(f"the decoupling gives {-leak['leak_a']:.4g} A to VREF")
+    names = [f"{edge}_{step}_{kind}" for step in STEPS for edge in ("rise", "fall")
+             for kind in ("charge", "top", "before", "after")]
+    bottom = corner.run("bottom", bottom_deck(corner), names)
+    return {"vref_decap_f": decap["decap_pf"] * 1e-12, "vref_leak_a": leak["leak_a"], **bottom_parameters(bottom)}
 
 
 def logic_delay(vdd, top=TOP_LEVEL):
@@ -401,7 +525,7 @@ def characterise_sampler(corner, array):
                                                             - deck_value(deck, r"^\.param\s+level2\s*=\s*(\S+)"))
     held = corner.run("bootswitch_gain", deck, ["taken_pos", "taken_neg", "taken_zero"])
     gains = [ideal_gain({half: array[f"cap_{side}_{half}_f"] for half in HALVES}, array[f"cap_{side}_term_f"],
-                        array[f"cp_{side}_f"]) for side in SIDES]
+                        array[f"cp_{side}_f"], array["cp_pn_f"]) for side in SIDES]
     parameters = sampler_figures(held, span, sum(gains) / len(gains))
 
     ron = corner.run("bootswitch_ron", corner.bench("bootswitch_ron"), ["ron_0p5_ohm", "ron_0p7_ohm"])
@@ -482,7 +606,7 @@ def comparator_delays(bench, code=comparator.RESIDUE_CODE):
 GROUPS = [
     ("array", "array.sp", "group capacitances, termination and top-plate C_p in hold, from the AC currents of each plate",
      [f"cap_{side}_{half}_f" for side in SIDES for half in HALVES]
-     + [f"cap_{side}_term_f" for side in SIDES] + [f"cp_{side}_f" for side in SIDES]),
+     + [f"cap_{side}_term_f" for side in SIDES] + [f"cp_{side}_f" for side in SIDES] + ["cp_pn_f"]),
     ("sampler", "bootswitch_gain.sp and bootswitch_ron.sp",
      "held value after the step-6 takeover against the ideal array with this C_p; tau is (50 ohm + R_on at the "
      "input common mode) times the side's total capacitance from array.sp", ["sampler_gain", "sampler_offset_v",
@@ -494,7 +618,10 @@ GROUPS = [
      "trip point at trim code 32 and delays at the lowest top-plate common mode, INP above INN when the top-plate "
      "difference exceeds comp_offset_v; tau from t(0.1 mV) - t(1 mV) = tau ln 10; noise from .noise",
      ["comp_offset_v", "comp_noise_v", "comp_t1mv_s", "comp_tau_s"]),
-    ("reference", "vref_decap.sp", "decoupling capacitance at 1 MHz", ["vref_decap_f"]),
+    ("reference", "vref_decap.sp, vref_leak.sp and bottom.sp",
+     "decoupling capacitance at 1 MHz and its leakage at VREF; charge per volt of swing that VREF gives each step's "
+     "plate beyond its array coupling (wiring, drain junctions, crossover), one half of side P, rising and falling",
+     ["vref_decap_f", "vref_leak_a"] + [f"bottom_{edge}_{step}_f" for step in STEPS for edge in ("rise", "fall")]),
     ("conditions", None, "the bench's reference and clock, and the corner", ["vref_v", "vref_source_ohm",
                                                                               "clock_period_s", "capture_budget_s",
                                                                               "temp_c"]),

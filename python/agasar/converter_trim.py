@@ -175,6 +175,9 @@ def main(argv=None):
             decisions.append(converter.decide(code))
             return decisions[-1]
 
+        # The transistor runs carry no noise, so a step takes one conversion in place of
+        # the production procedure's majority of trim.PRODUCTION_VOTES; noiseless repeats
+        # differ only by what the reference carries from one conversion to the next.
         print("trimming with the inputs shorted, one conversion a bit", flush=True)
         code = trim.search(decide)
         print(f"trim code found: {code}", flush=True)

@@ -15,6 +15,8 @@ from . import linearity, model_record, spectrum
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "model" / "agasar_model.sv"
 LOGIC = ROOT / "rtl" / "sar_logic.sv"
+VERILATED = ROOT / "build" / "model" / "verilator" / "agasar_model"
+SIMULATORS = ("icarus", "verilator")
 
 CONVERSION_CYCLES = 16
 SINE_FREQUENCY = 7.8e6
@@ -41,16 +43,33 @@ def build(folder, top="agasar_model", sources=(), logic=LOGIC):
     return image
 
 
+def verilated(image=VERILATED, sources=(MODEL, LOGIC)):
+    """The Makefile's Verilator build of the model around rtl/sar_logic.sv, checked to be newer than its sources."""
+    image = Path(image)
+    if not image.is_file():
+        raise RuntimeError(f"{image} is not built; make all builds it")
+    built = image.stat().st_mtime
+    for source in map(Path, sources):
+        if source.stat().st_mtime > built:
+            raise RuntimeError(f"{image} is older than {source}; make all builds it again")
+    return image
+
+
 def run(image, log, **plusargs):
-    """Run a compiled model with +name=value arguments; returns (stdout, CPU seconds)."""
+    """Run a compiled model with +name=value arguments; returns (stdout, CPU seconds).
+
+    An Icarus image (.vvp) runs in vvp, and a Verilator build runs by itself.
+    """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    command = ["vvp", "-n", str(image)] + [f"+{name}={value}" for name, value in plusargs.items()]
+    simulator = ["vvp", "-n"] if Path(image).suffix == ".vvp" else []
+    command = simulator + [str(image)] + [f"+{name}={value}" for name, value in plusargs.items()]
     result = subprocess.run(command, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     Path(log).write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        fatal = [line for line in (result.stdout + result.stderr).splitlines() if "FATAL" in line]
-        raise RuntimeError(f"vvp failed ({result.returncode}): {'; '.join(fatal[:1]) or 'see ' + str(log)}")
+    if result.returncode != 0 or "fatal" in (result.stdout + result.stderr).lower():
+        fatal = [line for line in (result.stdout + result.stderr).splitlines() if "fatal" in line.lower()]
+        raise RuntimeError(f"{' '.join(simulator[:1]) or Path(image).name} failed ({result.returncode}): "
+                           f"{'; '.join(fatal[:1]) or 'see ' + str(log)}")
     return result.stdout, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
@@ -126,13 +145,21 @@ def main(argv=None):
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="replace one value of the parameter file, repeatable")
     parser.add_argument("--logic", type=Path, default=LOGIC, help="SAR logic source")
+    parser.add_argument("--simulator", choices=SIMULATORS, default="icarus",
+                        help="Icarus, built into the run folder, or the Makefile's Verilator build")
     args = parser.parse_args(argv)
 
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     params, parameters = overridden(args.params, args.set, folder)
-    print(f"model_run: building the model into {folder}")
-    image = build(folder, logic=args.logic.resolve())
+    if args.simulator == "verilator":
+        if args.logic.resolve() != LOGIC:
+            raise ValueError(f"the Verilator build holds {LOGIC.relative_to(ROOT)} only, not {args.logic}")
+        image = verilated()
+        print(f"model_run: the Verilator build {image}")
+    else:
+        print(f"model_run: building the model into {folder}")
+        image = build(folder, logic=args.logic.resolve())
     common = dict(parameters=parameters, params_path=params, seed=args.seed, noise=args.noise,
                   settle_fraction=args.settle_fraction, hold_decision=args.vref_hold_decision)
 

@@ -39,6 +39,29 @@ def search(decide, bits=BITS):
     return code
 
 
+# Conversions a step of the production procedure
+# The comparator's noise is about 0.75 of a trim step, so one conversion a step lands
+# within one step of the best code in 79% of searches on the model; the majority of
+# nine lands 95% (make trim-noise, doc/corners.md).
+PRODUCTION_VOTES = 9
+
+
+def majority(converts_high, votes=PRODUCTION_VOTES):
+    """A step's decision from an odd number of conversions of the shorted input.
+
+    converts_high(code) converts once with the trial code on the TRIM pins and is
+    True when the code reads 512 or more. The returned decide(code) keeps the bit
+    when most of the votes conversions read so.
+    """
+    if votes < 1 or votes % 2 == 0:
+        raise TrimError(f"votes must be a positive odd number, got {votes}")
+
+    def decide(code):
+        return 2 * sum(bool(converts_high(code)) for _ in range(votes)) > votes
+
+    return decide
+
+
 def best_code(offset, start, low=0, high=TOP_CODE):
     """Code with the smallest |offset|, by walking from start.
 

@@ -1,8 +1,9 @@
 """Production trim search on the model's noisy comparator.
 
-The inputs are shorted and each step keeps its trial bit when one conversion reads
-512 or more, as trim.search does, so the comparator noise of every decision of that
-conversion takes part. Many searches run side by side, one conversion each per step.
+The inputs are shorted and each step keeps its trial bit when the conversions of that
+step read 512 or more, as trim.search does, so the comparator noise of every decision
+of those conversions takes part. With several conversions a step the bit follows the
+majority. Many searches run side by side.
 """
 
 import argparse
@@ -79,18 +80,23 @@ def uniform_bank(step):
     return (np.arange(trim.TOP_CODE + 1) - trim.TOP_CODE / 2) * step
 
 
-def search(convert, trips):
+def search(convert, trips, votes=1):
     """Successive search from the MSB, all searches side by side.
 
     trips(codes) gives each search's comparator trip point at its trial code, and
-    convert(trip_points) one code of a shorted input for each. Returns the codes.
+    convert(trip_points) one code of a shorted input for each. Each step converts
+    votes times, an odd number, and keeps its trial bit when most of those codes
+    read 512 or more. Returns the codes.
     """
+    if votes < 1 or votes % 2 == 0:
+        raise ValueError(f"votes must be a positive odd number, got {votes}")
     codes = None
     for bit in reversed(range(trim.BITS)):
         trial = (0 if codes is None else codes) | (1 << bit)
-        found = np.asarray(convert(trips(trial)))
-        trial = np.broadcast_to(trial, found.shape)
-        codes = np.where(found >= MIDDLE_CODE, trial, trial & ~(1 << bit))
+        trip_points = trips(trial)
+        high = sum((np.asarray(convert(trip_points)) >= MIDDLE_CODE).astype(int) for _ in range(votes))
+        trial = np.broadcast_to(trial, high.shape)
+        codes = np.where(2 * high > votes, trial, trial & ~(1 << bit))
     return codes
 
 
@@ -157,11 +163,11 @@ class ModelConverter:
         return found.reshape(trip_points.shape)
 
 
-def run_searches(image, folder, params, seed, noise, intrinsic, bank, repeats):
+def run_searches(image, folder, params, seed, noise, intrinsic, bank, repeats, votes=1):
     """Searches of every intrinsic offset, repeats times each; returns (landed codes, CPU seconds)."""
     convert = ModelConverter(image, folder, params, seed, noise)
     intrinsic = np.asarray(intrinsic)[:, None]
-    landed = search(convert, lambda codes: intrinsic + bank[np.broadcast_to(codes, (intrinsic.size, repeats))])
+    landed = search(convert, lambda codes: intrinsic + bank[np.broadcast_to(codes, (intrinsic.size, repeats))], votes)
     return landed, convert.cpu
 
 
@@ -174,12 +180,18 @@ def main(argv=None):
     parser.add_argument("--step", type=float, default=0.649e-3, help="mean trim step in volts")
     parser.add_argument("--bank", help="trim bank as `code offset` lines, in place of equal steps")
     parser.add_argument("--repeats", type=int, default=100, help="searches of each offset with noise")
+    parser.add_argument("--votes", type=int, action="append",
+                        help="conversions a step of the noisy searches, an odd number; repeatable, default 1")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="replace one value of the parameter file, repeatable")
     parser.add_argument("--logic", type=Path, default=model_run.LOGIC, help="SAR logic source")
     args = parser.parse_args(argv)
     if args.repeats < 1:
         raise ValueError("--repeats must be at least 1")
+    votes = args.votes or [1]
+    for count in votes:
+        if count < 1 or count % 2 == 0:
+            raise ValueError(f"--votes must be a positive odd number, got {count}")
 
     intrinsic = read_offsets(args.offsets)
     if args.bank:
@@ -194,9 +206,13 @@ def main(argv=None):
           f"to {1e3 * np.max(np.diff(bank)):.3f} mV, comparator noise {1e3 * parameters['comp_noise_v']:.3f} mV rms")
     image = model_run.build(folder, logic=args.logic.resolve())
 
-    for label, noise, repeats in (("noiseless", 0, 1), ("noisy", 1, args.repeats)):
-        print(f"trim_noise: {repeats} {label} search{'es' if repeats > 1 else ''} of each offset")
-        landed, cpu = run_searches(image, folder / label, params, args.seed, noise, intrinsic, bank, repeats)
+    # The noisy searches with one conversion a step keep the name "noisy"
+    runs = [("noiseless", 0, 1, 1)]
+    runs += [("noisy" if count == 1 else f"noisy_votes{count}", 1, args.repeats, count) for count in votes]
+    for label, noise, repeats, count in runs:
+        print(f"trim_noise: {repeats} {label} search{'es' if repeats > 1 else ''} of each offset, "
+              f"{count} conversion{'s' if count > 1 else ''} a step")
+        landed, cpu = run_searches(image, folder / label, params, args.seed, noise, intrinsic, bank, repeats, count)
         _, steps_from_best, residual = landing(intrinsic, bank, landed)
         print(f"{label}_cpu_s = {cpu:.1f}")
         for name, value in summary(steps_from_best, residual).items():
