@@ -4,7 +4,7 @@ agasar is a 10-bit, 16 MS/s differential successive-approximation ADC hard macro
 
 ## Quick start
 
-Set up a fresh machine and convert twelve DC levels across full scale on transistors at the typical corner (about 11 minutes on one core; each code is printed against its ideal):
+Set up a fresh machine and convert twelve DC levels across full scale on transistors at the typical corner, then the same inputs on the model with block parameters from this corner (about 18 CPU-minutes on one core, 854 s of it the converter, in a run of `signoff sim` at tt; each code is printed against its ideal and the model's):
 
 ```
 python3 -m pip install numpy scipy pytest matplotlib
@@ -21,7 +21,7 @@ bash .ci/run
 
 The project needs the EDA tools of this machine image on PATH: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog 13, Magic, Yosys, OpenROAD with the stock OpenROAD flow scripts in `$FLOW_HOME`, and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. The IHP SG13G2 PDK must be under `$PDK_ROOT`.
 
-`.ci/run` builds the netlists from the xschem schematics and the SAR logic for d_cosim, runs the unit tests (pytest), runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
+`.ci/run` builds the netlists from the xschem schematics, the SAR logic for d_cosim and the model for Verilator, runs the unit tests (pytest), runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
 
 While designing, run one bench at one corner:
 
