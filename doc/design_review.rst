@@ -18,7 +18,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - high
      - vref_decap holds four PMOS capacitors of 36,000 um2 in all with the gate on VSS, since an NMOS bank leaked 31 uA at ff_hot. The model carries the same reference network (50 ohm, decoupling, the charge of each step and of the return to tracking).
      - vref_decap at every corner (make review-decap); adc_timing prints VREF at each decision (make review-timing); linearity at every corner with the reference network in the model.
-     - vref_decap (schematic): 439 pF at tt, 433 pF at ss_cold and 446 pF at ff_hot, with 1.3 uA, 0.3 uA and 5.4 uA of leakage, and 421 pF at ss and 105 C, where 34,000 um2 gave 397.6 pF (doc/corners.md). adc_timing (schematic, termination 6 units, 34,000 um2 of decoupling): largest drop of VREF over decisions 5 to 11 against the sampling instant is 1.11 mV at ss_cold, 0.96 mV at tt and 0.80 mV at ff_hot, each in the first conversion after reset, and 0.35 mV to 0.46 mV at the other levels. Linearity on the model (CI run of revision d695a2c, 20 mismatch seeds with their simulated array capacitances, 439 pF, 433 pF and 446 pF from vref_decap): largest DNL 0.53 LSB (ss_cold) against 0.6 LSB and largest INL 0.62 LSB against 1.0 LSB, met.
+     - vref_decap (schematic): 439 pF at tt, 433 pF at ss_cold and 446 pF at ff_hot, with 1.3 uA, 0.3 uA and 5.4 uA of leakage, and 421 pF at ss and 105 C, where 34,000 um2 gave 397.6 pF (doc/corners.md). adc_timing (schematic, termination 6 units, 34,000 um2 of decoupling): largest drop of VREF over decisions 5 to 11 against the sampling instant is 1.11 mV at ss_cold, 0.96 mV at tt and 0.80 mV at ff_hot, each in the first conversion after reset, and 0.35 mV to 0.46 mV at the other levels. Linearity on the model (CI run of revision 31092a9, 20 mismatch seeds with their simulated array capacitances, 439 pF, 433 pF and 446 pF from vref_decap, and the drivers' own loads on VREF and the decoupling's leakage from block runs): largest DNL 0.58 LSB (ss_cold, sample 7) against 0.6 LSB and largest INL 0.64 LSB against 1.0 LSB, met; without the drivers' loads the CI run of revision d695a2c gave 0.53 LSB and 0.62 LSB.
    * - 2
      - Sampling switch and step-6 drivers released on one edge. The input would supply the step-6 charge, the gain would become 528/528 and codes would clip above 0.969 V.
      - high
@@ -48,7 +48,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - high
      - model_agreement is taken from the 12 conversions of adc_dc. The planted fault aims at trim_step. The converter benches run their transient once.
      - The CPU time of one conversion at tt and the wall time of each check from report.json.
-     - CI run of revision d695a2c (.ci/run on a clean clone, 8 cores): 46.5 minutes of wall time and 278 CPU-minutes, missed against the 30-minute aim (signoff/pending, ci-time). signoff/agasar.toml took 1867 s for the spec check and 588 s for its three planted faults; signoff/comparator.toml took 6 s for DRC, 1 s each for LVS and extraction, 308 s for the spec check on the extracted netlist and 5 s for the planted layout fault. adc_dc (12 conversions and the reset) took 772 s to 782 s and adc_sine (17 conversions) 1086 s of wall time, about 64 s a conversion with the comparator's schematic while the machine was full; the 60 linearity runs on the model took 106 CPU-minutes. With the extracted comparator a conversion took about 88 CPU-s at ss_cold against 82 CPU-s with the schematic (make extracted-converter, doc/corners.md).
+     - CI run of revision 31092a9 (.ci/run on a clean clone, 8 cores, both configurations at once): 42.7 minutes of wall time and 206 CPU-minutes, missed against the 30-minute aim (signoff/pending, ci-time). signoff/agasar.toml took 1936 s for the spec check and 571 s for its three planted faults, of which trim_range's 330 decisions (about 9.5 CPU-minutes at tt) set the length; signoff/comparator.toml ran beside it. The linearity record now runs in a Verilator build of the model, about 21 CPU-s a run against 106 CPU-s, and adc_dc characterises the blocks at each corner for model_agreement, 214 s to 242 s beside 838 s to 899 s for its converter run. The CI run of revision d695a2c took 46.5 minutes and 278 CPU-minutes. With the extracted comparator a conversion took about 88 CPU-s at ss_cold against 82 CPU-s with the schematic (make extracted-converter, doc/corners.md).
    * - 7
      - Gain error at the MIM corners, since C_term scales with the MIM corner and C_p does not.
      - medium
@@ -166,9 +166,9 @@ The plan was read before design work, by reading and arithmetic with no circuit 
    * - R6
      - Revision review note: the trim bench is noiseless, while the comparator noise is about 0.75 of a trim step, so a search of one conversion a step may land further than one step from the best code.
      - medium
-     - Not fixed. The search is run on the model's comparator with its noise; repeating each step's conversion is the candidate fix (signoff/pending, trim-noise).
-     - make trim-noise (model).
-     - make trim-noise (model, nominal set, 2000 searches over 20 offsets): 78.9% land within one step of the best code with 0.87 ns from clock to plate, 88.3% with settled plates, and 10% of the residuals fall outside ±1.2 mV, missed. Without noise 19 and 20 of 20 land within one step.
+     - The production procedure takes nine conversions a step and keeps the bit of the majority (trim.majority, trim.PRODUCTION_VOTES). What it leaves comes from the late plates (signoff/pending, trim-noise and logic-frame).
+     - make trim-noise (model), with one and with nine conversions a step.
+     - make trim-noise (model, nominal set, 2000 searches over 20 offsets, 0.87 ns from clock to plate): one conversion a step lands 78.9% within one step of the best code and leaves 199 residuals outside ±1.2 mV; nine land 94.7% and leave 14, still missed. Without noise 19 of 20 land within one step (20 of 20 with settled plates, earlier record).
    * - R7
      - Redundancy at work: no bench showed an MSB decision made before the DAC settled and absorbed by the correction.
      - medium
@@ -178,6 +178,6 @@ The plan was read before design work, by reading and arithmetic with no circuit 
    * - R8
      - The routed logic switches the DAC controls up to 1.79 ns after the CLK pin's falling edge at the slow corner, where the frame gives about 0.72 ns from the edge to the start of a plate's settling.
      - high
-     - Not fixed (signoff/pending, logic-frame). The bridges keep the flop's delay. The path needs the capture, the step enable and the port buffer shortened, or CLKC taken from the logic's clock tree.
+     - Not fixed (signoff/pending, logic-frame). The bridges keep the flop's delay. Two routed trials took CLKC from the logic's clock tree with a decision gate per flop and a shorter delay cell; the sum of the path at the slow Liberty (2.69 ns against 2.403 ns from CLKC's rise to the controls) shows that the delayed step enable itself must go.
      - flow; model with control_delay_s; adc_timing with a longer bridge delay.
-     - flow (routed, slow Liberty): 0.94 ns to 1.79 ns, setup slack -1.34 ns, missed. Model (nominal set): 0.1 LSB of plate error at decision 5 at 0.72 ns, 38 dB of SNDR at 1.7 ns. adc_timing at ss_cold with 1.14 ns of bridge delay (schematic, a scratch change): 0.96 LSB of plate error from decision 5 on, against 0.0036 LSB with 0.45 ns.
+     - flow (routed, slow Liberty): 0.94 ns to 1.79 ns, setup slack -1.34 ns, missed; the trials -0.60 ns and -0.66 ns at slow, 0.00 ns and -0.01 ns at fast (doc/failures.md). Model (nominal set): 0.1 LSB of plate error at decision 5 at 0.72 ns, 38 dB of SNDR at 1.7 ns. adc_timing at ss_cold with 1.14 ns of bridge delay (schematic, a scratch change): 0.96 LSB of plate error from decision 5 on, against 0.0036 LSB with 0.45 ns.

@@ -169,7 +169,17 @@ With settled plates from decision 5 on, every wrong early decision is corrected 
 
 ### Trim landing with noise
 
-`make trim-noise`: the production search (python/agasar/trim.py, one conversion a step) on the model's comparator with its noise, 100 searches for each of 20 offsets drawn with the 3.51 mV spread that trim_search measures before trim (tests/cases/trim_noise_offsets.txt, written by agasar.trim_noise.draw_offsets), steps of 0.649 mV. Without noise 20 of 20 searches land within one step of the best code with control_delay_s at 0, and 19 of 20 at 0.87 ns. With noise, 88.3% and 78.9% of the searches land within one step, the worst offset 59% at 0.87 ns, and the residual spreads from -2.24 mV to +1.91 mV (10% of searches outside ±1.2 mV).
+`make trim-noise`: the production search (python/agasar/trim.py) on the model's comparator with its noise, 100 searches for each of 20 offsets drawn with the 3.51 mV spread that trim_search measures before trim (tests/cases/trim_noise_offsets.txt, written by agasar.trim_noise.draw_offsets), steps of 0.649 mV, the nominal parameter set with control_delay_s at 0.87 ns. Each step keeps its bit when most of its conversions read 512 or more.
+
+| Conversions a step | Within one step of the best code | Worst offset within one step | Residual, min / max | Outside ±1.2 mV | Model CPU time |
+|---|---|---|---|---|---|
+| 1, noiseless | 19 of 20 | (4.536 mV lands 2 steps low) | -0.98 / +0.32 mV | 0 | 0.7 s |
+| 1 | 78.9% | 59% | -2.24 / +1.91 mV | 199 of 2000 | 31 s |
+| 3 | 89.1% | 65% | -1.85 / +1.21 mV | 66 of 2000 | 101 s |
+| 5 | 92.1% | 72% | -1.63 / +1.01 mV | 30 of 2000 | 163 s |
+| 9 | 94.7% | 78% | -1.67 / +0.75 mV | 14 of 2000 | 277 s |
+
+The rows for 3 and 5 conversions come from one run with --votes 1 --votes 3 --votes 5 --votes 9; `make trim-noise` runs 1 and 9. The majority of nine is the production procedure (trim.PRODUCTION_VOTES), 54 conversions or 3.4 us at 16 MS/s. What the votes leave is not noise: without noise the offset of 4.536 mV already lands two steps low, because the search finds the converter's own 511/512 transition, and the plates that still settle 0.87 ns after the edge move that transition by about a step against the comparator's trip point (with control_delay_s at 0 all 20 land within one step, in the earlier record of one conversion a step). The same 4.536 mV offset is the worst one in every noisy run, so the rest of the remedy lies in the frame (signoff/pending, logic-frame) more than in more votes.
 
 ### Reference decoupling
 
@@ -182,8 +192,30 @@ With settled plates from decision 5 on, every wrong early decision is corrected 
 | 1.8 nF | 147,600 um2 | 0.28 mV / 0.33 mV | 0.42 LSB / 0.50 LSB | 0.50 / 0.48 LSB | +0.111% |
 | 415 pF, off the VREF pin from decision 5 | 34,000 um2 and a switch | -0.24 mV / -0.50 mV | 0.41 LSB / 0.48 LSB | 0.48 / 0.47 LSB | +0.172% |
 
-At 0.87 ns these DNL figures carry about 0.25 LSB of step-4 settling error. With control_delay_s at 0 on the ideal array, the decision-5 DNL is 0.33, 0.23, 0.18 and 0.18 LSB for the four options. Holding the 415 pF off the pin during decisions 5 to 11 does as well as 1.8 nF at a quarter of the area, and its larger DC share of the gain (+0.17%, 0.84 LSB at 0.95 of full scale) is what one termination unit (0.19%) carries. The switch is not designed yet, and the model's nominal set draws 27.2 uA from VREF where architecture.md estimates 35 uA.
+At 0.87 ns these DNL figures carry about 0.25 LSB of step-4 settling error. With control_delay_s at 0 on the ideal array, the decision-5 DNL is 0.33, 0.23, 0.18 and 0.18 LSB for the four options. Holding the 415 pF off the pin during decisions 5 to 11 does as well as 1.8 nF at a quarter of the area, and its larger DC share of the gain (+0.17%, 0.84 LSB at 0.95 of full scale) is what one termination unit (0.19%) carries. The switch is not designed yet, and the model's nominal set draws 27.2 uA from VREF where architecture.md estimates 35 uA, because it leaves out the drivers' own loads on VREF and the decoupling's leakage, which the block runs add (section Model against transistors).
 
 ### Model on block runs
 
-`signoff sim signoff/agasar.toml model` characterises the blocks at the corner (python/agasar/characterise.py, about 3 CPU-minutes) and converts 4096 samples near 7.8 MHz. Before control_delay_s was a parameter, it gave 60.74 dB at tt, 61.00 dB at ss_cold and 60.50 dB at ff_hot, and linearity on two mismatch seeds a corner gave DNL 0.30 LSB to 0.42 LSB and INL 0.35 LSB to 0.53 LSB. The same block runs at tt, fed the 12 inputs of adc_dc with noise off, gave model_diff_lsb = 1 against the transistor codes (codes 50, 306, 434, 640 and 973 one apart), with the header taken from the run's deck (signoff/pending, model_agreement).
+`signoff sim signoff/agasar.toml model` characterises the blocks at the corner (python/agasar/characterise.py, about 3 CPU-minutes) and converts 4096 samples near 7.8 MHz. Before control_delay_s was a parameter, it gave 60.74 dB at tt, 61.00 dB at ss_cold and 60.50 dB at ff_hot, and linearity on two mismatch seeds a corner gave DNL 0.30 LSB to 0.42 LSB and INL 0.35 LSB to 0.53 LSB.
+
+### Model against transistors
+
+adc_dc is a command bench (python/agasar/adc_dc.py). It runs benches/adc_dc.sp on sign-off's models and cells, prints the DC-level figures, characterises the blocks at the same corner as the model bench does, and converts the 12 sampled inputs on the model with noise off. The transistor codes are schematic-level (schematic netlists with estimated wire loads and the comparator's schematic), and the model takes its block parameters from schematic runs at the same corner. These runs were made with `signoff sim signoff/agasar.toml adc_dc --corner CORNER -j 1 --out build/adcdc/CORNER`, two at a time.
+
+| Corner | Transistor codes | Model codes | model_diff_lsb | CPU time, converter and characterisation |
+|---|---|---|---|---|
+| tt | 25 50 160 306 434 512 640 768 864 921 973 998 | 25 50 160 306 434 512 640 768 864 921 972 998 | 1 | 854 s and 214 s |
+| ss_cold | 25 51 160 307 435 512 640 768 864 921 972 998 | 25 51 161 307 435 512 640 768 864 921 972 998 | 1 | 838 s and 228 s |
+| ff_hot | 24 50 159 306 434 512 640 768 865 922 973 998 | 24 50 159 306 434 512 640 768 864 922 973 998 | 1 | 899 s and 242 s |
+
+The transistor codes and the DC-level figures are the same as those of the former deck bench and its post step (max_code_error_lsb = 1 and clock_to_gate_ns = 0.7017 at tt). The first model on the same block runs also gave model_diff_lsb = 1, but with 5 conversions one apart at tt (50, 306, 434, 640 and 973), 5 at ss_cold and 9 at ff_hot. The transistors read about 0.13% more gain than the model, 0.6 LSB at 0.9 V. A probe run at tt that saved both top plates, every bottom plate and VREF at each decision showed why: the residue at decision 1 agreed within 0.13 LSB, but every DAC step was 0.13% smaller on the transistors than in the model, so the difference grew with each step. Three effects were missing from the model, and the model and characterise.py now hold them.
+
+- **Coupling between the top plates.** The array run measures each side's C_p with the other top plate held at AC ground, so C_p holds the capacitance between the plates (mostly the comparator's input pair through its shared tail) once. The plates move apart in the converter, so that capacitance charges twice. It is 1.72 fF at tt, 1.63 fF at ss_cold and 3.63 fF at ff_hot (cp_pn_f, the current that the held plate takes), 0.08% of the 2160 fF top plate at tt. The model solves both top plates together with it.
+- **The drivers' own loads on VREF.** The model drew 26.9 uA from VREF at tt, where the mean VREF drop of the transistor run through 50 ohm gives 33.8 uA, and VREF stood 0.41 mV higher in the model at the decisions (0.04% of gain). Each rising bottom plate also charges its wiring estimate (46.4 fF for a step-1 half), the drain junctions of its driver and the crossover current. A transient run of one half of each step (bottom.sp) gives 73.2 fF per volt of swing for a rising step-1 half at tt and -7.2 fF for a falling one, whose PMOS gate overlap gives charge back, down to 6.1 fF and -0.2 fF for step 10.
+- **Leakage of the decoupling.** The PMOS decoupling leaks 1.35 uA at tt, 0.33 uA at ss_cold and 5.40 uA at ff_hot at 1.0 V (vref_leak.sp), a steady drop of 0.07 mV, 0.02 mV and 0.27 mV behind 50 ohm.
+
+With them, the model draws 35.0 uA, 36.9 uA and 36.2 uA at tt, ss_cold and ff_hot, against 33.8 uA, 35.7 uA and 35.3 uA on the transistors, and VREF at the decisions agrees within 0.04 mV on average at tt (0.32 mV at the first conversion, where the decoupling is still charging from power-up). The residues at tt then agree within 0.13 LSB from decision 1 to decision 11. The tracking lag and the sampling instant play no part here, because the levels settle for about 60 time constants, and the 50 ohm input source is in both runs.
+
+One conversion a corner still differs by one code. At ss_cold (-0.6856 V) and ff_hot (+0.6885 V) the level lies on an ideal transition (160/161 and 864/865), and moving the model's input by -0.02 LSB and +0.08 LSB makes it agree. At tt (+0.9 V) the model needs +0.08 LSB. There, decision 11 saw a steady residue of +0.067 mV on the transistors and gave a 1 after a 0, while the model takes the trip point from comp_delay, +0.305 mV after the opposite decision. Over the decisions of the tt probe with residues within 0.6 mV, the comparator in the converter trips between -0.130 mV and +0.067 mV after a 0 and between +0.225 mV and +0.529 mV after a 1, so it carries a memory of its last decision that the comparator bench, whose inputs come through 500 ohm, does not show (signoff/pending, model-comparator-memory). The remaining sampled-gain difference at decision 1 is at most 0.13 LSB at 0.95 of full scale.
+
+The drivers' loads on VREF also raise the model's VREF climb over decisions 5 to 11, and with it the DNL at the decision-5 transitions. On the same block runs of linearity samples 1 and 2 at tt (`signoff sim signoff/agasar.toml linearity --corner tt --samples 2`), the mean climb rose from 0.82 mV to 1.01 mV, the reference current from 27.2 uA to 35.4 uA, DNL from 0.38 LSB and 0.33 LSB to 0.45 LSB and 0.44 LSB, and INL from 0.47 LSB and 0.40 LSB to 0.54 LSB and 0.48 LSB. Over the 20 samples a corner of the CI run of revision 31092a9, DNL reaches 0.5803 LSB (ss_cold, sample 7) against the 0.6 LSB row and INL 0.6443 LSB (ss_cold, sample 10), where the CI run of revision d695a2c gave 0.5322 LSB and 0.615 LSB. The model bench gave 60.83 dB at tt, 60.78 dB at ss_cold and 60.41 dB at ff_hot in the same run.

@@ -62,11 +62,11 @@ The converter's sign-off benches run the logic through d_cosim with the clock-to
 
 ## Offset trim
 
-The comparator offset is trimmed once on the production tester, at 1.2 V and 27 C. Hold both inputs at the 0.6 V common mode and set the trim code one bit at a time from TRIM5 down, with one conversion a step: keep a bit when the comparator still finds VINP above VINN with it set. The code found is the highest one whose trip point lies below zero. Hold it on the TRIM pins, so the residual offset lies within one local step, the step from the code found to the next. python/agasar/trim.py holds the procedure.
+The comparator offset is trimmed once on the production tester, at 1.2 V and 27 C. Hold both inputs at the 0.6 V common mode and set the trim code one bit at a time from TRIM5 down, with nine conversions a step: keep a bit when most of the nine codes read 512 or more, that is when the converter still finds VINP above VINN with the bit set. The code found is the highest one whose trip point lies below zero. Hold it on the TRIM pins, so the residual offset lies within one local step, the step from the code found to the next. python/agasar/trim.py holds the procedure (search, majority, PRODUCTION_VOTES).
 
 The bank moves unit MOS capacitors (0.15 um by 0.17 um) from one integration node of the StrongARM to the other, one unit for each code, so the shift is monotonic in the code. The SAR logic decodes the pins into 32 lines a side: line 0 carries TRIM0 and one unit, and line s carries two units and moves to INTP while TRIM5 to TRIM1 read s or more, so a carry switches at most three units.
 
-With the comparator's noise, one conversion a step lands within one step of the best code in about 79% of searches, and 10% of the residuals fall outside ±1.2 mV (make trim-noise, model on its nominal set, doc/corners.md). Repeating each step's conversion is the remedy, but a majority vote has not been simulated yet.
+With the comparator's noise (0.5 mV rms, about 0.75 of a step), one conversion a step lands within one step of the best code in 78.9% of searches and leaves 10% of the residuals outside ±1.2 mV; nine conversions a step land 94.7% within one step and leave 0.7% outside (make trim-noise, model on its nominal set, doc/corners.md). The rest comes from the converter's own offset while the plates still settle late in the cycle (section Logic), which the votes do not remove. The transistor-level trim rows below are noiseless.
 
 ## Performance
 
@@ -86,11 +86,11 @@ The tables below are spec/table.md of `signoff run signoff/agasar.toml` and `sig
 | 16 conversions of a sine near 1 MHz, corrected code against ideal, transistors | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | 12 DC levels across full scale, corrected code against ideal, nominal devices, transistors | at most 3 | 2 | LSB | ff_hot | 1 | 2 | met on the schematic |
 | Analog supply current at 16 MS/s over 16 conversions, logic and reference excluded, transistors | at most 0.3 | 0.042527 | mA | tt | 0.042527 | 0.042527 | met on the schematic |
-| SNDR, input near 7.8 MHz, 4096 coherent samples, model with this corner's block parameters | at least 55 | 60.451 | dB | ff_hot | 60.451 | 60.968 | met on the schematic |
-| SNDR goal, input near 7.8 MHz, 4096 coherent samples, model | at least 58 | 60.451 | dB | ff_hot | 60.451 | 60.968 | met on the schematic (stretch) |
-| Model against transistors, corrected codes of the same 12 DC conversions, model noise off | at most 1 |  | LSB |  |  |  | not measured |
-| Code-density DNL after correction, 20 sets of mismatch weights, model | at most 0.6 | 0.5322 | LSB | ss_cold sample 7 | 0.3017 | 0.5322 | met on the schematic |
-| Code-density INL after correction, 20 sets of mismatch weights, model | at most 1 | 0.615 | LSB | ss_cold sample 10 | 0.2997 | 0.615 | met on the schematic |
+| SNDR, input near 7.8 MHz, 4096 coherent samples, model with this corner's block parameters | at least 55 | 60.41 | dB | ff_hot | 60.41 | 60.83 | met on the schematic |
+| SNDR goal, input near 7.8 MHz, 4096 coherent samples, model | at least 58 | 60.41 | dB | ff_hot | 60.41 | 60.83 | met on the schematic (stretch) |
+| Model against transistors, corrected codes of the same 12 DC conversions, model noise off | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| Code-density DNL after correction, 20 sets of mismatch weights, model | at most 0.6 | 0.5803 | LSB | ss_cold sample 7 | 0.3711 | 0.5803 | met on the schematic |
+| Code-density INL after correction, 20 sets of mismatch weights, model | at most 1 | 0.6443 | LSB | ss_cold sample 10 | 0.3693 | 0.6443 | met on the schematic |
 | Self-checking bench of the SAR logic around the model, mismatched codes | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Self-checking bench of the SAR logic around the model, conversions compared | at least 1000 | 1124 |  | tt | 1124 | 1124 | met |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -116,14 +116,14 @@ The tables below are spec/table.md of `signoff run signoff/agasar.toml` and `sig
 | Comparator trip point at trim code 32, nominal devices, 0.6 V common mode, extracted layout | no limit | 0.39551 | mV | tt | 0.39551 | 0.39551 | measured (stretch) |
 <!-- end of rows -->
 
-The tables come from .ci/run on a clean clone of this revision (8 cores), and the plots from the records of the same run. Rows model_agreement, flow_setup_slow and flow_setup_fast are open in signoff/pending: adc_dc cannot yet print model_diff_lsb, and the routed logic switches the DAC controls later than the cycle frame allows (section Logic).
+The tables come from .ci/run on a clean clone of revision 31092a9 (8 cores), and the plots from the records of the same run. Rows flow_setup_slow and flow_setup_fast are open in signoff/pending, because the routed logic switches the DAC controls later than the cycle frame allows (section Logic). model_agreement reads 1 LSB at every corner, one conversion a corner one code apart (doc/corners.md, Model against transistors), and DNL reads 0.5803 LSB at ss_cold against 0.6 LSB, with the drivers' own loads on VREF in the model (signoff/pending, reference-hold).
 
 ## Power, current and area
 
 | Figure | Value | Run and source |
 |---|---|---|
 | VDDA current at 16 MS/s, logic and reference excluded | 0.0425 mA at tt | adc_sine, row supply_current, schematic |
-| Average reference current at 16 MS/s | 27.7 uA at tt, 30.3 uA at ss_cold, 25.2 uA at ff_hot | model bench, block parameters from schematic runs |
+| Average reference current at 16 MS/s | 35.9 uA at tt, 37.9 uA at ss_cold, 37.0 uA at ff_hot | model bench, block parameters from schematic runs |
 | Logic power | 893 uW at the typical Liberty corner (1.2 V, 25 C) | flow, routed sar_logic, OpenSTA's default switching activity on the inputs |
 | Comparator area | 2102 um2 (45.5 um by 46.2 um) | drawn layout, signoff/comparator.toml |
 | Capacitor arrays | 2 x 1318 um2 of MIM (515 units of 1.6 um by 1.6 um a side) | device area of the schematic (scripts/device_area.py), not placed |
@@ -132,7 +132,7 @@ The tables come from .ci/run on a clean clone of this revision (8 cores), and th
 | Reference decoupling | 36,000 um2 of PMOS gate | device area of the schematic, not placed |
 | SAR logic | 6779 um2 of standard cells in a 12,470 um2 core (22,249 um2 die) | flow, as placed and routed |
 
-The figures come from the same CI run as the tables above, except the device areas, which `python3 scripts/device_area.py build/netlist/*.spice` reads from the netlists that `make all` writes. The reference current is a model figure: no CI bench measures it on transistors. The logic power is an estimate, because no switching activity from a simulation was annotated. The macro has not been assembled, so the sum of these areas is a lower bound of its area.
+The figures come from the same CI run as the tables above, except the device areas, which `python3 scripts/device_area.py build/netlist/*.spice` reads from the netlists that `make all` writes. The reference current is a model figure, on the sine of the model bench: no CI bench measures it on transistors. On the inputs of adc_dc the model draws 35.0 uA at tt, 36.9 uA at ss_cold and 36.2 uA at ff_hot, where the mean VREF drop of the same transistor runs across the 50 ohm source gives 33.8 uA, 35.7 uA and 35.3 uA (runs outside CI, doc/corners.md). The logic power is an estimate, because no switching activity from a simulation was annotated. The macro has not been assembled, so the sum of these areas is a lower bound of its area.
 
 ## Plots
 
@@ -162,10 +162,10 @@ The drawn comparator passes the kit's DRC deck and LVS, and its extracted netlis
 
 ## Model
 
-model/agasar_model.sv is a real-number model of the converter around the same rtl/sar_logic.sv, for Icarus. It holds the sampler (tracking lag, gain and offset, kT/C noise), the array (each half-group's capacitance on both sides with C_p and the termination, so a mismatch draw moves the weights), the drivers (exponential settling that starts a clock-to-plate delay after the edge), the comparator (offset, noise as the .noise run estimates it, one Gaussian draw a decision, and a regeneration delay t(v) = t_1mV + tau ln(1 mV / |v|), with the SR latch holding its previous decision when the regeneration has not finished at the capture edge) and the reference network (an ideal source behind its resistance into the decoupling, from which every switching event draws its charge, carried from one conversion to the next).
+model/agasar_model.sv is a real-number model of the converter around the same rtl/sar_logic.sv, for Icarus. `make all` also compiles it with Verilator, which converts the linearity bench's 32768-sample record to the same codes in about 1 CPU-s against 70 CPU-s to 90 CPU-s in Icarus. It holds the sampler (tracking lag, gain and offset, kT/C noise), the array (each half-group's capacitance on both sides with C_p and the termination, so a mismatch draw moves the weights), the drivers (exponential settling that starts a clock-to-plate delay after the edge), the comparator (offset, noise as the .noise run estimates it, one Gaussian draw a decision, and a regeneration delay t(v) = t_1mV + tau ln(1 mV / |v|), with the SR latch holding its previous decision when the regeneration has not finished at the capture edge) and the reference network (an ideal source behind its resistance into the decoupling, from which every switching event draws its charge, carried from one conversion to the next).
 
-python/agasar/characterise.py writes the model's parameter file from block runs at the corner: the arrays in hold (group capacitances, termination, C_p), bootswitch_gain and bootswitch_ron (sampled gain and offset, tracking time constant), cdac_settle (driver time constant and delay, with the bridges' logic delay), the comparator's trip point and delays at the lowest top-plate common mode, comp_noise and vref_decap. The model bench characterises every block and converts 4096 samples near 7.8 MHz. The linearity bench characterises the arrays, drivers and reference of each mismatch sample and takes the code density of 32768 samples with noise off, leaving the comparator ideal, because its delay run costs about five times the arrays' while its offset acts as an input offset.
+python/agasar/characterise.py writes the model's parameter file from block runs at the corner: the arrays in hold (group capacitances, termination, C_p), bootswitch_gain and bootswitch_ron (sampled gain and offset, tracking time constant), cdac_settle (driver time constant and delay, with the bridges' logic delay), the comparator's trip point and delays at the lowest top-plate common mode, comp_noise, and vref_decap with the decoupling's leakage and the charge that each step's driver draws from VREF beyond its array coupling. The array run also gives the capacitance between the two top plates, which the model counts twice, because the plates move apart. The model bench characterises every block and converts 4096 samples near 7.8 MHz. The linearity bench characterises the arrays, drivers and reference of each mismatch sample and takes the code density of 32768 samples with noise off, leaving the comparator ideal, because its delay run costs about five times the arrays' while its offset acts as an input offset.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part not built, with its best figure. The main ones: the routed logic's DAC controls are too slow for the cycle frame (logic-frame), the drawn comparator is not yet in the converter (comparator-in-converter), model_agreement has no figure in CI (a post step cannot run block simulations), and holding the decoupling off VREF during the late decisions, which the model favours over a larger capacitor, is not designed (reference-hold).
+signoff/pending lists every row that is not met and every part not built, with its best figure. The main ones: the routed logic's DAC controls are too slow for the cycle frame (logic-frame), the drawn comparator is not yet in the converter (comparator-in-converter), and holding the decoupling off VREF during the late decisions, which the model favours over a larger capacitor, is not designed (reference-hold).

@@ -166,3 +166,12 @@ The first routed logic set each step enable on the inverted clock while its deci
 ## DAC controls too late for the cycle frame
 
 The routed logic switches the DAC controls up to 1.79 ns after the CLK pin's falling edge at the slow Liberty corner and 0.76 ns at the fast one (flow), where the d_cosim bridges of the converter benches carry the flop's clock-to-output delay of 0.45 ns and 0.21 ns. The clock tree, the inverted capture clock, the clock gate, the delay cell and the port buffer all lie on that path. With the kit inverter and the driver added, a plate starts to move about 2.2 ns after the edge, while the model puts the limit for 0.1 LSB of plate error at decision 5 near 0.72 ns (model with control_delay_s, doc/corners.md), and at 1.7 ns it reads 38 dB of SNDR. Not fixed: the bridges still carry the flop's delay, and the frame needs a shorter path from the capture edge to the plates (signoff/pending, logic-frame).
+
+
+Two trials of the logic were routed on the stock flow and timed as `make flow` times it; neither went into the converter. In the first, CLKC was gated inside sar_logic from its own clock tree (one more clock gate on CONV, with CLKC as an output port and a generated clock on it in the SDC, so that the comparator's input delay and the control budgets count from CLKC's edges with its latency), each capture flop had its own decision gate, the step enables took sg13g2_dlygate4sd1_1, and the ports were left unbuffered (DONT_BUFFER_PORTS). Setup slack came to -0.60 ns at slow and 0.00 ns at fast, against -1.34 ns and -0.31 ns, with the DAC controls at most 1.66 ns and 0.70 ns after the CLK pin, and enable margins of +0.049 ns and +0.020 ns. The second added CTS's -no_insertion_delay with clusters of eight and gave -0.66 ns and -0.01 ns. At slow the worst control path ran from an enable flop whose gated clock arrived 0.81 ns after the CLK pin, against 0.60 ns for CLKC's falling edge: clock-to-Q 0.27 ns, delay cell 0.23 ns, control gate 0.20 ns and a placement buffer 0.17 ns; the worst decision path missed by 0.27 ns, since CLKC rose 0.77 ns after the pin while that capture flop's clock arrived at 0.54 ns.
+
+The frame gives one decision 2.403 ns from CLKC's rising edge to its controls at the ports: the half cycle and the 0.45 ns budget after the falling edge. At the slow Liberty the comparator's 1.5 ns, the decision gate with its fanout buffer (0.29 ns), setup (0.20 ns), clock-to-Q (0.27 ns), the delay that keeps an enable behind its decision (0.23 ns) and the control gate (0.20 ns) already take 2.69 ns before any skew between the capture branches (up to 0.28 ns in the trials). So a decision flop with a delayed step enable cannot hold the frame at the slow corner however the tree is built, and the rows stay open (signoff/pending, logic-frame).
+
+## Model steps larger than the transistors'
+
+The model on the block runs of a corner read 1 LSB apart from the transistor codes of adc_dc in five conversions at tt, five at ss_cold and nine at ff_hot, at the row's limit. Every DAC step was 0.13% smaller on transistors (a probe of the decisions at tt), because the model left out three effects: the capacitance between the two top plates, which the array run counts once where the moving plates see it twice, the charge that each driver draws from VREF beyond its array coupling, and the decoupling's leakage. The model and characterise.py now carry all three, and one conversion a corner is still one code apart (doc/corners.md, Model against transistors). With the drivers' charge on VREF the model's DNL rose from 0.53 LSB to 0.58 LSB at ss_cold against 0.6 LSB (signoff/pending, reference-hold).
