@@ -59,9 +59,12 @@ vtrim0 trim0 0 0
 xadc vinp vinn vref vdda vddd 0 clk rst_n trim5 trim0 trim0 trim0 trim0 trim0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid agasar
 
-.tran 20p {tstop} uic
+.tran 50p {tstop} uic
 
 .control
+* ngspice drops trtol to 1 for the whole circuit when it holds d_cosim logic, and xtrtol
+* restores SPICE's default of 7, with 50 ps steps as in adc_sine.sp
+set xtrtol=7
 set num_threads=1
 save v(inp_source) v(inn_source) v(vinp) v(vinn) v(clk) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xadc.boost_p) v(xadc.boost_n) v(vref)
 run

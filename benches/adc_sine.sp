@@ -36,11 +36,16 @@ xadc vinp vinn vref vdda vddd 0 clk rst_n trim5 trim0 trim0 trim0 trim0 trim0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid agasar
 
 * Analog supply over the 16 judged conversions
-.tran 20p {tstop} uic
+.tran 50p {tstop} uic
 .meas tran idd_average avg i(vdda) from={frame0 + 16*period} to={frame0 + 17*16*period}
 .meas tran idd_analog_ma param='-1000*idd_average'
 
 .control
+* ngspice drops trtol to 1 for the whole circuit when it holds d_cosim logic, and xtrtol
+* restores SPICE's default of 7. With it and 50 ps steps, adc_sine at tt on the schematic
+* read the same codes but one (85 against 84 at conversion 10) and 0.04239 mA against
+* 0.04253 mA, in 9.3 minutes against 16.5 with trtol 1 and 20 ps steps
+set xtrtol=7
 save v(inp_source) v(inn_source) v(vinp) v(vinn) v(clk) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xadc.boost_p) v(xadc.boost_n) v(xadc.top_p) v(xadc.top_n) i(vdda)
 run
 set wr_singlescale

@@ -90,7 +90,9 @@ rcm cm top 1g
 set noaskquit
 save v(vddd) v(top) v(vref) v(c1a) v(c1b) v(c5a) v(c5b) v(c6a) v(c6b) v(c7a) v(c7b)
 save v(bot1a) v(bot1b) v(bot5a) v(bot5b) v(bot6a) v(bot6b) v(bot7a) v(bot7b)
-tran 2p 25n 0 2p
+* 5 ps steps against 2 ps at tt: tau_max_ns 0.117316 against 0.117364 and each delay within
+* 0.2 ps, in half the CPU time (signoff sim cdac_settle, schematic)
+tran 5p 25n 0 5p
 
 let vh = v(vddd)[0] / 2
 set taumax = 0

@@ -140,21 +140,22 @@ class Comparator:
             self.code = code
 
     def decide(self, code, level=0.0):
-        """Decision at the second clock edge at a constant differential input (volts): True for OUTP.
+        """Decision at the first clock edge at a constant differential input (volts): True for OUTP.
 
-        CLKC stays low through the first cycle, so the decision starts from reset with no kickback
-        left on the top plates by an earlier one. Back to back, that kickback moved the trip point
-        by up to 50 uV depending on the decisions that the search happened to make before.
+        Each decision is a fresh transient from the operating point, which is the reset state with
+        CLK low, so it starts with no kickback left on the top plates by an earlier one. Back to
+        back, that kickback moved the trip point by up to 50 uV depending on the decisions that the
+        search happened to make before. Deciding at the first edge in place of the second, after a
+        cycle with CLKC held low, moved no trip point of trim_range at tt by more than 21 uV, and
+        its steps lay between 0.642 mV and 0.657 mV against 0.624 mV and 0.673 mV, in half the CPU
+        time (signoff sim trim_range, schematic).
         """
         self.set_code(code)
-        start = FIRST_EDGE + 0.75 * self.period
-        stop = FIRST_EDGE + 1.5 * self.period
-        gate = f"alter @venable[pwl] = [ 0 0 {start:.6g} 0 {start + 50e-12:.6g} {self.vdd} ]"
+        stop = FIRST_EDGE + 0.5 * self.period
         read = ["let last = length(time) - 1", "let decision = v(outp)[last] - v(outn)[last]", "print decision",
-                "destroy all", f"alter @venable[pwl] = [ 0 {self.vdd} 1 {self.vdd} ]"]
+                "destroy all"]
         try:
-            text = self.spice.run([f"alter vlevel dc = {level:.9g}", gate, f"tran {DECISION_STEP:.3g} {stop:.6g}",
-                                   *read])
+            text = self.spice.run([f"alter vlevel dc = {level:.9g}", f"tran {DECISION_STEP:.3g} {stop:.6g}", *read])
         except SimulationError as error:
             # Retry once on a finer time grid, because PSP devices near a balanced decision
             # sometimes stop the transient with a timestep too small
@@ -162,7 +163,7 @@ class Comparator:
                 raise
             print(f"code {code}, {level * 1e3:.4f} mV: timestep too small, run again with 2 ps steps", flush=True)
             self.spice.run(["destroy all"])
-            text = self.spice.run([gate, f"tran 2p {stop:.6g} 0 2p", *read])
+            text = self.spice.run([f"tran 2p {stop:.6g} 0 2p", *read])
         value = trim.parse_values(text, ["decision"])["decision"]
         if abs(value) < 0.1 * self.vdd:
             raise SimulationError(f"the latch is unresolved at code {code}, {level * 1e3:.4f} mV ({value:.3f} V)")

@@ -4,7 +4,7 @@ agasar is a 10-bit, 16 MS/s differential successive-approximation ADC hard macro
 
 ## Quick start
 
-Set up a fresh machine and convert twelve DC levels across full scale on transistors at the typical corner, then the same inputs on the model with block parameters from this corner (about 18 CPU-minutes on one core, 854 s of it the converter, in a run of `signoff sim` at tt; each code is printed against its ideal and the model's):
+Set up a fresh machine and convert twelve DC levels across full scale on transistors at the typical corner, then the same inputs on the model with block parameters from this corner (about 10 CPU-minutes on one core, 395 s of it the converter and 186 s the block runs, in a run of `signoff sim` at tt; each code is printed against its ideal and the model's):
 
 ```
 python3 -m pip install numpy scipy pytest matplotlib

@@ -208,6 +208,8 @@ adc_dc is a command bench (python/agasar/adc_dc.py). It runs benches/adc_dc.sp o
 | ss_cold | 25 51 160 307 435 512 640 768 864 921 972 998 | 25 51 161 307 435 512 640 768 864 921 972 998 | 1 | 838 s and 228 s |
 | ff_hot | 24 50 159 306 434 512 640 768 865 922 973 998 | 24 50 159 306 434 512 640 768 864 922 973 998 | 1 | 899 s and 242 s |
 
+The converter decks now set xtrtol, which ngspice otherwise drops from 7 to 1 for a circuit with d_cosim logic, and take 50 ps steps (benches/adc_sine.sp). The same run at tt then gave the same transistor and model codes in 395 s and 186 s (`signoff sim signoff/agasar.toml adc_dc --corner tt -j 1`).
+
 The transistor codes and the DC-level figures are the same as those of the former deck bench and its post step (max_code_error_lsb = 1 and clock_to_gate_ns = 0.7017 at tt). The first model on the same block runs also gave model_diff_lsb = 1, but with 5 conversions one apart at tt (50, 306, 434, 640 and 973), 5 at ss_cold and 9 at ff_hot. The transistors read about 0.13% more gain than the model, 0.6 LSB at 0.9 V. A probe run at tt that saved both top plates, every bottom plate and VREF at each decision showed why: the residue at decision 1 agreed within 0.13 LSB, but every DAC step was 0.13% smaller on the transistors than in the model, so the difference grew with each step. Three effects were missing from the model, and the model and characterise.py now hold them.
 
 - **Coupling between the top plates.** The array run measures each side's C_p with the other top plate held at AC ground, so C_p holds the capacitance between the plates (mostly the comparator's input pair through its shared tail) once. The plates move apart in the converter, so that capacitance charges twice. It is 1.72 fF at tt, 1.63 fF at ss_cold and 3.63 fF at ff_hot (cp_pn_f, the current that the held plate takes), 0.08% of the 2160 fF top plate at tt. The model solves both top plates together with it.
