@@ -50,6 +50,10 @@ An NMOS bank of 400 pF leaked 31 uA at ff_hot through its thin gate oxide, a 1.5
 
 The first converter decks ran their transient twice: ngspice in batch mode runs the deck's `.tran` again after a `.control` section that already called `run`. The decks end their control section with `quit`, which halved the CPU time.
 
+## Converter transient at trtol 1
+
+ngspice lowers the truncation-error tolerance trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, and the d_cosim logic made every converter deck run at that tolerance with 20 ps steps. adc_dc's converter run took 854 CPU-seconds at tt. The decks now set xtrtol to 7 and take 50 ps steps, which gave adc_sine's codes but one and adc_dc's twelve codes unchanged at tt, in 56% and 46% of the CPU time.
+
 ## Small residues decided late at ss_cold
 
 A residue of 0.1 mV referred to the comparator's trip point took 1.579 ns from CLKC to the SR latch output at ss_cold, against a budget of 1.5 ns inside the half cycle (comp_residue). About 0.56 ns of it was spent after the StrongARM had resolved, because each latch output rose only after the other had fallen, through two 2 um PMOS in series. Each output is now driven directly, pulled up from one side and down from the other one inverter earlier, with a weak keeper holding the decision through reset. The same residue now takes 1.426 ns. Smaller input inverters were faster still, but lighter regeneration nodes moved the trim step to 0.712 mV, so the inverters on those nodes kept their size.
