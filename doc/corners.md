@@ -135,6 +135,8 @@ The largest step over the 20 samples is 0.750 mV (sample 3, codes 9 to 10), and 
 | Largest code error, ideal at the effective sampling instant | 1 LSB | 3 LSB |
 | CPU time of the run, three conversions and the first tracking phase | 246 s | 264 s |
 
+The table's runs were made at trtol 1 with 20 ps steps. With the converter decks at trtol 7 and 50 ps steps, the extracted run (make extracted-converter) took 123 CPU-s, at most 41 CPU-s a conversion, and read a delay of at most 1.162 ns, a smallest latch margin of 0.553 ns, a lowest common mode of 0.5817 V and the same largest error of 3 LSB.
+
 The delay stays inside the plan's 1.5 ns for the decisions this bench makes, but these three inputs leave no residue near 0.1 mV, so it does not replace comp_small_residue, which the extracted comparator misses at 1.63 ns (signoff/comparator.toml). With the extracted comparator the errors follow the input (-3 LSB at -0.900 V, -2 LSB at -0.686 V, +2 LSB at +0.688 V, against 0, -1 and 0 LSB on the schematic), which is a gain of about +0.5%. cp_units at tt reads C_p as 14.67 units with the extracted comparator against 12.22 units with the schematic (the same record, and signoff/agasar.toml). C_p samples the input with the top plates, so 2.45 units more raise the gain by about 2.45/512, or 0.48%, and the termination, set for the schematic's C_p, would need about two units less. A conversion costs about 88 CPU-seconds with the extracted comparator and 82 CPU-seconds with the schematic, each run on one thread.
 
 ## Model records
