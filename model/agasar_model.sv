@@ -87,7 +87,7 @@ module agasar_model;
     real bottom_rise [STEPS];
     real bottom_fall [STEPS];
     real sampler_gain, sampler_offset_v, track_tau_s, driver_tau_s, control_delay_s;
-    real comp_offset_v, comp_noise_v, comp_t1mv_s, comp_tau_s, capture_budget_s;
+    real comp_offset_v, comp_skew_v, comp_noise_v, comp_t1mv_s, comp_tau_s, capture_budget_s;
     real vref_v, vref_source_ohm, vref_decap_f, vref_leak_a, clock_period_s, temp_c;
 
     function automatic string plate_key(input int side, input int plate);
@@ -118,6 +118,7 @@ module agasar_model;
         names.push_back("driver_tau_s");
         names.push_back("control_delay_s");
         names.push_back("comp_offset_v");
+        names.push_back("comp_skew_v");
         names.push_back("comp_noise_v");
         names.push_back("comp_t1mv_s");
         names.push_back("comp_tau_s");
@@ -268,6 +269,7 @@ module agasar_model;
         driver_tau_s = key("driver_tau_s");
         control_delay_s = key("control_delay_s");
         comp_offset_v = key("comp_offset_v");
+        comp_skew_v = key("comp_skew_v");
         comp_noise_v = key("comp_noise_v");
         comp_t1mv_s = key("comp_t1mv_s");
         comp_tau_s = key("comp_tau_s");
@@ -866,9 +868,22 @@ module agasar_model;
         climb_count++;
     endtask
 
+    // Trip point on the top plates. comp_offset_v holds with the bottom plates split evenly between VREF
+    // and VSS. The comparator's kick at CLKC's rise moves a floating top plate further the more of its
+    // array sits at VREF (linear in that share on comp_skew.sp), so the trip point rises by comp_skew_v
+    // with side P's whole array at VREF and side N's at VSS, and falls by as much the other way round.
+    function automatic real trip_point();
+        real array [2];
+        for (int side = P; side <= N; side++) begin
+            array[side] = 0.0;
+            for (int plate = 0; plate < PLATES; plate++)
+                array[side] = array[side] + cap[side][plate];
+        end
+        return comp_offset_v + trip_now + comp_skew_v * 2.0 * (reference_cap[P] - reference_cap[N]) / (array[P] + array[N]);
+    endfunction
+
     // CLKC rises: decide on the top plates as they stand
-    // comp_offset_v is the trip point referred to the top plates, and comp_noise_v the
-    // rms noise that the comparator's .noise run estimates, drawn afresh for every decision.
+    // comp_noise_v is the rms noise that the comparator's .noise run estimates, drawn afresh for every decision.
     always @(posedge clk)
         if (started && conv === 1'b1) begin : decide
             real time_s, scale, residue, overdrive, delay, half;
@@ -884,7 +899,7 @@ module agasar_model;
                 count_plate_error(time_s);
             scale = decision_index <= REDUNDANT ? settle_fraction : 1.0;
             residue = top_difference(time_s, scale, 1'b0);
-            overdrive = residue - comp_offset_v - trip_now;
+            overdrive = residue - trip_point();
             if (noise_on == 1)
                 overdrive = overdrive + comp_noise_v * comparator_noise.normal();
             higher = overdrive > 0.0;
@@ -896,7 +911,7 @@ module agasar_model;
             if (delay + capture_budget_s >= half)
                 late_now++;
             if (decision_index <= REDUNDANT
-                && higher != (top_difference(time_s, 1.0, 1'b1) - comp_offset_v - trip_now > 0.0))
+                && higher != (top_difference(time_s, 1.0, 1'b1) - trip_point() > 0.0))
                 wrong_now++;
             capture_pending = 1'b1;
         end

@@ -316,6 +316,69 @@ def test_reset_trip_passes_other_errors_on():
         charz.reset_trip(Stopped(0.3e-3, 0.3e-3), 32)
 
 
+class FakeSkew:
+    """Trip point set by the bottom-plate pattern, unresolved within a band about it."""
+
+    def __init__(self, trips, unresolved=0.0):
+        self.trips, self.unresolved = trips, unresolved
+        self.pattern = None
+
+    def set_pattern(self, pattern):
+        self.pattern = pattern
+
+    def decide(self, level):
+        if abs(level - self.trips[self.pattern]) < self.unresolved:
+            raise charz.Unresolved(level)
+        return level > self.trips[self.pattern]
+
+
+@pytest.mark.parametrize("unresolved", [0.0, 30e-6])
+def test_skew_known_answer(unresolved):
+    print(f"trip at +0.86 mV over the plates of a conversion of zeros and -0.25 mV over those of ones, "
+          f"unresolved within {unresolved * 1e6:.0f} uV")
+    trips = charz.skew_trips(FakeSkew({"zeros": 0.86e-3, "ones": -0.25e-3}, unresolved), 0.305e-3)
+    assert trips["zeros"] == pytest.approx(0.86e-3, abs=max(charz.TRIP_RESOLUTION, unresolved))
+    assert trips["ones"] == pytest.approx(-0.25e-3, abs=max(charz.TRIP_RESOLUTION, unresolved))
+    assert charz.comparator_skew(trips) == pytest.approx(0.555e-3, abs=max(charz.TRIP_RESOLUTION, unresolved))
+
+
+def test_skew_beyond_the_window_is_found():
+    print("trip 2.5 mV away from the centre, outside the first bracket")
+    trips = charz.skew_trips(FakeSkew({"zeros": 2.8e-3, "ones": -2.2e-3}), 0.3e-3)
+    assert charz.comparator_skew(trips) == pytest.approx(2.5e-3, abs=charz.TRIP_RESOLUTION)
+
+
+def test_skew_needs_both_patterns():
+    print("only the plates of a conversion of ones")
+    with pytest.raises(charz.CharacterisationError):
+        charz.comparator_skew({"ones": -0.25e-3})
+
+
+def test_skew_patterns_put_the_higher_side_at_vss():
+    print("controls high for VSS, side P higher in a conversion of ones")
+    assert charz.SKEW_PATTERNS["ones"] == {"p": True, "n": False}
+    assert charz.SKEW_PATTERNS["zeros"] == {"p": False, "n": True}
+
+
+def test_skew_deck_floats_the_plates_over_both_arrays():
+    print("deck at trim code 32, plates released before the gated first edge")
+
+    class Corner:
+        header, netlist, stdcells = "header.spice", "cells.spice", "stdcells.spice"
+
+    deck, stop = charz.skew_deck(Corner(), 0.575)
+    for side in charz.SIDES:
+        assert f"xdac{side} top_{side} 0 b{side}1a" in deck
+        assert f"xdriver{side} vref 0 vdda low boost_{side} top_{side} c{side}1a" in deck
+        assert all(f"vc{side}{half} c{side}{half} 0 dc 0" in deck for half in charz.HALVES)
+        assert f"shold{side} hold{side} top_{side} hold 0 plate_switch" in deck
+    assert "vtrimp0 trimp0 0 {vdd * 1}" in deck and "vtrimp1 trimp1 0 {vdd * 0}" in deck
+    assert "vtrimn0 trimn0 0 {vdd * 0}" in deck and "vtrimn1 trimn1 0 {vdd * 1}" in deck
+    assert "xdecap vref 0 vref_decap" in deck and "rref vref_source vref 50" in deck
+    edge = bench.FIRST_EDGE + bench.RESIDUE_PERIOD
+    assert edge < stop < edge + bench.RESIDUE_PERIOD
+
+
 # Bottom-plate charge
 
 def bottom_figures(rise=73e-15, fall=-7e-15, swing=1.0):
@@ -400,7 +463,8 @@ def test_decoupling_that_gives_current_fails():
 def full_parameters():
     parameters = charz.array_parameters(array_figures(), 9.9e-15)
     parameters.update({"sampler_gain": 1.0005, "sampler_offset_v": 3e-5, "track_tau_s": 2.4e-10,
-                       "driver_tau_s": 1.2e-10, "control_delay_s": 8.7e-10, "comp_offset_v": 3e-4, "comp_noise_v": 1.7e-4, "comp_t1mv_s": 4.8e-10,
+                       "driver_tau_s": 1.2e-10, "control_delay_s": 8.7e-10, "comp_offset_v": 3e-4,
+                       "comp_skew_v": 5.5e-4, "comp_noise_v": 1.7e-4, "comp_t1mv_s": 4.8e-10,
                        "comp_tau_s": 2.9e-11, "vref_decap_f": 4.4e-10, "vref_v": 1.0, "vref_source_ohm": 50.0,
                        "clock_period_s": 3.906e-9, "capture_budget_s": 0.45e-9, "temp_c": 27.0})
     parameters.update(charz.bottom_parameters(bottom_figures()))
@@ -414,7 +478,7 @@ def test_parameter_file_round_trip(tmp_path):
     charz.write_parameters(path, full_parameters(), "tt", {})
     assert charz.read_parameters(path) == pytest.approx(full_parameters(), rel=1e-7)
     text = path.read_text()
-    assert "# array: array.sp" in text and "# comparator: comp_delay.sp and comp_noise.sp" in text
+    assert "# array: array.sp" in text and "# comparator: comp_delay.sp, comp_skew.sp and comp_noise.sp" in text
     assert len([line for line in text.splitlines() if "=" in line and not line.startswith("#")]) == len(charz.KEYS)
 
 

@@ -223,6 +223,19 @@ def test_top_plate_coupling_raises_the_gain(converter, tmp_path, coupling_units)
     assert expected - 1 <= change[2] <= expected + 1 and -expected - 1 <= change[0] <= -expected + 1
 
 
+def test_comparator_skew_follows_the_plates_at_vref(converter, tmp_path):
+    print("trip point 4 mV lower with side N's whole array at VREF, levels near both ends and mid scale")
+    levels = [-0.9, 0.0009765625, 0.9]
+    plain, _ = level_run(converter, tmp_path, NOMINAL, levels)
+    record, _ = level_run(converter, tmp_path, edited(tmp_path, ("comp_skew_v = 0.0", "comp_skew_v = 4e-3")), levels)
+
+    # Near +0.9 V side P holds about 0.9 of its array less at VREF than side N, so the trip point falls
+    # by about 3.6 mV, 1.9 codes of 1.8975 mV, and near -0.9 V it rises by as much
+    change = record["code"] - plain["code"]
+    assert 1 <= change[2] <= 3 and -3 <= change[0] <= -1
+    assert abs(change[1]) <= 1
+
+
 @pytest.mark.parametrize("rise, fall", [(100e-15, 0.0), (100e-15, -50e-15)])
 def test_bottom_plate_charge_adds_to_the_reference_current(converter, tmp_path, rise, fall):
     print(f"step-1 plates drawing {rise} F rising and {fall} F falling beyond their coupling")

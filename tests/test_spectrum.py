@@ -99,7 +99,7 @@ def test_nominal_parameters_parse():
     assert values["clock_period_s"] == pytest.approx(3.906e-9)
     assert values["cap_p_1a_f"] == pytest.approx(96 * 4.1e-15)
     assert values["cap_n_term_f"] == pytest.approx(5 * 4.1e-15)
-    assert len(values) == 79
+    assert len(values) == 80
 
 
 def test_garbled_parameter_line_fails(tmp_path):

@@ -535,13 +535,21 @@ def characterise_sampler(corner, array):
 
 
 def characterise_comparator(corner):
-    """Offset at the converter's trim code and the delays at 1 mV and 0.1 mV, at the lowest top-plate common mode."""
+    """Offset at the converter's trim code, its skew with the bottom plates, and the delays at 1 mV and 0.1 mV.
+
+    Every run holds the top plates at the lowest common mode that the converter gives them at a decision.
+    """
     bench = comparator.open_comparator("comp_delay", comparator.RESIDUE_PERIOD, lowest=True)
     try:
         trip, delays = comparator_delays(bench)
     finally:
         bench.close()
     parameters = {"comp_offset_v": trip, **comparator_timing(delays)}
+    skew = SkewBench(corner, comparator.lowest_common_mode(corner.vdd))
+    try:
+        parameters["comp_skew_v"] = comparator_skew(skew_trips(skew, trip))
+    finally:
+        skew.close()
     noise = corner.run("comp_noise", corner.bench("comp_noise"), ["input_noise_mv_rms"])
     parameters["comp_noise_v"] = noise["input_noise_mv_rms"] * 1e-3
     return parameters
@@ -601,6 +609,143 @@ def comparator_delays(bench, code=comparator.RESIDUE_CODE):
     return trip, delays
 
 
+# The comparator's kickback on floating top plates over the arrays and their drivers
+SKEW_DECK = """* comparator trip on floating top plates over both arrays and their drivers
+.include {header}
+.include {netlist}
+.include {stdcells}
+
+* supplies, and the reference through 50 ohm onto its decoupling as in the converter
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+vref vref_source 0 {{vref}}
+rref vref_source vref {source_ohm}
+xdecap vref 0 vref_decap
+vlow low 0 0
+
+* sampling switches open at the input common mode
+vinp vinp 0 {cm}
+vinn vinn 0 {cm}
+xswitchp vdda 0 low vinp vinn top_p boost_p bootswitch
+xswitchn vdda 0 low vinn vinp top_n boost_n bootswitch
+xcrossp boost_p top_n cap_cmim w=2.4u l=2.4u
+xcrossn boost_n top_p cap_cmim w=2.4u l=2.4u
+
+* arrays and their drivers in hold, a control low for a bottom plate at VREF
+{arrays}
+* top plates held at the common mode and the level through 500 ohm until HOLD falls, then floating
+vlevel level 0 dc 0
+eholdp holdp 0 vol='{cm} + v(level) / 2'
+eholdn holdn 0 vol='{cm} - v(level) / 2'
+vhold hold 0 pwl(0 1 {release:.6g} 1 {release_end:.6g} 0)
+sholdp holdp top_p hold 0 plate_switch
+sholdn holdn top_n hold 0 plate_switch
+.model plate_switch sw vt=0.5 vh=0 ron=500 roff=1e15
+
+* comparator at trim code {code}, CLKC through the AND gate with its first edge gated off
+vclk clk_src 0 pulse(0 {{vdd}} {first_edge:.6g} 50p 50p {high_time:.6g} {period:.6g})
+rclk clk_src clk 50
+venable enable 0 pwl(0 0 {enable:.6g} 0 {enable_end:.6g} {{vdd}})
+xgate clkc clk enable vddd 0 sg13g2_and2_2
+{trim}
+xcomparator vdda 0 top_p top_n clkc
++ {trim_nodes}
++ outp outn comparator
+xbufp comp_p outp vddd 0 sg13g2_buf_2
+xbufn comp_n outn vddd 0 sg13g2_buf_2
+.end
+"""
+
+# Control of every bottom plate of a side after a conversion of ones or zeros, high for VSS: the higher side
+# takes all its plates to VSS and the lower side all to VREF
+SKEW_PATTERNS = {"ones": {"p": True, "n": False}, "zeros": {"p": False, "n": True}}
+SKEW_WINDOW = 1e-3
+
+
+def skew_deck(corner, cm, code=comparator.RESIDUE_CODE):
+    """The floating-plate deck, and the time after its one decision at which a run reads the latch."""
+    period = comparator.RESIDUE_PERIOD
+    first = comparator.FIRST_EDGE
+    arrays = []
+    for side in SIDES:
+        plates = " ".join(f"b{side}{half}" for half in HALVES)
+        controls = " ".join(f"c{side}{half}" for half in HALVES)
+        arrays.append(f"xdac{side} top_{side} 0 {plates} cdac")
+        arrays.append(f"xdriver{side} vref 0 vdda low boost_{side} top_{side} {controls}\n+ {plates} cdac_driver")
+        arrays += [f"vc{side}{half} c{side}{half} 0 dc 0" for half in HALVES]
+    segments = trim.segments(code)
+    levels = [(f"trimp{line}", not on) for line, on in enumerate(segments)]
+    levels += [(f"trimn{line}", on) for line, on in enumerate(segments)]
+    deck = SKEW_DECK.format(header=corner.header, netlist=corner.netlist, stdcells=corner.stdcells, cm=cm,
+                            source_ohm=SOURCE_OHM, arrays="\n".join(arrays) + "\n", release=first + 0.5 * period,
+                            release_end=first + 0.5 * period + 50e-12, code=code, first_edge=first,
+                            high_time=period / 2 - 50e-12, period=period, enable=first + 0.75 * period,
+                            enable_end=first + 0.75 * period + 50e-12,
+                            trim="\n".join(f"v{node} {node} 0 {{vdd * {int(high)}}}" for node, high in levels),
+                            trim_nodes=" ".join(node for node, _ in levels))
+    return deck, first + 1.5 * period + 0.4e-9
+
+
+class SkewBench:
+    """The floating-plate deck in one ngspice process, with a settable bottom-plate pattern and level."""
+
+    def __init__(self, corner, cm):
+        text, self.stop = skew_deck(corner, cm)
+        deck = corner.folder / "comp_skew.sp"
+        deck.write_text(text)
+        print(f"comp_skew: running {deck.name}, top plates at {cm:.3f} V", flush=True)
+        self.vdd = corner.vdd
+        self.spice = comparator.Spice(deck, corner.folder / "comp_skew.log")
+        self.spice.run(["save outp outn"])
+
+    def set_pattern(self, pattern):
+        levels = SKEW_PATTERNS[pattern]
+        self.spice.run([f"alter vc{side}{half} dc = {self.vdd * levels[side]:.6g}" for side in SIDES
+                        for half in HALVES])
+
+    def decide(self, level):
+        read = ["let last = length(time) - 1", "let decision = v(outp)[last] - v(outn)[last]", "print decision",
+                "destroy all"]
+        try:
+            text = self.spice.run([f"alter vlevel dc = {level:.9g}", f"tran {comparator.DECISION_STEP:.3g} "
+                                   f"{self.stop:.6g}", *read])
+        except SimulationError as error:
+            # Retry once on a finer grid, as the trim bench does near a balanced decision
+            if "timestep too small" not in str(error).lower():
+                raise
+            self.spice.run(["destroy all"])
+            text = self.spice.run([f"tran 2p {self.stop:.6g} 0 2p", *read])
+        value = trim.parse_values(text, ["decision"])["decision"]
+        if abs(value) < 0.1 * self.vdd:
+            raise Unresolved(level)
+        return value > 0
+
+    def close(self):
+        self.spice.close()
+
+
+def skew_trips(bench, centre):
+    """Trip point in volts for each bottom-plate pattern; a level that leaves the latch unresolved lies on it."""
+    trips = {}
+    for pattern in SKEW_PATTERNS:
+        bench.set_pattern(pattern)
+        try:
+            trips[pattern] = trim.bisect(bench.decide, centre - SKEW_WINDOW, centre + SKEW_WINDOW, TRIP_RESOLUTION)
+        except Unresolved as balanced:
+            trips[pattern] = balanced.level
+        print(f"trip point on floating plates after a conversion of {pattern}: {trips[pattern] * 1e3:.4f} mV",
+              flush=True)
+    return trips
+
+
+def comparator_skew(trips):
+    """Half the trip point's fall from the bottom plates of a conversion of zeros to those of a conversion of ones."""
+    missing = [pattern for pattern in SKEW_PATTERNS if pattern not in trips]
+    if missing:
+        raise CharacterisationError(f"no trip point for {', '.join(missing)}")
+    return 0.5 * (trips["zeros"] - trips["ones"])
+
+
 # Parameter file
 
 GROUPS = [
@@ -614,10 +759,12 @@ GROUPS = [
     ("driver", "cdac_settle.sp", "largest bottom-plate settling time constant, and the clock edge to the start of the "
      "settling: the d_cosim bridges' logic delay of spice/agasar.spice plus the slowest driver's delay to mid-swing, "
      "less ln 2 time constants", ["driver_tau_s", "control_delay_s"]),
-    ("comparator", "comp_delay.sp and comp_noise.sp",
+    ("comparator", "comp_delay.sp, comp_skew.sp and comp_noise.sp",
      "trip point at trim code 32 and delays at the lowest top-plate common mode, INP above INN when the top-plate "
-     "difference exceeds comp_offset_v; tau from t(0.1 mV) - t(1 mV) = tau ln 10; noise from .noise",
-     ["comp_offset_v", "comp_noise_v", "comp_t1mv_s", "comp_tau_s"]),
+     "difference exceeds comp_offset_v; skew is half the trip point's fall on floating top plates over the arrays "
+     "and drivers, from every bottom plate of P at VREF and of N at VSS to the reverse; tau from "
+     "t(0.1 mV) - t(1 mV) = tau ln 10; noise from .noise",
+     ["comp_offset_v", "comp_skew_v", "comp_noise_v", "comp_t1mv_s", "comp_tau_s"]),
     ("reference", "vref_decap.sp, vref_leak.sp and bottom.sp",
      "decoupling capacitance at 1 MHz and its leakage at VREF; charge per volt of swing that VREF gives each step's "
      "plate beyond its array coupling (wiring, drain junctions, crossover), one half of side P, rising and falling",
@@ -679,7 +826,8 @@ def read_parameters(path):
 # noise that resolves every decision 1 ps after CLKC, since the model needs a positive delay
 IDEAL = {
     "sampler": {"sampler_gain": 1.0, "sampler_offset_v": 0.0, "track_tau_s": 0.0},
-    "comparator": {"comp_offset_v": 0.0, "comp_noise_v": 0.0, "comp_t1mv_s": 1e-12, "comp_tau_s": 0.0},
+    "comparator": {"comp_offset_v": 0.0, "comp_skew_v": 0.0, "comp_noise_v": 0.0, "comp_t1mv_s": 1e-12,
+                   "comp_tau_s": 0.0},
 }
 
 

@@ -55,7 +55,7 @@ def bench_parameters(parameters):
     at a decision would move codes near a transition away from the ideal code.
     """
     values = dict(parameters)
-    values.update(vref_source_ohm=0.0, comp_offset_v=0.0, sampler_offset_v=0.0, driver_tau_s=0.0)
+    values.update(vref_source_ohm=0.0, comp_offset_v=0.0, comp_skew_v=0.0, sampler_offset_v=0.0, driver_tau_s=0.0)
     return values
 
 
