@@ -220,7 +220,7 @@ The transistor codes and the DC-level figures are the same as those of the forme
 
 With them, the model draws 35.0 uA, 36.9 uA and 36.2 uA at tt, ss_cold and ff_hot, against 33.8 uA, 35.7 uA and 35.3 uA on the transistors, and VREF at the decisions agrees within 0.04 mV on average at tt (0.32 mV at the first conversion, where the decoupling is still charging from power-up). The residues at tt then agree within 0.13 LSB from decision 1 to decision 11. The tracking lag and the sampling instant play no part here, because the levels settle for about 60 time constants, and the 50 ohm input source is in both runs.
 
-One conversion a corner still differs by one code. At ss_cold (-0.6856 V) and ff_hot (+0.6885 V) the level lies on an ideal transition (160/161 and 864/865), and moving the model's input by -0.02 LSB and +0.08 LSB makes it agree. At tt (+0.9 V) the model needs +0.08 LSB. There, decision 11 saw a steady residue of +0.067 mV on the transistors and gave a 1 after a 0, while the model takes the trip point from comp_delay, +0.305 mV after the opposite decision. Over the decisions of the tt probe with residues within 0.6 mV, the comparator in the converter trips between -0.130 mV and +0.067 mV after a 0 and between +0.225 mV and +0.529 mV after a 1, so it carries a memory of its last decision that the comparator bench, whose inputs come through 500 ohm, does not show (signoff/pending, model-comparator-memory). The remaining sampled-gain difference at decision 1 is at most 0.13 LSB at 0.95 of full scale.
+One conversion a corner still differs by one code. At ss_cold (-0.6856 V) and ff_hot (+0.6885 V) the level lies on an ideal transition (160/161 and 864/865), and moving the model's input by -0.02 LSB and +0.08 LSB makes it agree. At tt (+0.9 V) the model needs +0.08 LSB. There, decision 11 saw a steady residue of +0.067 mV on the transistors and gave a 1 after a 0, while the model takes the trip point from comp_delay, +0.305 mV after the opposite decision. Over the decisions of the tt probe with residues within 0.6 mV, the comparator in the converter trips between -0.130 mV and +0.067 mV after a 0 and between +0.225 mV and +0.529 mV after a 1, which looked like a memory of its last decision that the comparator bench, whose inputs come through 500 ohm, does not show. The second probe below shows that the trip point follows the code instead. The remaining sampled-gain difference at decision 1 is at most 0.13 LSB at 0.95 of full scale.
 
 A second probe of that run, saving the top plates through each decision, shows no memory of the last decision. The comparator's kick moves the floating plates' difference within 100 ps of CLKC's rise by up to 0.5 mV with a sign that follows the code (about +0.5 mV near code 1000 and -0.5 mV near code 25), and the probe's decisions after a 0 happened to lie at high codes. The comparator on bare 2.2 pF floating plates trips at +0.304 mV after a 0 and after a 1 alike. Over both arrays with their drivers and the decoupled reference (comp_skew.sp, written by characterise.py at the corner's lowest top-plate common mode and trim code 32), it trips at +0.306 mV with the bottom plates as at reset, -0.246 mV with every plate of side P at VSS and of side N at VREF, and +0.855 mV the other way round, linearly between (the step-1 halves alone move it by 0.205 mV against 0.208 mV predicted). The model's trip point is now comp_offset_v plus comp_skew_v, half that span, times the difference in capacitance at VREF between side P and side N over the mean array. comp_skew_v is 0.551 mV at tt, 0.184 mV at ss_cold and 0.066 mV at ff_hot, its bisection adds about 50 CPU-s, and its trip points move by about 20 uV between time steps of 10 ps and 5 ps. With it, adc_dc gave model_diff_lsb = 0 at ss_cold (160 on both), 1 at ff_hot (still 865 against 864, too far for the small skew there) and 1 at tt (`signoff sim signoff/agasar.toml adc_dc --corner CORNER -j 1`), where 0.9 V now reads 973 on both but 0.8 V reads 922 against 921, because the model's residue at decision 10 lies 10 uV above its trip point and about 0.15 mV above the transistors' (-0.274 mV), the sampled-gain difference above.
 
