@@ -164,7 +164,7 @@ The drawn comparator passes the kit's DRC deck and LVS, and its extracted netlis
 
 model/agasar_model.sv is a real-number model of the converter around the same rtl/sar_logic.sv, for Icarus. `make all` also compiles it with Verilator, which converts the linearity bench's 32768-sample record to the same codes in about 1 CPU-s against 70 CPU-s to 90 CPU-s in Icarus. It holds the sampler (tracking lag, gain and offset, kT/C noise), the array (each half-group's capacitance on both sides with C_p and the termination, so a mismatch draw moves the weights), the drivers (exponential settling that starts a clock-to-plate delay after the edge), the comparator (offset, a trip point that moves with the difference between the two arrays' capacitance at VREF, as the comparator's kick on the floating top plates moves it, noise as the .noise run estimates it, one Gaussian draw a decision, and a regeneration delay t(v) = t_1mV + tau ln(1 mV / |v|), with the SR latch holding its previous decision when the regeneration has not finished at the capture edge) and the reference network (an ideal source behind its resistance into the decoupling, from which every switching event draws its charge, carried from one conversion to the next).
 
-python/agasar/characterise.py writes the model's parameter file from block runs at the corner: the arrays in hold (group capacitances, termination, C_p), bootswitch_gain and bootswitch_ron (sampled gain and offset, tracking time constant), cdac_settle (driver time constant and delay, with the bridges' logic delay), the comparator's trip point and delays at the lowest top-plate common mode, comp_noise, and vref_decap with the decoupling's leakage and the charge that each step's driver draws from VREF beyond its array coupling. The array run also gives the capacitance between the two top plates, which the model counts twice, because the plates move apart. The model bench characterises every block and converts 4096 samples near 7.8 MHz. The linearity bench characterises the arrays, drivers and reference of each mismatch sample and takes the code density of 32768 samples with noise off, leaving the comparator ideal, because its delay run costs about five times the arrays' while its offset acts as an input offset.
+python/agasar/characterise.py writes the model's parameter file from block runs at the corner: the arrays in hold (group capacitances, termination, C_p), bootswitch_gain and bootswitch_ron (sampled gain and offset, tracking time constant), cdac_settle (driver time constant and delay, with the bridges' logic delay), the comparator's trip point and delays at the lowest top-plate common mode, the shift of its trip point on floating top plates with the arrays' bottom plates all at one rail or the other (comp_skew_v), comp_noise, and vref_decap with the decoupling's leakage and the charge that each step's driver draws from VREF beyond its array coupling. The array run also gives the capacitance between the two top plates, which the model counts twice, because the plates move apart. The model bench characterises every block and converts 4096 samples near 7.8 MHz. The linearity bench characterises the arrays, drivers and reference of each mismatch sample and takes the code density of 32768 samples with noise off, leaving the comparator ideal, because its delay run costs about five times the arrays' while its offset acts as an input offset.
 
 ## Open items
 
