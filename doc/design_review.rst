@@ -48,7 +48,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - high
      - model_agreement is taken from the 12 conversions of adc_dc. The planted fault aims at trim_step. The converter benches run their transient once.
      - The CPU time of one conversion at tt and the wall time of each check from report.json.
-     - CI run of revision 31092a9 (.ci/run on a clean clone, 8 cores, both configurations at once): 42.7 minutes of wall time and 206 CPU-minutes, missed against the 30-minute aim (signoff/pending, ci-time). signoff/agasar.toml took 1936 s for the spec check and 571 s for its three planted faults, of which trim_range's 330 decisions (about 9.5 CPU-minutes at tt) set the length; signoff/comparator.toml ran beside it. The linearity record now runs in a Verilator build of the model, about 21 CPU-s a run against 106 CPU-s, and adc_dc characterises the blocks at each corner for model_agreement, 214 s to 242 s beside 838 s to 899 s for its converter run. The CI run of revision d695a2c took 46.5 minutes and 278 CPU-minutes. With the extracted comparator a conversion took about 88 CPU-s at ss_cold against 82 CPU-s with the schematic (make extracted-converter, doc/corners.md).
+     - CI run of revision 8013fe6 (.ci/run on a clean clone, 8 cores, both configurations at once): 26.9 minutes of wall time, within the 30-minute aim. signoff/agasar.toml took 1044 s for the spec check and 527 s for its three planted faults, and signoff/comparator.toml 425 s for its spec check beside it. The converter decks set xtrtol, which ngspice otherwise drops from 7 to 1 for a circuit with d_cosim logic, and take 50 ps steps, so adc_dc's converter run took 402 s to 415 s against 838 s to 899 s with the same transistor codes, beside 236 s to 251 s for its block characterisation. Each trim decision is a fresh transient from the operating point at the first clock edge, which halves trim_range and trim_search, and cdac_settle takes 5 ps steps. A conversion costs about 33 CPU-s on the schematic (adc_sine at tt, 559 CPU-s for 17 conversions and the power-up) and at most 41 CPU-s with the extracted comparator at ss_cold (make extracted-converter, doc/corners.md). The CI run of revision d695a2c took 46.5 minutes and 278 CPU-minutes.
    * - 7
      - Gain error at the MIM corners, since C_term scales with the MIM corner and C_p does not.
      - medium
@@ -60,7 +60,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - medium
      - The bank centre is the mean of the shifts at codes 0 and 63, and the step aims at 0.66 mV.
      - trim_range prints the shifts at codes 0, 31, 32 and 63 and the centre it used (make review-trim).
-     - trim_range (schematic, tt, CI run of this revision, 0.17 um units and a 1.3 um base load): -20.43 mV, -0.34 mV, +0.32 mV and +20.43 mV from a centre of -0.003 mV, mean step 0.649 mV, steps from 0.624 mV to 0.673 mV, met. On the extracted layout (make extracted-trim) the same bank spans only ±16.48 mV (row R4).
+     - trim_range (schematic, tt, CI run of this revision, 0.17 um units and a 1.3 um base load): -20.43 mV, -0.32 mV, +0.32 mV and +20.43 mV from a centre of -0.001 mV, mean step 0.649 mV, steps from 0.642 mV to 0.657 mV, met, each decision a fresh transient from the operating point at the first clock edge. On the extracted layout (make extracted-trim) the same bank spans only ±16.48 mV (row R4).
    * - 9
      - The ideal code of the sine bench taken at the clock edge while sampling happens about 0.45 ns later costs 1.4 LSB of the 2 LSB limit.
      - medium
@@ -72,7 +72,7 @@ The plan was read before design work, by reading and arithmetic with no circuit 
      - medium
      - The input pair is 20 um (ng=10), chosen for speed at the lowest common mode (row D), and noise is estimated at every corner. Its input is about 24 fF a side in evaluation, and it adds about 10 units to C_p in reset.
      - comp_noise at every corner (stretch row); offset_untrimmed and trim_residual over 20 seeds.
-     - CI run of this revision (schematic): comp_noise 0.125 mV rms to 0.248 mV rms (ff_hot), met. trim_search on 20 seeds at tt: offset sigma before trim 3.51 mV, residual -0.668 mV to -0.012 mV against +-1.2 mV, every search within one code of the best, and the step at the landing code 0.586 mV to 0.703 mV, three seeds above 0.7 mV on the stretch row trim_landing_step. The residual is nearly one-sided, because the search keeps the highest code whose trip point lies below zero.
+     - CI run of this revision (schematic): comp_noise 0.125 mV rms to 0.248 mV rms (ff_hot), met. trim_search on 20 seeds at tt: offset sigma before trim 3.51 mV, residual -0.668 mV to -0.012 mV against +-1.2 mV, every search within one code of the best, and the step at the landing code 0.586 mV to 0.711 mV, three seeds above 0.7 mV on the stretch row trim_landing_step. The residual is nearly one-sided, because the search keeps the highest code whose trip point lies below zero.
    * - 11
      - Start-up and device stress: the boosted node reaches about 2.3 V against a 2.0 V minimum drain breakdown.
      - medium

@@ -224,4 +224,4 @@ One conversion a corner still differs by one code. At ss_cold (-0.6856 V) and ff
 
 A second probe of that run, saving the top plates through each decision, shows no memory of the last decision. The comparator's kick moves the floating plates' difference within 100 ps of CLKC's rise by up to 0.5 mV with a sign that follows the code (about +0.5 mV near code 1000 and -0.5 mV near code 25), and the probe's decisions after a 0 happened to lie at high codes. The comparator on bare 2.2 pF floating plates trips at +0.304 mV after a 0 and after a 1 alike. Over both arrays with their drivers and the decoupled reference (comp_skew.sp, written by characterise.py at the corner's lowest top-plate common mode and trim code 32), it trips at +0.306 mV with the bottom plates as at reset, -0.246 mV with every plate of side P at VSS and of side N at VREF, and +0.855 mV the other way round, linearly between (the step-1 halves alone move it by 0.205 mV against 0.208 mV predicted). The model's trip point is now comp_offset_v plus comp_skew_v, half that span, times the difference in capacitance at VREF between side P and side N over the mean array. comp_skew_v is 0.551 mV at tt, 0.184 mV at ss_cold and 0.066 mV at ff_hot, its bisection adds about 50 CPU-s, and its trip points move by about 20 uV between time steps of 10 ps and 5 ps. With it, adc_dc gave model_diff_lsb = 0 at ss_cold (160 on both), 1 at ff_hot (still 865 against 864, too far for the small skew there) and 1 at tt (`signoff sim signoff/agasar.toml adc_dc --corner CORNER -j 1`), where 0.9 V now reads 973 on both but 0.8 V reads 922 against 921, because the model's residue at decision 10 lies 10 uV above its trip point and about 0.15 mV above the transistors' (-0.274 mV), the sampled-gain difference above.
 
-The drivers' loads on VREF also raise the model's VREF climb over decisions 5 to 11, and with it the DNL at the decision-5 transitions. On the same block runs of linearity samples 1 and 2 at tt (`signoff sim signoff/agasar.toml linearity --corner tt --samples 2`), the mean climb rose from 0.82 mV to 1.01 mV, the reference current from 27.2 uA to 35.4 uA, DNL from 0.38 LSB and 0.33 LSB to 0.45 LSB and 0.44 LSB, and INL from 0.47 LSB and 0.40 LSB to 0.54 LSB and 0.48 LSB. Over the 20 samples a corner of the CI run of revision 31092a9, DNL reaches 0.5803 LSB (ss_cold, sample 7) against the 0.6 LSB row and INL 0.6443 LSB (ss_cold, sample 10), where the CI run of revision d695a2c gave 0.5322 LSB and 0.615 LSB. The model bench gave 60.83 dB at tt, 60.78 dB at ss_cold and 60.41 dB at ff_hot in the same run.
+The drivers' loads on VREF also raise the model's VREF climb over decisions 5 to 11, and with it the DNL at the decision-5 transitions. On the same block runs of linearity samples 1 and 2 at tt (`signoff sim signoff/agasar.toml linearity --corner tt --samples 2`), the mean climb rose from 0.82 mV to 1.01 mV, the reference current from 27.2 uA to 35.4 uA, DNL from 0.38 LSB and 0.33 LSB to 0.45 LSB and 0.44 LSB, and INL from 0.47 LSB and 0.40 LSB to 0.54 LSB and 0.48 LSB. Over the 20 samples a corner of the CI run of revision 8013fe6, DNL reaches 0.5803 LSB (ss_cold, sample 7) against the 0.6 LSB row and INL 0.6443 LSB (ss_cold, sample 10), where the CI run of revision d695a2c gave 0.5322 LSB and 0.615 LSB. The model bench, with comp_skew_v, gave 60.73 dB at tt, 60.75 dB at ss_cold and 60.39 dB at ff_hot in the same run.

@@ -77,18 +77,18 @@ The tables below are spec/table.md of `signoff run signoff/agasar.toml` and `sig
 |---|---|---|---|---|---|---|---|
 | Comparator resolves 1 mV differential, from its clock edge, transistors (extracted once drawn) | at most 1.7 | 1.1482 | ns | ss_cold | 0.26998 | 1.1482 | met on the schematic |
 | Comparator input-referred noise, estimated from .noise | at most 0.6 | 0.24849 | mV rms | ff_hot | 0.12461 | 0.24849 | met on the schematic (stretch) |
-| Trim bank, most negative offset shift from the bank centre, transistors | at most -20 | -20.432 | mV | tt | -20.432 | -20.432 | met on the schematic |
-| Trim bank, most positive offset shift from the bank centre, transistors | at least 20 | 20.432 | mV | tt | 20.432 | 20.432 | met on the schematic |
-| Trim bank, largest offset step between adjacent codes, transistors | at most 0.7 | 0.67346 | mV | tt | 0.67346 | 0.67346 | met on the schematic |
+| Trim bank, most negative offset shift from the bank centre, transistors | at most -20 | -20.433 | mV | tt | -20.433 | -20.433 | met on the schematic |
+| Trim bank, most positive offset shift from the bank centre, transistors | at least 20 | 20.433 | mV | tt | 20.433 | 20.433 | met on the schematic |
+| Trim bank, largest offset step between adjacent codes, transistors | at most 0.7 | 0.65703 | mV | tt | 0.65703 | 0.65703 | met on the schematic |
 | Comparator offset after the trim search, slow-ramp residual, 20 mismatch seeds, transistors | at least -1.2, at most 1.2 | -0.66797 | mV | tt sample 13 | -0.66797 | -0.011719 | met on the schematic |
 | Trim search result against the best code, 20 mismatch seeds, transistors | at most 1 | 1 | codes | tt sample 2 | 0 | 1 | met on the schematic |
-| Comparator offset before trim, sigma over 20 mismatch seeds, transistors | no limit | 3.5146 | mV | tt, sigma of 20 samples | 3.5146 | 3.5146 | measured on the schematic (stretch) |
+| Comparator offset before trim, sigma over 20 mismatch seeds, transistors | no limit | 3.5149 | mV | tt, sigma of 20 samples | 3.5149 | 3.5149 | measured on the schematic (stretch) |
 | 16 conversions of a sine near 1 MHz, corrected code against ideal, transistors | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | 12 DC levels across full scale, corrected code against ideal, nominal devices, transistors | at most 3 | 2 | LSB | ff_hot | 1 | 2 | met on the schematic |
-| Analog supply current at 16 MS/s over 16 conversions, logic and reference excluded, transistors | at most 0.3 | 0.042527 | mA | tt | 0.042527 | 0.042527 | met on the schematic |
-| SNDR, input near 7.8 MHz, 4096 coherent samples, model with this corner's block parameters | at least 55 | 60.41 | dB | ff_hot | 60.41 | 60.83 | met on the schematic |
-| SNDR goal, input near 7.8 MHz, 4096 coherent samples, model | at least 58 | 60.41 | dB | ff_hot | 60.41 | 60.83 | met on the schematic (stretch) |
-| Model against transistors, corrected codes of the same 12 DC conversions, model noise off | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| Analog supply current at 16 MS/s over 16 conversions, logic and reference excluded, transistors | at most 0.3 | 0.042391 | mA | tt | 0.042391 | 0.042391 | met on the schematic |
+| SNDR, input near 7.8 MHz, 4096 coherent samples, model with this corner's block parameters | at least 55 | 60.389 | dB | ff_hot | 60.389 | 60.746 | met on the schematic |
+| SNDR goal, input near 7.8 MHz, 4096 coherent samples, model | at least 58 | 60.389 | dB | ff_hot | 60.389 | 60.746 | met on the schematic (stretch) |
+| Model against transistors, corrected codes of the same 12 DC conversions, model noise off | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
 | Code-density DNL after correction, 20 sets of mismatch weights, model | at most 0.6 | 0.5803 | LSB | ss_cold sample 7 | 0.3711 | 0.5803 | met on the schematic |
 | Code-density INL after correction, 20 sets of mismatch weights, model | at most 1 | 0.6443 | LSB | ss_cold sample 10 | 0.3693 | 0.6443 | met on the schematic |
 | Self-checking bench of the SAR logic around the model, mismatched codes | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -100,7 +100,7 @@ The tables below are spec/table.md of `signoff run signoff/agasar.toml` and `sig
 | SAR logic after the stock OpenROAD flow, hold slack, fast corner, 5% derate | at least 0 | 0.1229 | ns | tt | 0.1229 | 0.1229 | met |
 | SAR logic after the stock OpenROAD flow, detailed-routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Comparator resolves 0.1 mV referred to its own trip point, at the lowest top-plate common mode, CLKC edge to the buffered output, transistors | at most 1.5 | 1.4463 | ns | ss_cold | 0.30127 | 1.4463 | met on the schematic |
-| Trim bank, step from each seed's landing code to the next, 20 mismatch seeds, transistors | at most 0.7 | 0.70312 | mV | tt sample 3 | 0.58594 | 0.70312 | missed on the schematic (stretch) |
+| Trim bank, step from each seed's landing code to the next, 20 mismatch seeds, transistors | at most 0.7 | 0.71094 | mV | tt sample 3 | 0.58594 | 0.71094 | missed on the schematic (stretch) |
 | Reference decoupling capacitance at 1 MHz, transistors | at least 400 | 432.8 | pF | ss_cold | 432.8 | 445.96 | met on the schematic |
 | Reference decoupling capacitance at 1 MHz, slow MOS at 105 C (corner crossing), transistors | at least 400 | 420.96 | pF | ss_cold temp=105 | 420.96 | 420.96 | met on the schematic |
 | Flip-flop D pins that COMP_P reaches in the routed logic, one per decision | at least 11, at most 11 | 11 |  | tt | 11 | 11 | met |
@@ -116,13 +116,13 @@ The tables below are spec/table.md of `signoff run signoff/agasar.toml` and `sig
 | Comparator trip point at trim code 32, nominal devices, 0.6 V common mode, extracted layout | no limit | 0.39551 | mV | tt | 0.39551 | 0.39551 | measured (stretch) |
 <!-- end of rows -->
 
-The tables come from .ci/run on a clean clone of revision 31092a9 (8 cores), and the plots from the records of the same run. Rows flow_setup_slow and flow_setup_fast are open in signoff/pending, because the routed logic switches the DAC controls later than the cycle frame allows (section Logic). model_agreement reads 1 LSB at every corner, one conversion a corner one code apart (doc/corners.md, Model against transistors), and DNL reads 0.5803 LSB at ss_cold against 0.6 LSB, with the drivers' own loads on VREF in the model (signoff/pending, reference-hold).
+The tables come from .ci/run on a clean clone of revision 8013fe6 (8 cores), and the plots from the records of the same run. Rows flow_setup_slow and flow_setup_fast are open in signoff/pending, because the routed logic switches the DAC controls later than the cycle frame allows (section Logic). model_agreement reads 1 LSB at tt and ff_hot, one conversion one code apart, and 0 LSB at ss_cold (doc/corners.md, Model against transistors), and DNL reads 0.5803 LSB at ss_cold against 0.6 LSB, with the drivers' own loads on VREF in the model (signoff/pending, reference-hold).
 
 ## Power, current and area
 
 | Figure | Value | Run and source |
 |---|---|---|
-| VDDA current at 16 MS/s, logic and reference excluded | 0.0425 mA at tt | adc_sine, row supply_current, schematic |
+| VDDA current at 16 MS/s, logic and reference excluded | 0.0424 mA at tt | adc_sine, row supply_current, schematic |
 | Average reference current at 16 MS/s | 35.9 uA at tt, 37.9 uA at ss_cold, 37.0 uA at ff_hot | model bench, block parameters from schematic runs |
 | Logic power | 893 uW at the typical Liberty corner (1.2 V, 25 C) | flow, routed sar_logic, OpenSTA's default switching activity on the inputs |
 | Comparator area | 2102 um2 (45.5 um by 46.2 um) | drawn layout, signoff/comparator.toml |
