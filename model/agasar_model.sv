@@ -88,6 +88,7 @@ module agasar_model;
     real bottom_fall [STEPS];
     real sampler_gain, sampler_offset_v, track_tau_s, driver_tau_s, control_delay_s;
     real comp_offset_v, comp_skew_v, comp_noise_v, comp_t1mv_s, comp_tau_s, capture_budget_s;
+    real array_mean_f;
     real vref_v, vref_source_ohm, vref_decap_f, vref_leak_a, clock_period_s, temp_c;
 
     function automatic string plate_key(input int side, input int plate);
@@ -254,6 +255,10 @@ module agasar_model;
         for (int side = P; side <= N; side++)
             for (int plate = 0; plate < PLATES; plate++)
                 cap[side][plate] = key(plate_key(side, plate));
+        array_mean_f = 0.0;
+        for (int side = P; side <= N; side++)
+            for (int plate = 0; plate < PLATES; plate++)
+                array_mean_f = array_mean_f + cap[side][plate] / 2.0;
         cap_term[P] = key("cap_p_term_f");
         cap_term[N] = key("cap_n_term_f");
         cap_parasitic[P] = key("cp_p_f");
@@ -873,13 +878,7 @@ module agasar_model;
     // array sits at VREF (linear in that share on comp_skew.sp), so the trip point rises by comp_skew_v
     // with side P's whole array at VREF and side N's at VSS, and falls by as much the other way round.
     function automatic real trip_point();
-        real array [2];
-        for (int side = P; side <= N; side++) begin
-            array[side] = 0.0;
-            for (int plate = 0; plate < PLATES; plate++)
-                array[side] = array[side] + cap[side][plate];
-        end
-        return comp_offset_v + trip_now + comp_skew_v * 2.0 * (reference_cap[P] - reference_cap[N]) / (array[P] + array[N]);
+        return comp_offset_v + trip_now + comp_skew_v * (reference_cap[P] - reference_cap[N]) / array_mean_f;
     endfunction
 
     // CLKC rises: decide on the top plates as they stand
