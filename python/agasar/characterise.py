@@ -704,18 +704,7 @@ class SkewBench:
                         for half in HALVES])
 
     def decide(self, level):
-        read = ["let last = length(time) - 1", "let decision = v(outp)[last] - v(outn)[last]", "print decision",
-                "destroy all"]
-        try:
-            text = self.spice.run([f"alter vlevel dc = {level:.9g}", f"tran {comparator.DECISION_STEP:.3g} "
-                                   f"{self.stop:.6g}", *read])
-        except SimulationError as error:
-            # Retry once on a finer grid, as the trim bench does near a balanced decision
-            if "timestep too small" not in str(error).lower():
-                raise
-            self.spice.run(["destroy all"])
-            text = self.spice.run([f"tran 2p {self.stop:.6g} 0 2p", *read])
-        value = trim.parse_values(text, ["decision"])["decision"]
+        value = comparator.latch_difference(self.spice, level, self.stop, "comp_skew: ")
         if abs(value) < 0.1 * self.vdd:
             raise Unresolved(level)
         return value > 0

@@ -111,6 +111,23 @@ class Spice:
         self.log.close()
 
 
+def latch_difference(spice, level, stop, what=""):
+    """OUTP - OUTN in volts at stop, from a fresh transient at a constant differential input (volts)."""
+    read = ["let last = length(time) - 1", "let decision = v(outp)[last] - v(outn)[last]", "print decision",
+            "destroy all"]
+    try:
+        text = spice.run([f"alter vlevel dc = {level:.9g}", f"tran {DECISION_STEP:.3g} {stop:.6g}", *read])
+    except SimulationError as error:
+        # Retry once on a finer time grid, because PSP devices near a balanced decision
+        # sometimes stop the transient with a timestep too small
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{what}{level * 1e3:.4f} mV: timestep too small, run again with 2 ps steps", flush=True)
+        spice.run(["destroy all"])
+        text = spice.run([f"tran 2p {stop:.6g} 0 2p", *read])
+    return trim.parse_values(text, ["decision"])["decision"]
+
+
 class Comparator:
     """The comparator cell clocked as in the converter, with a settable trim code and input."""
 
@@ -151,20 +168,7 @@ class Comparator:
         time (signoff sim trim_range, schematic).
         """
         self.set_code(code)
-        stop = FIRST_EDGE + 0.5 * self.period
-        read = ["let last = length(time) - 1", "let decision = v(outp)[last] - v(outn)[last]", "print decision",
-                "destroy all"]
-        try:
-            text = self.spice.run([f"alter vlevel dc = {level:.9g}", f"tran {DECISION_STEP:.3g} {stop:.6g}", *read])
-        except SimulationError as error:
-            # Retry once on a finer time grid, because PSP devices near a balanced decision
-            # sometimes stop the transient with a timestep too small
-            if "timestep too small" not in str(error).lower():
-                raise
-            print(f"code {code}, {level * 1e3:.4f} mV: timestep too small, run again with 2 ps steps", flush=True)
-            self.spice.run(["destroy all"])
-            text = self.spice.run([f"tran 2p {stop:.6g} 0 2p", *read])
-        value = trim.parse_values(text, ["decision"])["decision"]
+        value = latch_difference(self.spice, level, FIRST_EDGE + 0.5 * self.period, f"code {code}, ")
         if abs(value) < 0.1 * self.vdd:
             raise SimulationError(f"the latch is unresolved at code {code}, {level * 1e3:.4f} mV ({value:.3f} V)")
         self.decisions += 1
