@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -56,11 +55,6 @@ def command_deck(text, header, netlist, stdcells, top):
     return "\n".join(deck) + "\n"
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def convert(corner):
     """Run the converter deck in the run folder and return its table's path."""
     top = converter_trim.local_top(corner.folder)
@@ -92,9 +86,9 @@ def main(argv=None):
         print(f"converting the DC levels at {corner.describe()}", flush=True)
 
         # Converter on transistors
-        before = children_cpu()
+        before = charz.children_cpu()
         table = convert(corner)
-        converter_cpu = children_cpu() - before
+        converter_cpu = charz.children_cpu() - before
         result = converter_bench.measure(waveform.read_table(table), corner.vdd, corner.vref, arguments.period,
                                          arguments.threshold)
         converter_bench.report(result, 0)
