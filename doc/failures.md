@@ -54,6 +54,10 @@ The first converter decks ran their transient twice: ngspice in batch mode runs 
 
 ngspice lowers the truncation-error tolerance trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, and the d_cosim logic made every converter deck run at that tolerance with 20 ps steps. adc_dc's converter run took 854 CPU-seconds at tt. The decks now set xtrtol to 7 and take 50 ps steps, which gave adc_sine's codes but one and adc_dc's twelve codes unchanged at tt, in 56% and 46% of the CPU time.
 
+## Comparator memory that was the code
+
+A probe of adc_dc at tt showed the comparator in the converter tripping between -0.130 mV and +0.067 mV after a 0 and between +0.225 mV and +0.529 mV after a 1, which was read as a memory of its last decision. The decisions after a 0 happened to lie at high codes. On bare floating plates the comparator trips at +0.304 mV after either decision, and over both arrays its trip point moves with the share of each array at VREF (-0.246 mV for a conversion of ones, +0.855 mV for one of zeros at tt), through its kick on the floating plates. characterise.py now measures that shift (comp_skew_v) and the model applies it.
+
 ## Small residues decided late at ss_cold
 
 A residue of 0.1 mV referred to the comparator's trip point took 1.579 ns from CLKC to the SR latch output at ss_cold, against a budget of 1.5 ns inside the half cycle (comp_residue). About 0.56 ns of it was spent after the StrongARM had resolved, because each latch output rose only after the other had fallen, through two 2 um PMOS in series. Each output is now driven directly, pulled up from one side and down from the other one inverter earlier, with a weak keeper holding the decision through reset. The same residue now takes 1.426 ns. Smaller input inverters were faster still, but lighter regeneration nodes moved the trim step to 0.712 mV, so the inverters on those nodes kept their size.
