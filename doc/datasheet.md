@@ -62,7 +62,7 @@ The converter's sign-off benches run the logic through d_cosim with the clock-to
 
 ## Offset trim
 
-The comparator offset is trimmed once on the production tester, at 1.2 V and 27 C. Hold both inputs at the 0.6 V common mode and set the trim code one bit at a time from TRIM5 down, with nine conversions a step: keep a bit when most of the nine codes read 512 or more, that is when the converter still finds VINP above VINN with the bit set. The code found is the highest one whose trip point lies below zero. Hold it on the TRIM pins, so the residual offset lies within one local step, the step from the code found to the next. python/agasar/trim.py holds the procedure (search, majority, PRODUCTION_VOTES).
+The comparator offset is trimmed once on the production tester, at 1.2 V and 27 C. Hold both inputs at the 0.6 V common mode and set the trim code one bit at a time from TRIM5 down, with nine conversions a step: keep a bit when most of the nine codes read 512 or more, that is when the converter still finds VINP above VINN with the bit set. The code found is the highest one whose trip point lies below zero. Hold it on the TRIM pins, so at 1.2 V and 27 C the residual offset lies within one local step, the step from the code found to the next. The offset moves with supply and temperature after trim. python/agasar/trim.py holds the procedure (search, majority, PRODUCTION_VOTES).
 
 The bank moves unit MOS capacitors (0.15 um by 0.17 um) from one integration node of the StrongARM to the other, one unit for each code, so the shift is monotonic in the code. The SAR logic decodes the pins into 32 lines a side: line 0 carries TRIM0 and one unit, and line s carries two units and moves to INTP while TRIM5 to TRIM1 read s or more, so a carry switches at most three units.
 
@@ -70,7 +70,7 @@ With the comparator's noise (0.5 mV rms, about 0.75 of a step), one conversion a
 
 ## Performance
 
-The tables below are spec/table.md of `signoff run signoff/agasar.toml` and `signoff run signoff/comparator.toml` in the CI run named under the tables, pasted by scripts/datasheet_tables.py. In the agasar table the converter simulates the comparator's schematic, the rows marked "transistors" are transistor figures of schematic netlists with estimated wire loads, and the rows marked "model" are figures of the real-number model whose block parameters come from schematic runs at the same corner, although the status column says "on the schematic" for both. The comparator table is judged on the netlist extracted from the drawn layout.
+The tables below are spec/table.md of `signoff run signoff/agasar.toml` and `signoff run signoff/comparator.toml` in the CI run named under the tables, pasted by scripts/datasheet_tables.py. In the agasar table the converter simulates the comparator's schematic. With the drawn comparator the converter fails dc_levels and sine_codes (section Comparator layout). In that table the rows marked "transistors" are transistor figures of schematic netlists with estimated wire loads, and the rows marked "model" are figures of the real-number model whose block parameters come from schematic runs at the same corner, although the status column says "on the schematic" for both. The comparator table is judged on the netlist extracted from the drawn layout.
 
 <!-- rows of agasar, written by scripts/datasheet_tables.py -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -158,7 +158,7 @@ rtl/sar_logic.sv captures each decision in exactly one flop. The flop is clocked
 
 The comparator (StrongARM, trim bank and SR latch) is drawn by layout/comparator.tcl with the kit's devices, and `make layout` writes build/layout/comparator.gds. The input pair is split into two-finger units of 2.5 um fingers that share their drain, in two rows, ABBA over BAAB with a dummy at each end, so both inputs share one centroid. The latch and reset pairs are mirrored about the cell's axis. The trim units stand in one column a side above the StrongARM, stacked so that their gates join into the two poly lines that carry the integration nodes, with a substrate tie column between the INTP and INTN columns. The cell measures 45.5 um by 46.2 um (2102 um2), and Magic finds 9.8 fF of wiring on each integration node, where the schematic estimates 6.5 fF.
 
-The drawn comparator passes the kit's DRC deck and LVS, and its extracted netlist meets comp_resolve at every corner, but it misses two rows that the converter holds: 0.1 mV takes 1.63 ns at ss_cold against the 1.5 ns of comp_small_residue, and the bank spans ±16.48 mV in steps of 0.52 mV to 0.53 mV at tt against ±20 mV (make extracted-trim). It also adds 2.45 units of top-plate capacitance, which raises the converter's gain by about 0.5% until the termination loses two units (make extracted-converter). The converter's sign-off therefore still simulates the comparator's schematic.
+The drawn comparator passes the kit's DRC deck and LVS, and its extracted netlist meets comp_resolve at every corner, but it misses two rows that the converter holds: 0.1 mV takes 1.63 ns at ss_cold against the 1.5 ns of comp_small_residue, and the bank spans ±16.48 mV in steps of 0.52 mV to 0.53 mV at tt against ±20 mV (make extracted-trim). It also adds 2.45 units of top-plate capacitance, which raises the converter's gain by about 0.5% until the termination loses two units (make extracted-converter). With it the converter fails dc_levels and sine_codes. The converter's sign-off therefore still simulates the comparator's schematic.
 
 ## Model
 
